@@ -1,0 +1,441 @@
+"""Cell source -> build/gds/CELL.gds (and build/gds/CELL.json: width, pins, access points).
+
+A cell source (cells/CELL/CELL.py) is plain Python that sets:
+
+    WN, WP      NMOS and PMOS widths of its transistors (um)
+    COLUMNS     the columns left to right: a diffusion column "NNET/PNET" (nets on the NMOS and PMOS Activ, "-"
+                for none), a gate column "NAME:NET" (transistor column NAME, gate net NET), "|" a diffusion break
+    METAL1      the Metal1 of each row (P2 P1 H L N2 N1), one token per column: a net, or "." for none
+    FRAME       optional Frame parameters (sites, psd, ties) for the template's own cells
+
+Where a diffusion column's own net stands on one of its contact rows it gets a contact (VSS on N1 and VDD on
+P2 also a strap to the rail); where a gate column's net stands on row L or H it gets its gate contact there.
+Equal neighbouring tokens are joined by Metal1 along a row and up a column. Port names come from the
+.SUBCKT line of cells/CELL/CELL.cdl. A source that breaks a rule that the PCells or this builder know stops
+with the rule's name, and nothing is written.
+"""
+import argparse
+import json
+import math
+import multiprocessing
+import os
+import re
+import runpy
+import sys
+
+import klayout.db as db
+
+from .template import T, LAYERS, r5
+from .pcells import register, LIB_NAME
+from .pcells.common import RuleError, require
+from .pcells import column as pc_column, contacts as pc_contacts, frame as pc_frame
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+ROWS = ["N1", "N2", "L", "H", "P1", "P2"]          # bottom to top
+RAILS = ("VSS", "VDD")
+R = T.rule
+HALF = R["Cnt.a"] / 2                              # half width of a Metal1 node (a contact wide)
+LANE = r5(R["Cnt.a"] + R["M1.b"])                  # column pitch where both columns carry other nets' Metal1
+SIDE = r5(T.activ_side + R["Cnt.c"] + R["Cnt.a"] / 2)  # end diffusion column to the cell side
+
+
+def ports_of(cdl_path, name):
+    text = open(cdl_path).read()
+    m = re.search(r"^\.SUBCKT\s+%s\s+([^\n]*)$" % re.escape(name), text, re.M | re.I)
+    if not m:
+        raise ValueError(f"{cdl_path}: no .SUBCKT {name}")
+    return m.group(1).split()
+
+
+class Source:
+    def __init__(self, name, path=None, cdl=None):
+        self.name = name
+        path = path or os.path.join(ROOT, "cells", name, name + ".py")
+        cdl = cdl or os.path.join(ROOT, "cells", name, name + ".cdl")
+        g = runpy.run_path(path)
+        self.wn = float(g.get("WN", 0.0))
+        self.wp = float(g.get("WP", 0.0))
+        self.frame = dict(g.get("FRAME", {}))
+        self.ports = ports_of(cdl, name)
+        cols = g.get("COLUMNS", "").split()
+        self.cols = []          # ("D", nnet, pnet) or ("G", name, net)
+        self.breaks = set()     # index of the column before a break
+        for tok in cols:
+            if tok == "|":
+                require(self.cols and self.cols[-1][0] == "D", "Act.b", "a break must follow a diffusion column")
+                self.breaks.add(len(self.cols) - 1)
+            elif ":" in tok:
+                gname, net = tok.split(":", 1)
+                self.cols.append(("G", gname, net))
+            elif "/" in tok:
+                nn, pn = tok.split("/", 1)
+                self.cols.append(("D", None if nn == "-" else nn, None if pn == "-" else pn))
+            else:
+                raise ValueError(f"{name}: column token {tok!r} is neither NNET/PNET, NAME:NET nor |")
+        self.grid = {}
+        m1 = g.get("METAL1", {})
+        for row, text in m1.items():
+            if row not in ROWS:
+                raise ValueError(f"{name}: METAL1 row {row!r} is not one of {ROWS}")
+            toks = text.split()
+            if len(toks) != len(self.cols):
+                raise ValueError(f"{name}: METAL1 row {row} has {len(toks)} tokens for {len(self.cols)} columns")
+            for c, t in enumerate(toks):
+                if t != ".":
+                    self.grid[(c, ROWS.index(row))] = t
+        self._check_tokens()
+
+    def _check_tokens(self):
+        # a run of Activ starts and ends with a diffusion column, so that Act.c holds beyond its end gates
+        for c, col in enumerate(self.cols):
+            if col[0] == "G":
+                require(0 < c < len(self.cols) - 1, "Act.c", f"{self.name}: gate {col[1]} ends a run of Activ")
+        for c, col in enumerate(self.cols):
+            if col[0] == "D":
+                if col[0] == "D" and c not in self.breaks and c + 1 < len(self.cols):
+                    require(self.cols[c + 1][0] == "G", "Act.b", f"{self.name}: two diffusion columns {c}, {c+1} with no gate or break")
+        for (c, r), net in self.grid.items():
+            if net in RAILS:
+                col = self.cols[c]
+                ok = col[0] == "D" and ((net == "VSS" and r == 0 and col[1] == "VSS") or (net == "VDD" and r == 5 and col[2] == "VDD"))
+                require(ok, "M1.b", f"{self.name}: {net} at column {c} row {ROWS[r]} is not a rail contact (VSS on N1, VDD on P2)")
+        for c, col in enumerate(self.cols):
+            if col[0] == "G":
+                rows = [r for r in (2, 3) if self.grid.get((c, r)) == col[2]]
+                require(len(rows) == 1, "Cnt.d", f"{self.name}: gate {col[1]} needs its net {col[2]} on exactly one of rows L, H")
+
+    def pad_row(self, c):
+        return ROWS[[r for r in (2, 3) if self.grid.get((c, r)) == self.cols[c][2]][0]]
+
+    def positions(self):
+        xs = []
+        for c in range(len(self.cols)):
+            if c == 0:
+                xs.append(0.0)
+                continue
+            a, b = self.cols[c - 1], self.cols[c]
+            if (c - 1) in self.breaks:
+                d = 2 * (R["Cnt.a"] / 2 + R["Cnt.c"]) + R["Act.b"]
+            elif a[0] == "G" and b[0] == "G":
+                d = T.gate_pitch_bare
+            else:
+                clash = any(self.grid.get((c - 1, r)) and self.grid.get((c, r)) and self.grid[(c - 1, r)] != self.grid[(c, r)]
+                            for r in range(len(ROWS)))
+                d = LANE if clash else T.gate_to_cont
+            xs.append(r5(xs[-1] + d))
+        return xs
+
+
+def _dbox(x0, y0, x1, y1):
+    return db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
+
+
+class Built:
+    """Layout of one cell, with its Metal1 by net, before it is written."""
+
+    def __init__(self, src):
+        self.src = src
+        register()
+        self.ly = db.Layout()
+        self.ly.dbu = 0.001
+        self.top = self.ly.create_cell(src.name)
+        self.m1 = {}            # net -> list of DBox
+        self.width = 0.0
+        self.access = {}
+
+    def add_m1(self, net, b):
+        self.m1.setdefault(net, []).append(b)
+        self.top.shapes(self.ly.layer(*LAYERS["Metal1"])).insert(b)
+
+    def place(self, pcell, params, x):
+        lib = db.Library.library_by_name(LIB_NAME)
+        pid = lib.layout().pcell_id(pcell)
+        ci = self.ly.add_pcell_variant(lib, pid, params)
+        self.top.insert(db.DCellInstArray(ci, db.DTrans(x, 0.0)))
+
+    def build(self):
+        s = self.src
+        xs = s.positions()
+        if s.cols:
+            content = xs[-1] + 2 * SIDE
+            sites = int(math.ceil(round(content / T.site_w, 6)))
+            shift = SIDE + (sites * T.site_w - content) / 2
+            shift = round(shift / R["grid"]) * R["grid"]
+            xs = [r5(x + shift) for x in xs]
+        else:
+            sites = int(s.frame.get("sites", 1))
+        fr = {"sites": sites, "psd": bool(s.frame.get("psd", True)), "ties": bool(s.frame.get("ties", False))}
+        pc_frame.check(fr["sites"], fr["ties"])
+        self.width = r5(sites * T.site_w)
+        self.sites = sites
+        self.xs = xs
+        self.place("Frame", fr, 0.0)
+        self.m1.setdefault("VSS", []).append(_dbox(0, -T.rail_w / 2, self.width, T.rail_w / 2))
+        self.m1.setdefault("VDD", []).append(_dbox(0, T.row_h - T.rail_w / 2, self.width, T.row_h + T.rail_w / 2))
+        if fr["ties"]:
+            # the ties' Metal1 joins the rails; LEF and the checks see it as rail metal
+            self._tie_m1()
+        for c, col in enumerate(s.cols):
+            x = xs[c]
+            if col[0] == "G":
+                ext_l = x - xs[c - 1] if c > 0 else 0.0
+                ext_r = xs[c + 1] - x if c + 1 < len(s.cols) else 0.0
+                if c > 0 and s.cols[c - 1][0] == "G":
+                    ext_l = (x - xs[c - 1]) / 2
+                if c + 1 < len(s.cols) and s.cols[c + 1][0] == "G":
+                    ext_r = (xs[c + 1] - x) / 2
+                pad = s.pad_row(c)
+                pc_column.check(s.wn, s.wp, pad, ext_l, ext_r)
+                self.place("Column", {"wn": s.wn, "wp": s.wp, "pad": pad, "ext_l": ext_l, "ext_r": ext_r}, x)
+                y = T.levels[pad]
+                self.m1.setdefault(col[2], []).append(_dbox(x - HALF, y - HALF - R["M1.c1"], x + HALF, y + HALF + R["M1.c1"]))
+            else:
+                _, nn, pn = col
+                nrows = [ROWS[r] for r in (0, 1) if nn and s.grid.get((c, r)) == nn]
+                prows = [ROWS[r] for r in (4, 5) if pn and s.grid.get((c, r)) == pn]
+                n_rail, p_rail = nn == "VSS", pn == "VDD"
+                params = {"n_rows": ",".join(nrows), "p_rows": ",".join(prows),
+                          "wn": s.wn if nn else 0.0, "wp": s.wp if pn else 0.0,
+                          "n_rail": n_rail, "p_rail": p_rail}
+                pc_contacts.check(params["n_rows"], params["p_rows"], params["wn"], params["wp"], n_rail, p_rail)
+                self.place("Contacts", params, x)
+                for rows, net, rail in ((nrows, nn, n_rail), (prows, pn, p_rail)):
+                    for r in rows:
+                        y = T.levels[r]
+                        self.m1.setdefault(net, []).append(_dbox(x - HALF, y - HALF - R["M1.c1"], x + HALF, y + HALF + R["M1.c1"]))
+                    if rows and rail:
+                        ys = [T.levels[r] for r in rows]
+                        if net == "VSS":
+                            self.m1["VSS"].append(_dbox(x - HALF, 0.0, x + HALF, min(ys)))
+                        else:
+                            self.m1["VDD"].append(_dbox(x - HALF, max(ys), x + HALF, T.row_h))
+        self._wires()
+        self._flatten()
+        self._check()
+        self._pins()
+        return self
+
+    def _tie_m1(self):
+        # mirror of frame._tie's Metal1, so that the builder's own checks know the rail metal of cell tap
+        w = self.width
+        half = R["Cnt.a"] / 2
+        e = R["M1.c1"]
+        pitch = R["Cnt.a"] + R["Cnt.b"]
+        x0, x1 = T.tie_x_inset, w - T.tie_x_inset
+        n = int(math.floor(round((x1 - x0 - 2 * R["Cnt.c"] - R["Cnt.a"]) / pitch, 6))) + 1
+        xc = (x0 + x1) / 2
+        xa = xc - (n - 1) / 2 * pitch - half - e
+        xb = xc + (n - 1) / 2 * pitch + half + e
+        yc = sum(T.ptie_activ) / 2
+        self.m1["VSS"].append(_dbox(xa, 0.0, xb, yc + half + e))
+        x0, x1 = T.ntie_x
+        n = int(math.floor(round((x1 - x0 - 2 * R["Cnt.c"] - R["Cnt.a"]) / pitch, 6))) + 1
+        xc = (x0 + x1) / 2
+        xa = xc - (n - 1) / 2 * pitch - half - e
+        xb = xc + (n - 1) / 2 * pitch + half + e
+        yc = sum(T.ntie_activ) / 2
+        self.m1["VDD"].append(_dbox(xa, yc - half - e, xb, T.row_h))
+
+    def _wires(self):
+        s, xs = self.src, self.xs
+        for r in range(len(ROWS)):
+            y = T.levels[ROWS[r]]
+            # wires on the gate-contact rows are as tall as the Metal1 pad of the access Via1, so that a via
+            # dropped on them makes no notch
+            hh = (T.via_m1[3] - T.via_m1[1]) / 2 if ROWS[r] in ("L", "H") else HALF
+            c = 0
+            while c < len(s.cols):
+                net = s.grid.get((c, r))
+                if not net:
+                    c += 1
+                    continue
+                e = c
+                while s.grid.get((e + 1, r)) == net:
+                    e += 1
+                if e > c:
+                    self.add_m1(net, _dbox(xs[c] - HALF, y - hh, xs[e] + HALF, y + hh))
+                c = e + 1
+        for c in range(len(s.cols)):
+            r = 0
+            while r < len(ROWS):
+                net = s.grid.get((c, r))
+                if not net:
+                    r += 1
+                    continue
+                e = r
+                while s.grid.get((c, e + 1)) == net:
+                    e += 1
+                if e > r:
+                    self.add_m1(net, _dbox(xs[c] - HALF, T.levels[ROWS[r]] - HALF, xs[c] + HALF, T.levels[ROWS[e]] + HALF))
+                r = e + 1
+        # a node that is neither a contact, a pad nor part of a wire would be loose metal
+        for (c, r), net in s.grid.items():
+            col = s.cols[c]
+            own = (col[0] == "G" and r in (2, 3) and col[2] == net) or \
+                  (col[0] == "D" and ((r in (0, 1) and col[1] == net) or (r in (4, 5) and col[2] == net)))
+            joined = any(s.grid.get(nb) == net for nb in ((c - 1, r), (c + 1, r), (c, r - 1), (c, r + 1)))
+            require(own or joined, "M1.d", f"{s.name}: lone Metal1 of {net} at column {c} row {ROWS[r]}")
+
+    def _flatten(self):
+        self.top.flatten(True)
+        for ci in [c.cell_index() for c in self.ly.each_cell() if c.cell_index() != self.top.cell_index()]:
+            if self.ly.is_valid_cell_index(ci):
+                self.ly.delete_cell(ci)
+
+    def _region(self, name):
+        return db.Region(self.top.begin_shapes_rec(self.ly.layer(*LAYERS[name])))
+
+    def _net_region(self, net):
+        reg = db.Region()
+        for b in self.m1.get(net, []):
+            reg.insert(db.Box(int(round(b.left * 1000)), int(round(b.bottom * 1000)),
+                              int(round(b.right * 1000)), int(round(b.top * 1000))))
+        return reg.merged()
+
+    def _check(self):
+        um = lambda v: int(round(v * 1000))
+        nets = {n: self._net_region(n) for n in self.m1}
+        names = sorted(nets)
+        for i, a in enumerate(names):
+            for b in names[i + 1:]:
+                if nets[a].interacting(nets[b]).count():
+                    raise RuleError("M1.b", f"{self.src.name}: Metal1 of {a} and {b} touch")
+                if nets[a].separation_check(nets[b], um(R["M1.b"])).count():
+                    raise RuleError("M1.b", f"{self.src.name}: Metal1 of {a} and {b} closer than M1.b")
+        allm1 = self._region("Metal1").merged()
+        if allm1.width_check(um(R["M1.a"])).count():
+            raise RuleError("M1.a", f"{self.src.name}: Metal1 narrower than M1.a")
+        if allm1.with_area(0, um(1) * um(R["M1.d"]), False).count():
+            raise RuleError("M1.d", f"{self.src.name}: Metal1 smaller than M1.d")
+        if allm1.space_check(um(R["M1.b"])).count():
+            raise RuleError("M1.b", f"{self.src.name}: Metal1 notch or space under M1.b")
+        poly = self._region("GatPoly").merged()
+        if poly.space_check(um(R["Gat.b"])).count():
+            raise RuleError("Gat.b", f"{self.src.name}: GatPoly closer than Gat.b")
+        act = self._region("Activ").merged()
+        if act.space_check(um(R["Act.b"])).count():
+            raise RuleError("Act.b", f"{self.src.name}: Activ closer than Act.b")
+        if self._region("Cont").space_check(um(R["Cnt.b"])).count():
+            raise RuleError("Cnt.b", f"{self.src.name}: Cont closer than Cnt.b")
+        # design review D12: signal Metal1 keeps M1.b/2 from the left and right sides
+        side = db.Region(db.Box(um(T.m1_side), um(-1), um(self.width - T.m1_side), um(T.row_h + 1)))
+        for n, reg in nets.items():
+            if n in RAILS:
+                continue
+            if (reg - side).count():
+                raise RuleError("M1.b", f"{self.src.name}: Metal1 of {n} within M1.b/2 of the cell's side")
+
+    def _pins(self):
+        um = lambda v: int(round(v * 1000))
+        s = self.src
+        signal = [p for p in s.ports if p not in RAILS]
+        for p in signal:
+            require(p in self.m1, "Cnt.h", f"{s.name}: port {p} has no Metal1")
+        nets = {n: self._net_region(n) for n in self.m1}
+        pin_l = self.ly.layer(*LAYERS["Metal1.pin"])
+        txt_l = self.ly.layer(*LAYERS["Metal1.text"])
+        vm1 = T.via_m1
+        vc = T.via_cut
+        for p in signal:
+            reg = nets[p]
+            self.top.shapes(pin_l).insert(reg)
+            others = db.Region()
+            for n, r in nets.items():
+                if n != p:
+                    others += r
+            pts = []
+            nj = int(round(self.width / T.site_w))
+            for j in range(nj):
+                x = T.m2_track_x(j)
+                for y in T.m1_tracks:
+                    cut = db.Region(db.Box(um(x + vc[0]), um(y + vc[1]), um(x + vc[2]), um(y + vc[3])))
+                    pad = db.Region(db.Box(um(x + vm1[0]), um(y + vm1[1]), um(x + vm1[2]), um(y + vm1[3])))
+                    if not (cut & reg).count():
+                        continue
+                    if (cut - reg - pad).count():
+                        continue
+                    if pad.interacting(others).count() or pad.separation_check(others, um(R["M1.b"])).count():
+                        continue
+                    merged = (pad + reg).merged()
+                    if merged.space_check(um(R["M1.b"])).count() or merged.width_check(um(R["M1.a"])).count():
+                        continue
+                    if x + vm1[0] < T.m1_side - 1e-9 or x + vm1[2] > self.width - T.m1_side + 1e-9:
+                        continue
+                    pts.append((r5(x), r5(y)))
+            require(pts, "V1.c", f"{s.name}: pin {p} has no access point where the kit's {T.via_m1} Via1 pad fits")
+            self.access[p] = pts
+            # label on the pin's metal, at the node of its first access point's row nearest to it
+            lx, ly_ = self._label_point(p, reg, pts[0])
+            self.top.shapes(txt_l).insert(db.DText(p, db.DTrans(lx, ly_)))
+
+    def _label_point(self, net, reg, pt):
+        um = lambda v: int(round(v * 1000))
+        x, y = pt
+        for poly in reg.each():
+            if poly.inside(db.Point(um(x), um(y))):
+                return x, y
+        # the nearest point of the pin's metal on the access point's row
+        best = None
+        for b in self.m1[net]:
+            cx = min(max(x, b.left + 0.01), b.right - 0.01)
+            cy = min(max(y, b.bottom + 0.01), b.top - 0.01)
+            d = abs(cx - x) + abs(cy - y)
+            if best is None or d < best[0]:
+                best = (d, r5(cx), r5(cy))
+        return best[1], best[2]
+
+    def write(self, out_dir):
+        os.makedirs(out_dir, exist_ok=True)
+        gds = os.path.join(out_dir, self.src.name + ".gds")
+        opt = db.SaveLayoutOptions()
+        opt.write_context_info = False
+        self.ly.write(gds, opt)
+        info = {"cell": self.src.name, "sites": self.sites, "width_um": self.width, "height_um": T.row_h,
+                "area_um2": r5(self.width * T.row_h), "ports": self.src.ports,
+                "access": {p: [list(pt) for pt in v] for p, v in self.access.items()}}
+        with open(os.path.join(out_dir, self.src.name + ".json"), "w") as f:
+            json.dump(info, f, indent=1)
+        return gds
+
+
+def all_cells():
+    d = os.path.join(ROOT, "cells")
+    return sorted(n for n in os.listdir(d) if os.path.isfile(os.path.join(d, n, n + ".py")))
+
+
+def build_one(name, out_dir=None):
+    out_dir = out_dir or os.path.join(ROOT, "build", "gds")
+    b = Built(Source(name)).build()
+    return b.write(out_dir)
+
+
+def _job(name):
+    try:
+        return name, build_one(name), None
+    except Exception as e:            # reported below; a failed cell fails the build
+        return name, None, f"{type(e).__name__}: {e}"
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("cells", nargs="*")
+    ap.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    a = ap.parse_args(argv)
+    names = a.cells or all_cells()
+    if not names:
+        print("no cells to build", file=sys.stderr)
+        return 1
+    with multiprocessing.Pool(max(1, min(a.jobs, len(names)))) as pool:
+        res = pool.map(_job, names)
+    bad = 0
+    for name, gds, err in res:
+        if err:
+            bad += 1
+            print(f"{name}: {err}", file=sys.stderr)
+        else:
+            print(f"{name}: {os.path.relpath(gds, ROOT)}")
+    return 1 if bad else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,34 @@
+"""The ICHOR PCell library: Column (a transistor column), Contacts (a contact row on diffusion) and Frame
+(rails, wells, implant, boundary, ties), drawn with klayout.db on the ichor7t template.
+
+register() makes the library "ICHOR" known to KLayout; build.py places its cells. Each PCell has a check()
+function that names the rule a parameter set would break; build.py calls it before placing, and produce()
+calls it again, so a bad source stops with the rule's name.
+"""
+import klayout.db as db
+
+from .column import Column
+from .contacts import Contacts
+from .frame import Frame
+
+LIB_NAME = "ICHOR"
+
+
+class IchorLibrary(db.Library):
+    def __init__(self):
+        self.description = "ICHOR ichor7t PCells for IHP SG13G2"
+        self.layout().dbu = 0.001
+        self.layout().register_pcell("Column", Column())
+        self.layout().register_pcell("Contacts", Contacts())
+        self.layout().register_pcell("Frame", Frame())
+        self.register(LIB_NAME)
+
+
+_lib = None
+
+
+def register():
+    global _lib
+    if _lib is None:
+        _lib = IchorLibrary()
+    return _lib

@@ -1,0 +1,278 @@
+"""The ichor7t row template, derived from rules.py and the kit's technology LEF.
+
+Every dimension of the row is computed here from the quoted rule values and from the kit's technology LEF
+(Metal1/Metal2 pitch, the Via1 used at pin access points); nothing else in the project types one. derive()
+takes the rule values as a dict so that a test can change a value in a copy and see what moves.
+
+Coordinates are in um, with the cell's origin at its lower-left corner: VSS rail centred on y = 0, VDD rail
+centred on y = ROW_H, NMOS below the gate-contact row, PMOS and NWell above it.
+"""
+import math
+import os
+import re
+from dataclasses import dataclass, field, asdict
+
+from . import rules
+
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+KIT_TECH_LEF = os.path.join(PDK_ROOT, "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "lef", "sg13g2_tech.lef")
+
+# The one design choice of the row that no rule fixes: the widest NMOS, the NMOS width of the kit's
+# sg13g2_inv_1 (0.74 um). It places the gate-contact row; every other edge follows from rules.
+WN_MAX = 0.74
+# Number of Metal1 tracks per row (7-track library): the row height is this many Metal1 pitches.
+TRACKS = 7
+# The Via1 that the router drops on a horizontal Metal1 pin: Metal1 pad long in x (Metal1's direction),
+# Metal2 pad long in y (Metal2's direction).
+ACCESS_VIA = "Via1_XY"
+
+# GDS layer/datatype of the kit's layers (sg13g2.map / layers_def.drc of the kit).
+LAYERS = {
+    "Activ": (1, 0),
+    "GatPoly": (5, 0),
+    "Cont": (6, 0),
+    "Metal1": (8, 0),
+    "Metal1.pin": (8, 2),
+    "Metal1.text": (8, 25),
+    "Via1": (19, 0),
+    "Metal2": (10, 0),
+    "pSD": (14, 0),
+    "NWell": (31, 0),
+    "prBoundary": (189, 4),
+}
+
+
+def snap_up(v, grid):
+    return math.ceil(round(v / grid, 6)) * grid
+
+
+def snap_down(v, grid):
+    return math.floor(round(v / grid, 6)) * grid
+
+
+def r5(v):
+    """Round to 1e-6 um so that derived values compare as written."""
+    return round(v, 6)
+
+
+def read_tech_lef(path=KIT_TECH_LEF):
+    """Metal1 and Metal2 pitch and the single-cut Via1 definitions of the kit's technology LEF."""
+    text = open(path).read()
+    pitch = {}
+    for name in ("Metal1", "Metal2"):
+        m = re.search(r"^LAYER\s+%s\s*$(.*?)^END\s+%s" % (name, name), text, re.S | re.M)
+        if not m:
+            raise ValueError(f"{path}: no LAYER {name}")
+        p = re.search(r"^\s*PITCH\s+([\d.]+)\s*;", m.group(1), re.M)
+        if not p:
+            raise ValueError(f"{path}: LAYER {name} has no PITCH")
+        pitch[name] = float(p.group(1))
+    vias = {}
+    for m in re.finditer(r"^Via\s+(Via1_\w+)\s+DEFAULT\s*$(.*?)^\s*END\s+\1", text, re.S | re.M):
+        rects = {}
+        layer = None
+        for line in m.group(2).splitlines():
+            lm = re.match(r"\s*LAYER\s+(\w+)\s*;", line)
+            if lm:
+                layer = lm.group(1)
+            rm = re.match(r"\s*RECT\s+([-\d.]+)\s+([-\d.]+)\s+([-\d.]+)\s+([-\d.]+)\s*;", line)
+            if rm and layer:
+                rects.setdefault(layer, []).append(tuple(float(x) for x in rm.groups()))
+        vias[m.group(1)] = rects
+    if ACCESS_VIA not in vias:
+        raise ValueError(f"{path}: no Via {ACCESS_VIA}")
+    return pitch, vias
+
+
+@dataclass
+class Template:
+    # inputs
+    rule: dict
+    m1_pitch: float
+    m2_pitch: float
+    via_m1: tuple          # Metal1 pad of the access via, relative to its centre
+    via_cut: tuple
+    via_m2: tuple
+    # row
+    site_w: float = 0.0
+    row_h: float = 0.0
+    m1_tracks: list = field(default_factory=list)     # y of Metal1 tracks inside the row (k = 1..6)
+    m2_offset: float = 0.0                           # x of Metal2 track j is m2_offset + j * site_w
+    rail_w: float = 0.0
+    # poly and devices
+    gate_l: float = 0.0
+    poly_end: float = 0.0          # poly keeps this from the row's top and bottom edges
+    nmos_bot_min: float = 0.0
+    nmos_top: float = 0.0
+    wn_max: float = 0.0
+    pmos_bot: float = 0.0
+    pmos_top_max: float = 0.0
+    wp_max: float = 0.0
+    gc_y: float = 0.0              # centre of the middle gate-contact row (NWell edge)
+    levels: dict = field(default_factory=dict)   # Metal1 rows of the cell sources: N1 N2 L H P1 P2
+    pmos_bot_2row: float = 0.0     # lowest PMOS Activ edge when gates are contacted on rows L and H
+    gc_poly: float = 0.0           # side of the poly pad around a gate contact
+    cont_m1: float = 0.0           # side of the Metal1 pad on a contact (endcap on every side)
+    # wells and implants
+    nwell_bot: float = 0.0
+    nwell_top: float = 0.0
+    nwell_side: float = 0.0        # NWell reaches this far past the cell's left and right sides
+    psd_bot: float = 0.0
+    psd_top: float = 0.0
+    # horizontal keep-outs from the cell's left and right sides
+    activ_side: float = 0.0
+    poly_side: float = 0.0
+    m1_side: float = 0.0
+    cont_side: float = 0.0
+    # ties (cell tap)
+    ptie_activ: tuple = ()         # (y0, y1) of the substrate tie's Activ
+    ptie_psd: tuple = ()           # (y0, y1) of the pSD over it
+    ntie_activ: tuple = ()         # (y0, y1) of the NWell tie's Activ
+    ntie_x: tuple = ()             # (x0, x1) of the NWell tie's Activ
+    psd_hole: tuple = ()           # (x1, y1): tap's pSD band has no pSD in [0, x1] x [psd_bot, y1]
+    tie_x_inset: float = 0.0       # both ties keep this from the tap's sides
+    tie_psd_x_inset: float = 0.0
+    tap_sites: int = 0
+    tapcell_distance: float = 0.0  # OpenROAD tapcell -distance (um)
+    # diffusion columns
+    cont_pitch: float = 0.0        # Cont to Cont in a column
+    gate_to_cont: float = 0.0      # centre of gate to centre of a diffusion contact beside it
+    gate_pitch_bare: float = 0.0   # centre to centre of two gates with no contact between
+    activ_past_cont: float = 0.0   # Activ beyond a contact's edge at the end of a run
+
+    def m2_track_x(self, j):
+        return r5(self.m2_offset + j * self.site_w)
+
+    def as_dict(self):
+        d = asdict(self)
+        d.pop("rule")
+        return d
+
+
+def derive(rule=None, tech=None):
+    """The template for the given rule values (name -> value; default rules.py) and technology LEF data."""
+    R = {k: r.value for k, r in rules.RULES.items()} if rule is None else dict(rule)
+    pitch, vias = tech if tech is not None else read_tech_lef()
+    via = vias[ACCESS_VIA]
+    g = R["grid"]
+    t = Template(rule=R, m1_pitch=pitch["Metal1"], m2_pitch=pitch["Metal2"],
+                 via_m1=via["Metal1"][0], via_cut=via["Via1"][0], via_m2=via["Metal2"][0])
+
+    # Row: 7 Metal1 pitches tall, one Metal2 pitch wide; Metal2 tracks at half a site (LEF Metal2 tracks
+    # start at half the pitch in the kit's platform), Metal1 tracks at k * pitch.
+    t.site_w = r5(t.m2_pitch)
+    t.row_h = r5(TRACKS * t.m1_pitch)
+    t.m1_tracks = [r5(k * t.m1_pitch) for k in range(1, TRACKS)]
+    t.m2_offset = r5(t.m2_pitch / 2)
+
+    # Rails (design review D1): the widest rail that keeps the access via's Metal1 pad on track 1 at M1.b
+    # from the VSS rail: half rail = track1 - pad half height - M1.b.
+    pad_half_h = (t.via_m1[3] - t.via_m1[1]) / 2
+    t.rail_w = r5(2 * snap_down(t.m1_tracks[0] - pad_half_h - R["M1.b"], g))
+    assert t.rail_w >= R["M1.a"], "M1.a: rail narrower than the minimum Metal1 width"
+    assert t.rail_w < R["M1.e_w"], "M1.e: rail is a wide line"
+
+    # Poly: L = Gat.a1 = Gat.a2 (1.2 V devices); ends Gat.b/2 from the row edge so mirrored rows keep Gat.b.
+    t.gate_l = R["Gat.a1"]
+    assert R["Gat.a1"] == R["Gat.a2"], "Gat.a1/Gat.a2: NMOS and PMOS gate lengths differ"
+    t.poly_end = r5(snap_up(R["Gat.b"] / 2, g))
+    t.nmos_bot_min = r5(t.poly_end + R["Gat.c"])
+    # pSD ends on the top edge (a band crossing it would leave a sliver under a mirrored tap, pSD.a), so the
+    # PMOS Activ keeps pSD.i below it as well as Gat.c below the poly end.
+    t.psd_top = t.row_h
+    t.pmos_top_max = r5(min(t.row_h - t.poly_end - R["Gat.c"], t.psd_top - R["pSD.i"]))
+
+    # Gate-contact row = NWell edge: NMOS Activ NW.d below it, PMOS Activ NW.c above it.
+    t.wn_max = WN_MAX
+    t.nmos_top = r5(t.nmos_bot_min + t.wn_max)
+    t.nwell_bot = r5(t.nmos_top + R["NW.d"])
+    t.gc_y = t.nwell_bot
+    t.pmos_bot = r5(t.nwell_bot + R["NW.c"])
+    t.wp_max = r5(t.pmos_top_max - t.pmos_bot)
+    t.gc_poly = r5(R["Cnt.a"] + 2 * R["Cnt.d"])
+    t.cont_m1 = r5(R["Cnt.a"] + 2 * R["M1.c1"])
+    assert min(R["NW.d"], R["NW.c"]) - R["Cnt.a"] / 2 >= R["Cnt.e"] - 1e-9, "Cnt.e: gate contact row too close to Activ"
+    assert min(R["NW.d"], R["NW.c"]) - t.gc_poly / 2 >= R["Gat.d"] - 1e-9, "Gat.d: gate pad too close to Activ"
+
+    # Metal1 rows of a cell source: N2 (NMOS contacts), L and H (gate contacts), P1 (PMOS contacts) on tracks 2
+    # to 5; N1 and P2 are the contact rows nearest the rails whose Metal1 endcap (M1.c1) keeps M1.b from them.
+    tr = t.m1_tracks
+    edge = t.rail_w / 2 + R["M1.b"] + R["M1.c1"] + R["Cnt.a"] / 2
+    n1 = snap_up(edge, g)
+    p2 = snap_down(min(t.row_h - edge, t.pmos_top_max - R["Cnt.c"] - R["Cnt.a"] / 2), g)
+    t.levels = {"N1": r5(n1), "N2": tr[1], "L": tr[2], "H": tr[3], "P1": tr[4], "P2": r5(p2)}
+    # NMOS contacts on N1 need the Activ to start Cnt.c below them; the fixed NMOS bottom allows that.
+    assert t.levels["N1"] - R["Cnt.a"] / 2 - R["Cnt.c"] >= t.nmos_bot_min - 1e-9, "Cnt.c: N1 contact below the NMOS Activ"
+    # With gate contacts on row H, the PMOS Activ starts Cnt.e above the contact (and Gat.d above its pad), and
+    # no lower than Cnt.c below a contact on P1.
+    t.pmos_bot_2row = r5(max(t.levels["H"] + R["Cnt.a"] / 2 + R["Cnt.e"],
+                             t.levels["H"] + (R["Cnt.a"] + 2 * R["Cnt.d"]) / 2 + R["Gat.d"],
+                             t.levels["P1"] - R["Cnt.a"] / 2 - R["Cnt.c"]))
+    assert t.pmos_top_max - (t.levels["P2"] + R["Cnt.a"] / 2) >= R["Cnt.c"] - 1e-9, "Cnt.c: P2 contact above the PMOS Activ"
+
+    # pSD from the NWell edge (pSD.j to NFET gates, pSD.i to PFET gates, pSD.d to N+Activ) to the top edge.
+    t.psd_bot = t.nwell_bot
+    assert t.pmos_bot - t.psd_bot >= R["pSD.i"] - 1e-9, "pSD.i: pSD encloses the PFET gate too little"
+    assert t.nmos_top + R["pSD.j"] <= t.psd_bot + 1e-9, "pSD.j: pSD too close to the NFET gate"
+
+    # Keep-outs from the cell's sides: half of each space rule, so that abutted cells keep it. Activ also
+    # keeps pSD.c, because cell `tap` has no pSD in the PMOS band (its NWell tie is N+ there).
+    t.activ_side = r5(max(R["Act.b"] / 2, R["pSD.c"]))
+    t.poly_side = r5(R["Gat.b"] / 2)
+    t.m1_side = r5(R["M1.b"] / 2)
+    t.cont_side = r5(R["Cnt.b"] / 2)
+
+    # Diffusion columns.
+    t.cont_pitch = r5(R["Cnt.a"] + R["Cnt.b"])
+    t.gate_to_cont = r5(t.gate_l / 2 + R["Cnt.f"] + R["Cnt.a"] / 2)
+    t.gate_pitch_bare = r5(t.gate_l + R["Gat.b"])
+    t.activ_past_cont = R["Cnt.c"]
+
+    # Ties of cell `tap` (2 sites).
+    # NWell tie: N+ Activ in the PMOS band, Cnt.a + 2 Cnt.c tall and Act.d in area, NW.e inside the NWell
+    # (which reaches nwell_side past the side), with a pSD-free hole around it (pSD.d1) that opens to the
+    # tap's left side and stops pSD.a below the top edge: pSD then runs along the tap's whole top edge (no
+    # pSD corner meets another across the edge) and the strip right of the hole is at least pSD.a wide.
+    # Substrate tie: P+ Activ above the VSS rail in a pSD that stays inside the row, pSD.b/2 above the bottom
+    # edge (a mirrored tap below keeps pSD.b) and at least pSD.j from the NFET gates of the mirrored row below.
+    t.nwell_side = r5(snap_up(max(0.0, (R["NW.a"] - t.site_w) / 2), g))
+    t.tap_sites = 2
+    tap_w = t.tap_sites * t.site_w
+    tie_h = r5(R["Cnt.a"] + 2 * R["Cnt.c"])
+    nt_w = r5(max(tie_h, snap_up(R["Act.d"] / tie_h, g)))
+    nt_x0 = r5(R["NW.e"] - t.nwell_side)
+    nt_y1 = r5(t.psd_top - R["pSD.a"] - R["pSD.d1"])
+    t.ntie_activ = (r5(nt_y1 - tie_h), nt_y1)
+    t.ntie_x = (nt_x0, r5(nt_x0 + nt_w))
+    t.psd_hole = (r5(t.ntie_x[1] + R["pSD.d1"]), r5(nt_y1 + R["pSD.d1"]))
+    assert tap_w - t.psd_hole[0] >= R["pSD.a"] - 1e-9, "pSD.a: pSD strip right of the NWell tie's hole"
+    # NWell: NW.c above the tallest PMOS and NW.e above the NWell tie; every cell has it along its whole top
+    # edge, so what crosses into the mirrored row above merges with that row's NWell.
+    t.nwell_top = r5(max(t.row_h, t.pmos_top_max + R["NW.c"], nt_y1 + R["NW.e"]))
+    # NWell past the sides, so that a lone one-site cell is NW.a wide; neighbours' NWell merges with it
+    t.tie_x_inset = R["NW.e"]
+    psd_lo = r5(max(snap_up(R["pSD.b"] / 2, g), R["pSD.j"] - t.nmos_bot_min, R["pSD.d"] - t.nmos_bot_min))
+    t.ptie_activ = (r5(psd_lo + R["pSD.c1"]), r5(psd_lo + R["pSD.c1"] + tie_h))
+    # Substrate tie pSD: pSD.c1 around its Activ, inset pSD.b/2 from the sides so that two taps side by side
+    # keep pSD.b, and tall enough for pSD.k.
+    t.tie_psd_x_inset = r5(snap_up(R["pSD.b"] / 2, g))
+    tie_w = tap_w - 2 * t.tie_x_inset
+    assert tie_w * tie_h >= R["Act.d"] - 1e-9, "Act.d: tie Activ too small"
+    psd_w = tap_w - 2 * t.tie_psd_x_inset
+    psd_hi = max(t.ptie_activ[1] + R["pSD.c1"], snap_up(psd_lo + R["pSD.k"] / psd_w, g))
+    t.ptie_psd = (psd_lo, r5(psd_hi))
+    assert t.ptie_activ[0] - psd_lo >= R["pSD.c1"] - 1e-9, "pSD.c1: substrate tie pSD"
+
+    # tapcell: inner-row taps at twice -distance (checkerboard), starting at -distance or twice it; the tap
+    # is also the end cap. The farthest Activ then lies -distance - tie half width from a tie along the row,
+    # plus the vertical offset from the PMOS Activ bottom to the NWell tie. Keep that within LU.a and LU.b,
+    # with one site for tapcell's snapping to sites.
+    dy = max(t.ntie_activ[0] - t.pmos_bot, 0.0, t.nmos_bot_min - t.ptie_activ[1])
+    tie_w = min(tie_w, t.ntie_x[1] - t.ntie_x[0])
+    lu = min(R["LU.a"], R["LU.b"])
+    along = math.sqrt(lu * lu - dy * dy) + tie_w / 2 - t.site_w
+    t.tapcell_distance = r5(math.floor(round(along / t.site_w, 6)) * t.site_w)
+    return t
+
+
+T = derive()

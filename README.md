@@ -1,0 +1,54 @@
+# ICHOR
+
+ICHOR is a 7-track standard-cell library for IHP SG13G2 that carries the 2-phase bundled-data pipeline
+controllers of the survey "Investigation of Asynchronous Pipeline Circuits Based on Bundled-Data Encoding"
+(micropipeline, Mousetrap, Click) into blocks that OpenROAD places and routes.
+
+Rows are 2.94 um (7 x 0.42 um, the kit's Metal1 pitch) on a 0.48 um site, `ichor7t`; VSS and VDD rails on
+Metal1 at the row edges, pins on Metal1 only, and sg13_lv_nmos and sg13_lv_pmos at 1.2 V. Logic cells carry no
+well ties: the `tap` cell does, and the flow places it in every row. Views: a CDL schematic for LVS, a KLayout
+PCell layout source, GDS, a LEF abstract written from the GDS, a Verilog model, and Liberty at typ_1p20V_25C and
+slow_1p08V_125C (ICHOR architecture, sections 3 to 6).
+
+Drawn now: `c2r_x1` (Muller C-element with active-low reset), `tap` and `fill1`. Planned: c2a_x1, dlh_x1,
+xnr2_x1, clken_x1, dfrq_x1, inv_x1, inv_x4, buf_x2 and tiehl, then the FIFO demonstrators; every cell, view and
+figure not built or not met yet is a row of `signoff/pending`.
+
+## Set-up and test
+
+On a fresh machine, from the repository's root:
+
+    make         # makes the Python venv (build/venv) and builds build/gds/*.gds and build/lef/*.lef
+    make test    # the same, then pytest and `signoff run signoff/ichor.toml`
+
+`make test` prints signoff/pending and fails on a failed test or on any sign-off verdict but SIGNOFF PASS or
+SIGNOFF OPEN. CI runs `.ci/run`, which runs `make apt` and then `make test`.
+
+Other targets: `make gds`, `make lef`, `make lef-update` (copies build/lef/*.lef to the committed lef/),
+`make signoff` (the sign-off alone), `make venv`, `make apt` (Debian packages, as root), `make clean`.
+`CELLS="c2r_x1 tap"` limits gds, lef and lef-update to those cells; `NPROC=N` sets the build's jobs.
+
+## Sign-off
+
+The project needs the `signoff` command, the project's sign-off tool. It is provided on the machine and is not
+part of this repository. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything not
+met is listed in signoff/pending; there is no release while that file holds a row.
+
+## Folders
+
+    ichor/         the Python package: rules.py (kit rule values), template.py (the row template),
+                   pcells/ (KLayout PCells), build.py (GDS), lef.py (LEF)
+    cells/CELL/    CELL.cdl (schematic), CELL.py (layout source), CELL.v (model), one folder a cell
+    tech/          the ichor7t site, tracks and the OpenROAD flow platform
+    lef/ lib/      generated views, committed
+    benches/       SPICE benches
+    tb/            Icarus benches
+    signoff/       ichor.limits.toml (locked), ichor.toml, pending
+    tests/         pytest; tests/faults/ holds the planted-fault patches
+    docs/          datasheets and reports
+    build/         everything built: venv, GDS, LEF, sign-off output; never committed
+
+## Tools
+
+KLayout (and its Python module `klayout`, installed in the venv), Magic, netgen and ngspice, all from the
+machine; Python 3.11 (`python3`); GNU make. The IHP SG13G2 kit is read from `$PDK_ROOT/ihp-sg13g2`.
