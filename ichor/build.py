@@ -7,6 +7,7 @@ A cell source (cells/CELL/CELL.py) is plain Python that sets:
                 for none), a gate column "NAME:NET" (transistor column NAME, gate net NET), "|" a diffusion break
     METAL1      the Metal1 of each row (P2 P1 H L N2 N1), one token per column: a net, or "." for none
     FRAME       optional Frame parameters (sites, psd, ties) for the template's own cells
+    SPACE       optional {column: um} of space added before that column (for a pin's access via)
 
 Where a diffusion column's own net stands on one of its contact rows it gets a contact (VSS on N1 and VDD on
 P2 also a strap to the rail); where a gate column's net stands on row L or H it gets its gate contact there.
@@ -56,6 +57,7 @@ class Source:
         self.wn = float(g.get("WN", 0.0))
         self.wp = float(g.get("WP", 0.0))
         self.frame = dict(g.get("FRAME", {}))
+        self.space = {int(k): float(v) for k, v in g.get("SPACE", {}).items()}
         self.ports = ports_of(cdl, name)
         cols = g.get("COLUMNS", "").split()
         self.cols = []          # ("D", nnet, pnet) or ("G", name, net)
@@ -122,6 +124,7 @@ class Source:
                 clash = any(self.grid.get((c - 1, r)) and self.grid.get((c, r)) and self.grid[(c - 1, r)] != self.grid[(c, r)]
                             for r in range(len(ROWS)))
                 d = LANE if clash else T.gate_to_cont
+            d += self.space.get(c, 0.0)
             xs.append(r5(xs[-1] + d))
         return xs
 
@@ -367,6 +370,25 @@ class Built:
             # label on the pin's metal, at the node of its first access point's row nearest to it
             lx, ly_ = self._label_point(p, reg, pts[0])
             self.top.shapes(txt_l).insert(db.DText(p, db.DTrans(lx, ly_)))
+        self._distinct_tracks()
+
+    def _distinct_tracks(self):
+        """Every pin gets an access point on a Metal2 track of its own (a bipartite matching): two Via1 on one
+        Metal2 track 0.42 um apart leave their Metal2 pads closer than Mn.b, so a router can use only one."""
+        match = {}
+
+        def augment(p, seen):
+            for x in sorted({pt[0] for pt in self.access[p]}):
+                if x in seen:
+                    continue
+                seen.add(x)
+                if x not in match or augment(match[x], seen):
+                    match[x] = p
+                    return True
+            return False
+
+        for p in self.access:
+            require(augment(p, set()), "Mn.b", f"{self.src.name}: pin {p} has no Metal2 track of its own among the pins' access points")
 
     def _label_point(self, net, reg, pt):
         um = lambda v: int(round(v * 1000))

@@ -235,7 +235,9 @@ def derive(rule=None, tech=None):
     # pSD corner meets another across the edge) and the strip right of the hole is at least pSD.a wide.
     # Substrate tie: P+ Activ above the VSS rail in a pSD that stays inside the row, pSD.b/2 above the bottom
     # edge (a mirrored tap below keeps pSD.b) and at least pSD.j from the NFET gates of the mirrored row below.
-    t.nwell_side = r5(snap_up(max(0.0, (R["NW.a"] - t.site_w) / 2), g))
+    # NWell past the left and right sides: a lone one-site cell is NW.a wide, and a lone cell's PMOS Activ
+    # (activ_side from its side) keeps NW.c inside it; neighbours' NWell merges with it.
+    t.nwell_side = r5(snap_up(max(0.0, (R["NW.a"] - t.site_w) / 2, R["NW.c"] - t.activ_side), g))
     t.tap_sites = 2
     tap_w = t.tap_sites * t.site_w
     tie_h = r5(R["Cnt.a"] + 2 * R["Cnt.c"])
@@ -249,7 +251,6 @@ def derive(rule=None, tech=None):
     # NWell: NW.c above the tallest PMOS and NW.e above the NWell tie; every cell has it along its whole top
     # edge, so what crosses into the mirrored row above merges with that row's NWell.
     t.nwell_top = r5(max(t.row_h, t.pmos_top_max + R["NW.c"], nt_y1 + R["NW.e"]))
-    # NWell past the sides, so that a lone one-site cell is NW.a wide; neighbours' NWell merges with it
     t.tie_x_inset = R["NW.e"]
     psd_lo = r5(max(snap_up(R["pSD.b"] / 2, g), R["pSD.j"] - t.nmos_bot_min, R["pSD.d"] - t.nmos_bot_min))
     t.ptie_activ = (r5(psd_lo + R["pSD.c1"]), r5(psd_lo + R["pSD.c1"] + tie_h))
@@ -276,3 +277,79 @@ def derive(rule=None, tech=None):
 
 
 T = derive()
+
+
+EXPLAIN = {
+    "site_w": "site width = Metal2 pitch of the kit's technology LEF",
+    "row_h": "row height = 7 x Metal1 pitch",
+    "m1_tracks": "Metal1 tracks in a row, y = 0.42 k",
+    "m2_offset": "x of the first Metal2 track (half a pitch)",
+    "rail_w": "rail width: 2 (track 1 - Via1 Metal1 pad half height - M1.b) (design review D1)",
+    "gate_l": "gate length, Gat.a1 = Gat.a2",
+    "poly_end": "poly end from the row edge, Gat.b/2",
+    "nmos_bot_min": "lowest NMOS Activ edge, poly end + Gat.c",
+    "nmos_top": "highest NMOS Activ edge, nmos_bot_min + wn_max",
+    "wn_max": "widest NMOS (the NMOS width of the kit's sg13g2_inv_1)",
+    "pmos_bot": "lowest PMOS Activ edge with the middle gate-contact row, NWell edge + NW.c",
+    "pmos_top_max": "highest PMOS Activ edge: pSD.i below the pSD edge and Gat.c below the poly end",
+    "wp_max": "widest PMOS with the middle gate-contact row",
+    "gc_y": "middle gate-contact row = NWell edge, NW.d above the NMOS",
+    "levels": "Metal1 rows of a cell source (N1 and P2 keep M1.b plus the M1.c1 endcap from the rails)",
+    "pmos_bot_2row": "lowest PMOS Activ edge when gates are contacted on rows L and H (Cnt.e, Gat.d, Cnt.c)",
+    "gc_poly": "GatPoly pad around a gate contact, Cnt.a + 2 Cnt.d",
+    "cont_m1": "Metal1 over a contact with M1.c1 endcaps, Cnt.a + 2 M1.c1",
+    "nwell_bot": "NWell lower edge",
+    "nwell_top": "NWell upper edge: NW.c above the tallest PMOS, NW.e above the NWell tie",
+    "nwell_side": "NWell past the left and right sides: (NW.a - site)/2, and NW.c less activ_side",
+    "psd_bot": "pSD band lower edge (pSD.j to NFET gates, pSD.i to PFET gates)",
+    "psd_top": "pSD band upper edge: the top edge",
+    "activ_side": "Activ from the cell's sides: Act.b/2 and pSD.c (the tap's pSD hole)",
+    "poly_side": "GatPoly from the cell's sides, Gat.b/2",
+    "m1_side": "signal Metal1 from the cell's sides, M1.b/2 (design review D12)",
+    "cont_side": "Cont from the cell's sides, Cnt.b/2",
+    "ptie_activ": "substrate tie Activ (y0, y1) in cell tap",
+    "ptie_psd": "substrate tie pSD (y0, y1): pSD.b/2 and pSD.j inside the row, pSD.k in area",
+    "ntie_activ": "NWell tie Activ (y0, y1) in cell tap: pSD.a + pSD.d1 below the top edge",
+    "ntie_x": "NWell tie Activ (x0, x1) in cell tap: NW.e inside the NWell",
+    "psd_hole": "tap's pSD hole around the NWell tie (x1, y1), open to the left side",
+    "tie_x_inset": "substrate tie Activ from the tap's sides, NW.e",
+    "tie_psd_x_inset": "substrate tie pSD from the tap's sides, pSD.b/2",
+    "tap_sites": "width of cell tap in sites",
+    "tapcell_distance": "OpenROAD tapcell -distance: LU.a/LU.b along the row less the tie offset, one site spare (design review D2)",
+    "cont_pitch": "Cont pitch in a column, Cnt.a + Cnt.b",
+    "gate_to_cont": "gate centre to a diffusion contact's centre, L/2 + Cnt.f + Cnt.a/2",
+    "gate_pitch_bare": "gate pitch with no contact between, L + Gat.b",
+    "activ_past_cont": "Activ beyond a contact, Cnt.c",
+    "m1_pitch": "Metal1 pitch of the kit's technology LEF",
+    "m2_pitch": "Metal2 pitch of the kit's technology LEF",
+    "via_m1": "Metal1 pad of the access Via1 (Via1_XY of the kit's technology LEF)",
+    "via_cut": "Via1 cut of the access Via1",
+    "via_m2": "Metal2 pad of the access Via1",
+}
+
+
+def markdown(t=None):
+    t = t or T
+    lines = ["<!-- Generated by `python3 -m ichor.template > docs/template.md` from ichor/template.py and ichor/rules.py;",
+             "     do not edit. tests/test_docs.py holds it equal to a fresh run. -->",
+             "# ichor7t row template",
+             "",
+             "Every value below is derived by ichor/template.py from the kit rules quoted in ichor/rules.py (each with",
+             "its name and its section of \"SG13G2 Layout Rules\") and from the kit's technology LEF. Lengths in um,",
+             "y from the VSS rail's centre, x from the cell's left side.",
+             "",
+             "| value | um | derivation |",
+             "|---|---|---|"]
+    for k, v in t.as_dict().items():
+        if isinstance(v, float):
+            v = f"{v:g}"
+        elif isinstance(v, (list, tuple)):
+            v = ", ".join(f"{x:g}" for x in v)
+        elif isinstance(v, dict):
+            v = ", ".join(f"{a} {b:g}" for a, b in v.items())
+        lines.append(f"| {k} | {v} | {EXPLAIN.get(k, '')} |")
+    return "\n".join(lines) + "\n"
+
+
+if __name__ == "__main__":
+    print(markdown(), end="")

@@ -3,8 +3,6 @@ what moves when a rule value or the technology LEF changes in a copy, and inputs
 
 Numbers: rule values of "SG13G2 Layout Rules" as named in the comments; Metal1 pitch 0.42, Metal2 pitch 0.48 and
 the Via1_XY Metal1 pad 0.29 x 0.21 of the kit's technology LEF."""
-import math
-
 import pytest
 
 from ichor import rules, template
@@ -50,16 +48,43 @@ def test_poly_and_devices():
     assert T.nwell_bot == approx(1.01 + 0.31) == approx(1.32)   # NW.d
     assert T.gc_y == approx(1.32)
     assert T.pmos_bot == approx(1.32 + 0.31) == approx(1.63)    # NW.c
-    assert T.pmos_top_max == approx(2.94 - 0.09 - 0.18) == approx(2.67)
-    assert T.wp_max == approx(2.67 - 1.63) == approx(1.04)
+    # the lower of Gat.c below the poly end (2.94 - 0.09 - 0.18 = 2.67) and pSD.i below the pSD edge, which is
+    # the top edge (2.94 - 0.30 = 2.64)
+    assert T.psd_top == approx(2.94)
+    assert T.pmos_top_max == approx(min(2.94 - 0.09 - 0.18, 2.94 - 0.30)) == approx(2.64)
+    assert T.wp_max == approx(2.64 - 1.63) == approx(1.01)
     assert T.gc_poly == approx(0.16 + 2 * 0.07)           # Cnt.a + 2 Cnt.d
     assert T.cont_m1 == approx(0.16 + 2 * 0.05)           # Cnt.a + 2 M1.c1
 
 
+def test_metal1_levels():
+    # N1: rail half width + M1.b + M1.c1 endcap + Cnt.a/2 above the VSS rail's centre, snapped up
+    assert T.levels["N1"] == approx(0.27 / 2 + 0.18 + 0.05 + 0.08) == approx(0.445)
+    # N2, L, H, P1: Metal1 tracks 2 to 5
+    assert T.levels["N2"] == approx(0.84)
+    assert T.levels["L"] == approx(1.26)
+    assert T.levels["H"] == approx(1.68)
+    assert T.levels["P1"] == approx(2.10)
+    # P2: the lower of the mirror of N1 (2.94 - 0.445 = 2.495) and Cnt.c + Cnt.a/2 under the highest PMOS
+    # Activ edge (2.64 - 0.07 - 0.08 = 2.49), snapped down
+    assert T.levels["P2"] == approx(min(2.94 - 0.445, 2.64 - 0.07 - 0.08)) == approx(2.49)
+    assert list(T.levels) == ["N1", "N2", "L", "H", "P1", "P2"]
+
+
+def test_pmos_bottom_with_gate_contacts_on_two_rows():
+    # the greatest of: Cnt.e above a gate contact on H (1.68 + 0.08 + 0.14 = 1.90), Gat.d above its poly pad
+    # (1.68 + 0.15 + 0.07 = 1.90), Cnt.c below a contact on P1 (2.10 - 0.08 - 0.07 = 1.95)
+    assert T.pmos_bot_2row == approx(max(1.68 + 0.08 + 0.14, 1.68 + 0.15 + 0.07, 2.10 - 0.08 - 0.07)) == approx(1.95)
+
+
 def test_wells_and_implants():
     assert T.psd_bot == approx(1.32)
-    assert T.psd_top == approx(2.67 + 0.30) == approx(2.97)     # pSD.i above the tallest PMOS
-    assert T.nwell_top == approx(2.94 - 0.21 / 2 + 0.24) == approx(3.075)   # NWell tie top + NW.e
+    assert T.psd_top == approx(2.94)                              # the top edge
+    # the greatest of: the top edge (2.94), NW.c above the tallest PMOS (2.64 + 0.31 = 2.95), NW.e above the
+    # NWell tie (2.60 + 0.24 = 2.84)
+    assert T.nwell_top == approx(max(2.94, 2.64 + 0.31, 2.60 + 0.24)) == approx(2.95)
+    # the greater of (NW.a - site)/2 = 0.07 and NW.c - activ_side = 0.31 - 0.18 = 0.13
+    assert T.nwell_side == approx(max((0.62 - 0.48) / 2, 0.31 - 0.18)) == approx(0.13)
 
 
 def test_side_keepouts():
@@ -77,18 +102,29 @@ def test_diffusion_columns():
 
 
 def test_ties():
-    tie_h = 0.16 + 2 * 0.07                                        # Cnt.a + 2 Cnt.c
-    assert T.ptie_activ == (approx(0.0), approx(tie_h))
-    assert T.ntie_activ == (approx(2.94 - 0.21 / 2 - tie_h), approx(2.94 - 0.21 / 2))   # Act.b/2 from the top
-    assert T.ntie_activ == (approx(2.535), approx(2.835))
+    tie_h = 0.16 + 2 * 0.07                                        # Cnt.a + 2 Cnt.c = 0.30
+    assert T.tap_sites == 2
+    # NWell tie: its top pSD.a + pSD.d1 below the top edge (2.94 - 0.31 - 0.03 = 2.60), tie_h tall; NW.e inside
+    # the NWell, which reaches nwell_side past the left side (0.24 - 0.13 = 0.11); Act.d in area:
+    # 0.122 / 0.30 = 0.4067 -> 0.41 on the grid, wider than tie_h
+    assert T.ntie_activ == (approx(2.60 - tie_h), approx(2.94 - 0.31 - 0.03)) == (approx(2.30), approx(2.60))
+    assert T.ntie_x == (approx(0.24 - 0.13), approx(0.11 + 0.41)) == (approx(0.11), approx(0.52))
+    assert 0.405 * tie_h < 0.122 <= 0.41 * tie_h
+    # pSD hole around it, pSD.d1 beyond the tie's right and top edges; the strip right of it is
+    # 0.96 - 0.55 = 0.41 wide, at least pSD.a
+    assert T.psd_hole == (approx(0.52 + 0.03), approx(2.60 + 0.03)) == (approx(0.55), approx(2.63))
+    assert 2 * 0.48 - 0.55 >= 0.31
+    # substrate tie: its pSD starts at the greatest of pSD.b/2 (0.155), pSD.j - NMOS bottom (0.30 - 0.27 =
+    # 0.03) and pSD.d - NMOS bottom (0.18 - 0.27 = -0.09); the Activ pSD.c1 above that, tie_h tall
     assert T.tie_x_inset == approx(0.24)                           # NW.e
     assert T.tie_psd_x_inset == approx(0.31 / 2)                   # pSD.b/2, 0.155 is on the 0.005 grid
-    assert T.tap_sites == 2
-    # pSD of the substrate tie: down to pSD.d from the mirrored row's NMOS, up to pSD.c1 above the tie or
-    # enough for pSD.k, whichever is higher
+    assert T.ptie_activ == (approx(0.155 + 0.03), approx(0.185 + tie_h)) == (approx(0.185), approx(0.485))
+    # its pSD reaches up to the greater of pSD.c1 above the Activ (0.515) and what pSD.k needs over a width of
+    # 0.96 - 2 x 0.155 = 0.65: 0.155 + 0.25 / 0.65 = 0.5396 -> 0.54
     psd_w = 2 * 0.48 - 2 * 0.155
-    assert -0.09 + 0.25 / psd_w < 0.30 + 0.03
-    assert T.ptie_psd == (approx(-(0.27 - 0.18)), approx(0.30 + 0.03))
+    assert 0.155 + 0.25 / psd_w > 0.485 + 0.03
+    assert T.ptie_psd == (approx(0.155), approx(0.54))
+    assert psd_w * (0.54 - 0.155) >= 0.25 > psd_w * (0.535 - 0.155)
 
 
 def lu_distance(lu, dy, tie_w, site):
@@ -102,13 +138,14 @@ def lu_distance(lu, dy, tie_w, site):
 
 def test_tapcell_distance_design_review_d2():
     # Inner-row taps come at twice -distance, so an Activ midway lies -distance from a tap's origin and
-    # -distance - tie_w/2 from its tie; one site more for tapcell's snapping. dy: PMOS Activ bottom to the
-    # NWell tie bottom.
-    tie_w = 2 * 0.48 - 2 * 0.24            # 0.48
-    dy = 2.535 - 1.63                      # 0.905
+    # -distance - tie_w/2 from its tie; one site more for tapcell's snapping. tie_w: the narrower tie, the
+    # NWell tie (0.41; the substrate tie is 2 x 0.48 - 2 x 0.24 = 0.48). dy: PMOS Activ bottom to the NWell
+    # tie bottom.
+    tie_w = min(2 * 0.48 - 2 * 0.24, 0.41)     # 0.41
+    dy = 2.30 - 1.63                           # 0.67
     assert lu_distance(20.0, dy, tie_w, 0.48) == approx(41 * 0.48)
-    assert (19.68 - 0.24 + 0.48) ** 2 + 0.905 ** 2 <= 20.0 ** 2      # 397.6
-    assert (20.16 - 0.24 + 0.48) ** 2 > 20.0 ** 2                     # 416.2
+    assert (19.68 - 0.205 + 0.48) ** 2 + 0.67 ** 2 <= 20.0 ** 2      # 398.6
+    assert (20.16 - 0.205 + 0.48) ** 2 > 20.0 ** 2                    # 417.6
     assert T.tapcell_distance == approx(19.68)
 
 
@@ -141,7 +178,7 @@ def test_nwd_moves_nwell_gc_and_pmos():
     assert t.gc_y == approx(1.36)
     assert t.psd_bot == approx(1.36)
     assert t.pmos_bot == approx(1.36 + 0.31) == approx(1.67)
-    assert t.wp_max == approx(2.67 - 1.67)
+    assert t.wp_max == approx(2.64 - 1.67) == approx(0.97)
     assert t.nmos_top == approx(1.01)
 
 
@@ -150,10 +187,104 @@ def test_gatb_moves_poly_end_and_nmos_bottom():
     assert t.poly_end == approx(0.20 / 2)
     assert t.nmos_bot_min == approx(0.10 + 0.18)
     assert t.nmos_top == approx(0.28 + 0.74)
-    assert t.pmos_top_max == approx(2.94 - 0.10 - 0.18)
+    # the poly end's limit (2.94 - 0.10 - 0.18 = 2.66) is still above pSD.i's (2.64)
+    assert t.pmos_top_max == approx(2.64)
     assert t.gate_pitch_bare == approx(0.13 + 0.20)
     # Gat.b/2 off the grid is snapped up: 0.185/2 = 0.0925 -> 0.095
     assert template.derive(rule_copy({"Gat.b": 0.185})).poly_end == approx(0.095)
+
+
+def test_gatb_moves_pmos_top_where_the_poly_end_limits_it():
+    # pSD.i 0.25 lifts pSD.i's limit to 2.69, so the poly end's counts: 2.94 - 0.10 - 0.18 = 2.66
+    t = template.derive(rule_copy({"Gat.b": 0.20, "pSD.i": 0.25}))
+    assert t.pmos_top_max == approx(2.66)
+
+
+def test_gatb_at_the_n1_limit_derives_and_one_step_past_raises():
+    # N1 contact bottom: 0.445 - 0.08 - 0.07 = 0.295. Gat.b 0.23: NMOS bottom 0.115 + 0.18 = 0.295, at the limit
+    t = template.derive(rule_copy({"Gat.b": 0.23}))
+    assert t.poly_end == approx(0.115)
+    assert t.nmos_bot_min == approx(0.295)
+    assert t.levels["N1"] == approx(0.445)
+    # Gat.b 0.24: NMOS bottom 0.12 + 0.18 = 0.30, above the N1 contact's Activ edge
+    with pytest.raises(AssertionError, match=r"Cnt\.c") as e:
+        template.derive(rule_copy({"Gat.b": 0.24}))
+    assert "N1" in str(e.value)
+
+
+def test_pmos_top_takes_the_lower_limit_in_either_order():
+    assert T.pmos_top_max == approx(2.94 - 0.30)                            # pSD.i's 2.64 < the poly end's 2.67
+    t = template.derive(rule_copy({"pSD.i": 0.25}))
+    assert t.pmos_top_max == approx(2.94 - 0.09 - 0.18) == approx(2.67)     # the poly end's 2.67 < pSD.i's 2.69
+
+
+def test_p2_takes_the_lower_limit_in_either_order():
+    assert T.levels["P2"] == approx(2.49)                  # the PMOS Activ's 2.49 < the mirror of N1, 2.495
+    # pSD.i 0.25: PMOS top 2.67, its limit 2.67 - 0.15 = 2.52 > 2.495
+    assert template.derive(rule_copy({"pSD.i": 0.25})).levels["P2"] == approx(2.94 - 0.445) == approx(2.495)
+
+
+def test_n1_snaps_up_and_p2_snaps_down():
+    # M1.b 0.183: rail 0.26, edge 0.13 + 0.183 + 0.05 + 0.08 = 0.443 -> N1 0.445; P2 2.94 - 0.443 = 2.497 ->
+    # 2.495 (pSD.i 0.25 so that the mirror of N1 is the lower limit of P2)
+    t = template.derive(rule_copy({"M1.b": 0.183, "pSD.i": 0.25}))
+    assert t.rail_w == approx(0.26)
+    assert t.levels["N1"] == approx(0.445)
+    assert t.levels["P2"] == approx(2.495)
+
+
+@pytest.mark.parametrize("changed,expected", [
+    ({"Cnt.e": 0.20}, 1.68 + 0.08 + 0.20),               # 1.96: Cnt.e above the H contact
+    ({"Gat.d": 0.14}, 1.68 + 0.15 + 0.14),               # 1.97: Gat.d above the H poly pad
+    ({"Cnt.d": 0.15}, 1.68 + (0.16 + 0.30) / 2 + 0.07),  # 1.98: a larger poly pad
+    ({}, 2.10 - 0.08 - 0.07),                            # 1.95: Cnt.c below the P1 contact
+    ({"Cnt.c": 0.06}, 2.10 - 0.08 - 0.06),               # 1.96: the P1 term moves with Cnt.c
+])
+def test_pmos_bot_2row_takes_the_greatest_term(changed, expected):
+    assert template.derive(rule_copy(changed)).pmos_bot_2row == approx(expected)
+
+
+def test_nwell_side_takes_the_greater_term():
+    # (NW.a - site) / 2 wins when NW.a is 0.80: 0.16 > NW.c - activ_side = 0.13
+    assert template.derive(rule_copy({"NW.a": 0.80})).nwell_side == approx(0.16)
+    # NW.c - activ_side wins at the kit's values (0.13 > 0.07), and moves with NW.c: 0.35 - 0.18 = 0.17
+    assert template.derive(rule_copy({"NW.c": 0.35})).nwell_side == approx(0.17)
+    # (NW.a - site) / 2 snapped up: NW.a 0.895 -> 0.2075 -> 0.21 > 0.13
+    assert template.derive(rule_copy({"NW.a": 0.895})).nwell_side == approx(0.21)
+
+
+def test_nwell_top_takes_the_greatest_term():
+    assert T.nwell_top == approx(2.64 + 0.31)                                   # the PMOS term, 2.95
+    # pSD.a 0.15 lifts the NWell tie: its top 2.94 - 0.15 - 0.03 = 2.76, + NW.e = 3.00 > 2.95
+    assert template.derive(rule_copy({"pSD.a": 0.15})).nwell_top == approx(3.00)
+    # pSD.i 0.25: PMOS top 2.67 + 0.31 = 2.98
+    assert template.derive(rule_copy({"pSD.i": 0.25})).nwell_top == approx(2.98)
+
+
+@pytest.mark.parametrize("changed,lo", [
+    ({}, 0.155),                                    # pSD.b/2
+    ({"pSD.d": 0.45}, 0.45 - 0.27),                 # pSD.d - NMOS bottom, 0.18
+    ({"Gat.c": 0.10, "pSD.b": 0.20}, 0.30 - 0.19),  # pSD.j - NMOS bottom (0.09 + 0.10), 0.11
+])
+def test_substrate_tie_psd_bottom_takes_the_greatest_term(changed, lo):
+    t = template.derive(rule_copy(changed))
+    assert t.ptie_psd[0] == approx(lo)
+    assert t.ptie_activ[0] == approx(lo + 0.03)
+
+
+def test_substrate_tie_psd_top_takes_the_greater_term():
+    assert T.ptie_psd[1] == approx(0.54)                                        # pSD.k's term
+    # pSD.k 0.20: 0.155 + 0.20 / 0.65 = 0.463 -> 0.465 < pSD.c1 above the Activ, 0.515
+    assert template.derive(rule_copy({"pSD.k": 0.20})).ptie_psd[1] == approx(0.485 + 0.03)
+
+
+def test_nwell_tie_width_takes_the_greater_term():
+    assert T.ntie_x[1] - T.ntie_x[0] == approx(0.41)                           # Act.d's term
+    # Act.d 0.08: 0.08 / 0.30 = 0.267 < tie_h, 0.30; the narrower tie moves tapcell -distance:
+    # sqrt(20^2 - 0.67^2) + 0.15 - 0.48 = 19.659 -> 40 sites
+    t = template.derive(rule_copy({"Act.d": 0.08}))
+    assert t.ntie_x == (approx(0.11), approx(0.41))
+    assert t.tapcell_distance == approx(lu_distance(20.0, 0.67, 0.30, 0.48)) == approx(40 * 0.48)
 
 
 def test_activ_side_takes_the_greater_of_act_b_half_and_psd_c():
@@ -165,15 +296,15 @@ def test_activ_side_takes_the_greater_of_act_b_half_and_psd_c():
 def test_smaller_latch_up_rule_moves_tapcell_distance_down(changed):
     # the smaller of LU.a and LU.b counts, in either order
     t = template.derive(rule_copy(changed))
-    assert t.tapcell_distance == approx(lu_distance(15.0, 0.905, 0.48, 0.48)) == approx(30 * 0.48)
-    assert (14.40 - 0.24 + 0.48) ** 2 + 0.905 ** 2 <= 15.0 ** 2
-    assert (14.88 - 0.24 + 0.48) ** 2 > 15.0 ** 2
+    assert t.tapcell_distance == approx(lu_distance(15.0, 0.67, 0.41, 0.48)) == approx(30 * 0.48)
+    assert (14.40 - 0.205 + 0.48) ** 2 + 0.67 ** 2 <= 15.0 ** 2
+    assert (14.88 - 0.205 + 0.48) ** 2 > 15.0 ** 2
 
 
 def test_nwd_moves_tapcell_dy():
-    # NW.d 0.35: dy = 2.535 - 1.67 = 0.865
+    # NW.d 0.35: dy = 2.30 - 1.67 = 0.63
     t = template.derive(rule_copy({"NW.d": 0.35}))
-    assert t.tapcell_distance == approx(lu_distance(20.0, 2.535 - 1.67, 0.48, 0.48))
+    assert t.tapcell_distance == approx(lu_distance(20.0, 2.30 - 1.67, 0.41, 0.48))
 
 
 def tech_with_via_m1(rect):
@@ -198,6 +329,30 @@ def test_pitches_move_row_and_site():
     assert t.site_w == approx(0.50)
     assert t.m2_offset == approx(0.25)
     assert t.rail_w == approx(2 * (0.40 - 0.105 - 0.18))
+
+
+# -- rule sets the template refuses: one grid step inside each limit derives, one step past raises ------------
+
+@pytest.mark.parametrize("name,inside,past,why", [
+    # gate-contact row at the NWell edge: min(NW.d, NW.c) - Cnt.a/2 = 0.31 - 0.08 = 0.23
+    ("Cnt.e", 0.23, 0.235, "gate contact"),
+    # min(NW.d, NW.c) - gate pad/2 = 0.31 - 0.15 = 0.16
+    ("Gat.d", 0.16, 0.165, "gate pad"),
+    # pSD.i <= pmos_bot - psd_bot = NW.c = 0.31
+    ("pSD.i", 0.31, 0.315, "PFET"),
+    # pSD.j <= psd_bot - nmos_top = NW.d = 0.31
+    ("pSD.j", 0.31, 0.315, "NFET"),
+    # tap width - hole: 0.96 - 0.55 = 0.41
+    ("pSD.a", 0.41, 0.415, "hole"),
+    # substrate tie Activ (0.96 - 2 NW.e) x 0.30 >= 0.122: NW.e 0.275 gives 0.123, 0.28 gives 0.120
+    ("NW.e", 0.275, 0.28, "tie Activ"),
+])
+def test_a_limit_of_the_template(name, inside, past, why):
+    template.derive(rule_copy({name: inside}))
+    rule = "Act.d" if name == "NW.e" else name
+    with pytest.raises(AssertionError, match="^" + rule.replace(".", r"\.")) as e:
+        template.derive(rule_copy({name: past}))
+    assert why in str(e.value)
 
 
 # -- inputs that must fail ------------------------------------------------------------------------------------

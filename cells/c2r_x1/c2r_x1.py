@@ -4,11 +4,14 @@ State node n = NOT(A.B + (A+B).Q), Q = NOT n (the output inverter); the (A+B).Q 
 mirror are the keeper that holds n while A and B differ. RESET_B = 0 pulls n up and cuts the pull-down foot F.
 NMOS: n -A2- y -B2- n -B1- x -A1- F | y -Q1- F -R- VSS -N- Q
 PMOS: VDD -A2- yp -B2- VDD -B1- xp -A1- n | yp -Q1- n -R- VDD -N- Q
-The column order and the Metal1 rows were found with a search over gate orders and a router on the
-cell-source grid (notes in docs/cells.md); the layout here is written out in full.
+The column order and the Metal1 rows come from tools/plan_cell.py (a search over gate orders with a router on
+the cell-source grid); RESET_B's pin is widened along row H and column 14 moved right so that it has
+access vias on two Metal2 tracks.
 """
 WN = 0.74
 WP = 0.69
+
+SPACE = {14: 0.06}
 
 COLUMNS = "n/VDD A2:A y/yp B2:B n/VDD B1:B x/xp A1:A F/n | y/yp Q1:Q F/n R:RESET_B VSS/VDD N:n Q/Q"
 

@@ -1,0 +1,43 @@
+"""The builder's check that every pin has an access point on a Metal2 track of its own (rule Mn.b: two Via1
+on one Metal2 track 0.42 um apart leave their Metal2 pads 0.13 um apart, under Mn.b 0.21)."""
+import types
+
+import pytest
+
+from ichor.build import Built
+from ichor.pcells.common import RuleError
+
+
+def check(access):
+    b = types.SimpleNamespace(access=access, src=types.SimpleNamespace(name="t"))
+    Built._distinct_tracks(b)
+
+
+def pts(*xs, y=1.26):
+    return [(x, y) for x in xs]
+
+
+def test_two_pins_on_one_track_fail():
+    with pytest.raises(RuleError, match="^Mn.b"):
+        check({"A": pts(1.2), "B": pts(1.2, y=1.68)})
+
+
+@pytest.mark.parametrize("order", [("A", "B"), ("B", "A")])
+def test_a_pin_with_a_second_track_gives_way_in_either_order(order):
+    access = {"A": pts(1.2, 1.68), "B": pts(1.2)}
+    check({k: access[k] for k in order})
+
+
+def test_three_pins_on_two_tracks_fail():
+    with pytest.raises(RuleError, match="pin"):
+        check({"A": pts(1.2, 1.68), "B": pts(1.2, 1.68), "C": pts(1.68, 1.2)})
+
+
+def test_a_chain_of_swaps_is_found():
+    # C takes 2.16 only after B moves from 1.68 to 2.16 and A from 1.2 to 1.68
+    check({"A": pts(1.2, 1.68), "B": pts(1.68, 2.16), "C": pts(1.2)})
+
+
+def test_a_pin_with_no_access_point_fails():
+    with pytest.raises(RuleError):
+        check({"A": [], "B": pts(1.2)})

@@ -1,0 +1,409 @@
+"""Tests of ichor/build.py: the cells of cells/ build into a temporary folder with the JSON that the flow reads,
+a small inverter source written here builds, and sources that each break one rule stop with that rule's name
+and write nothing; garbled sources and schematics fail.
+
+The inverter (ports A, Y, VDD, VSS) is three columns: diffusion Y/Y, gate I with net A, diffusion VSS/VDD. Its
+Metal1 rows were found by trying the builder; two of its choices follow from the ichor7t tracks:
+  - Y also runs along row N1 over the gate column, so that the gate column is a lane (Cnt.a + M1.b) away from
+    the VSS/VDD column as well as from the Y column: the columns then sit at x = 0.38, 0.72 and 1.06 in a
+    three-site cell, and the Metal2 tracks at x = 0.24 and 1.20 reach Y's and A's Metal1;
+  - with N1 ". . VSS" instead, the gate column is only a gate-to-contact step (0.255) from the VSS/VDD column,
+    the columns sit at x = 0.42, 0.76 and 1.015, A's Metal1 ends at 1.095, short of the cut of a Via1 on the
+    track at 1.20, and pin A has no access point (V1.c): the test of V1.c below uses that source.
+Limits that come from the row template (widest NMOS, the P2 contact's enclosure) are read from ichor.template.T,
+whose own values tests/test_template.py works out from the rule values.
+"""
+import json
+import os
+
+import klayout.db as db
+import pytest
+
+from ichor import build
+from ichor.build import Built, Source, build_one
+from ichor.pcells.common import RuleError
+from ichor.template import T, LAYERS, r5
+
+R = T.rule
+REAL_CELLS = ("c2r_x1", "tap", "fill1")
+RAILS = ("VDD", "VSS")
+
+
+def approx(v):
+    return pytest.approx(v, abs=1e-9)
+
+
+def cdl_ports(path, name):
+    """The port names on the .SUBCKT line of a CDL, read here without ichor.build."""
+    for line in open(path):
+        f = line.split()
+        if len(f) >= 2 and f[0].upper() == ".SUBCKT" and f[1] == name:
+            return f[2:]
+    raise AssertionError(f"{path}: no .SUBCKT {name}")
+
+
+# -- the cells of cells/ ---------------------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    out = tmp_path_factory.mktemp("gds")
+    for name in REAL_CELLS:
+        build_one(name, out_dir=str(out))
+    return out
+
+
+def test_the_three_cells_are_sources():
+    assert set(REAL_CELLS) <= set(build.all_cells())
+
+
+@pytest.mark.parametrize("name", REAL_CELLS)
+def test_cell_builds_with_its_json(built, name):
+    gds = built / f"{name}.gds"
+    assert gds.is_file()
+    ly = db.Layout()
+    ly.read(str(gds))
+    assert [c.name for c in ly.top_cells()] == [name]
+    info = json.loads((built / f"{name}.json").read_text())
+    assert info["cell"] == name
+    assert isinstance(info["sites"], int) and info["sites"] >= 1
+    assert info["width_um"] == approx(info["sites"] * 0.48)
+    assert info["height_um"] == approx(2.94)
+    assert info["area_um2"] == approx(info["width_um"] * 2.94)
+    # ports in the order of the CDL's .SUBCKT line
+    cdl = os.path.join(build.ROOT, "cells", name, f"{name}.cdl")
+    assert info["ports"] == cdl_ports(cdl, name)
+    # the PR boundary is the cell: width x row height from the origin
+    pr = db.Region(ly.top_cells()[0].begin_shapes_rec(ly.layer(*LAYERS["prBoundary"])))
+    assert pr.bbox() == db.Box(0, 0, round(info["width_um"] * 1000), 2940)
+
+
+@pytest.mark.parametrize("name", REAL_CELLS)
+def test_every_signal_pin_has_access_points_on_the_tracks(built, name):
+    info = json.loads((built / f"{name}.json").read_text())
+    signal = [p for p in info["ports"] if p not in RAILS]
+    assert sorted(info["access"]) == sorted(signal)
+    xs = [r5(0.24 + j * 0.48) for j in range(info["sites"])]         # Metal2 tracks, half a site in
+    ys = [r5(k * 0.42) for k in range(1, 7)]                          # Metal1 tracks inside the row
+    for p in signal:
+        assert len(info["access"][p]) >= 1, p
+        for x, y in info["access"][p]:
+            assert x in [approx(v) for v in xs] and y in [approx(v) for v in ys], (p, x, y)
+
+
+def test_c2r_x1_area(built):
+    info = json.loads((built / "c2r_x1.json").read_text())
+    assert info["area_um2"] == approx(info["sites"] * 0.48 * 2.94)
+    assert set(info["access"]) == {"A", "B", "RESET_B", "Q"}
+
+
+def test_template_cells_keep_their_widths(built):
+    assert json.loads((built / "tap.json").read_text())["sites"] == T.tap_sites
+    assert json.loads((built / "fill1.json").read_text())["sites"] == 1
+
+
+# -- a small inverter source, and sources that break one rule each --------------------------------------------
+
+CDL = """\
+* inv: test inverter for tests/test_build.py (ICHOR ichor7t, IHP SG13G2)
+.SUBCKT inv A Y VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+MN Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+MP Y A VDD VDD sg13_lv_pmos w=0.72u l=0.13u
+.ENDS inv
+"""
+
+COLUMNS = "Y/Y I:A VSS/VDD"
+ROWS = {
+    "P2": ".  .  VDD",
+    "P1": "Y  .  .",
+    "H":  "Y  .  .",
+    "L":  "Y  A  A",
+    "N2": "Y  .  .",
+    "N1": "Y  Y  VSS",
+}
+
+
+def source_text(wn=0.74, wp=0.72, columns=COLUMNS, rows=None, frame=None):
+    r = dict(ROWS)
+    r.update(rows or {})
+    lines = [f"WN = {wn!r}", f"WP = {wp!r}", f"COLUMNS = {columns!r}", "METAL1 = {"]
+    lines += [f"    {k!r}: {v!r}," for k, v in r.items()]
+    lines.append("}")
+    if frame is not None:
+        lines.append(f"FRAME = {frame!r}")
+    return "\n".join(lines) + "\n"
+
+
+def mirrored(rows, columns):
+    """The same source drawn right to left."""
+    r = dict(ROWS)
+    r.update(rows or {})
+    return {k: " ".join(v.split()[::-1]) for k, v in r.items()}, " ".join(columns.split()[::-1])
+
+
+def write_source(tmp_path, text, cdl=CDL, name="inv"):
+    d = tmp_path / "src"
+    d.mkdir()
+    (d / f"{name}.py").write_text(text)
+    (d / f"{name}.cdl").write_text(cdl)
+    return Source(name, path=str(d / f"{name}.py"), cdl=str(d / f"{name}.cdl"))
+
+
+def build_inv(tmp_path, cdl=CDL, **kw):
+    """Builds the inverter with the given changes into tmp_path/out; returns the Built and the folder."""
+    out = tmp_path / "out"
+    b = Built(write_source(tmp_path, source_text(**kw), cdl=cdl)).build()
+    b.write(str(out))
+    return b, out
+
+
+def refused(tmp_path, rule, cdl=CDL, **kw):
+    """The source with the given changes stops with RuleError for rule, and nothing is written."""
+    out = tmp_path / "out"
+    out.mkdir()
+    with pytest.raises(RuleError) as e:
+        Built(write_source(tmp_path, source_text(**kw), cdl=cdl)).build().write(str(out))
+    assert e.value.rule == rule
+    assert str(e.value).startswith(rule + ":"), str(e.value)
+    assert list(out.iterdir()) == []
+    assert sorted(p.name for p in (tmp_path / "src").iterdir()) == ["inv.cdl", "inv.py"]
+    return str(e.value)
+
+
+def test_the_inverter_builds(tmp_path):
+    b, out = build_inv(tmp_path)
+    assert sorted(p.name for p in out.iterdir()) == ["inv.gds", "inv.json"]
+    info = json.loads((out / "inv.json").read_text())
+    assert info["sites"] == 3
+    assert info["width_um"] == approx(1.44)
+    assert info["area_um2"] == approx(1.44 * 2.94)
+    assert info["ports"] == ["A", "Y", "VDD", "VSS"]
+    assert b.xs == [approx(0.38), approx(0.72), approx(1.06)]
+    assert info["access"]["A"] == [[approx(1.20), approx(1.26)]]
+    assert [approx(0.24), approx(1.26)] in [[approx(x), approx(y)] for x, y in info["access"]["Y"]]
+
+
+def test_a_pin_wire_on_the_first_column_keeps_off_the_side(tmp_path):
+    # Y's Metal1 runs up the first column, which sits at least SIDE from the left side; its metal is a
+    # contact (Cnt.a) wide, so it keeps SIDE - Cnt.a/2 from the side, more than M1.b/2
+    b, _ = build_inv(tmp_path)
+    assert build.SIDE == approx(0.18 + 0.07 + 0.08)             # max(Act.b/2, pSD.c) + Cnt.c + Cnt.a/2
+    assert b.xs[0] >= build.SIDE - 1e-9
+    left = min(box.left for box in b.m1["Y"])
+    assert left == approx(b.xs[0] - 0.08)
+    assert left >= build.SIDE - 0.08 - 1e-9
+    assert build.SIDE - 0.08 > T.m1_side
+
+
+def test_the_mirrored_inverter_builds(tmp_path):
+    rows, cols = mirrored(None, COLUMNS)
+    b, _ = build_inv(tmp_path, columns=cols, rows=rows)
+    assert b.access["A"] == [(approx(0.24), approx(1.26))]
+
+
+# widest NMOS: the template's (0.74) builds, one grid step more is NW.d
+
+def test_wn_above_the_rows_maximum_is_nw_d(tmp_path):
+    assert T.wn_max == approx(0.74)
+    msg = refused(tmp_path, "NW.d", wn=r5(T.wn_max + R["grid"]))
+    assert "0.745" in msg
+
+
+def test_wn_off_the_grid_is_grid(tmp_path):
+    refused(tmp_path, "grid", wn=0.742)
+
+
+# narrowest device: Act.a. A contact on N1 needs 0.325 um of NMOS, so this source has none on the NMOS side
+# (column Y/Y keeps its NMOS without a contact, the right column is -/VDD), and Y reaches row P2 over the gate
+# column to keep the lane there.
+ACT_ROWS = {"P2": "Y  Y  VDD", "N2": ".  .  .", "N1": ".  .  ."}
+ACT_COLUMNS = "Y/Y I:A -/VDD"
+
+
+def test_wn_just_under_act_a_is_refused(tmp_path):
+    msg = refused(tmp_path, "Act.a", wn=0.145, columns=ACT_COLUMNS, rows=ACT_ROWS)
+    assert "0.145" in msg
+
+
+def test_wn_at_act_a_builds(tmp_path):
+    assert R["Act.a"] == approx(0.15)
+    b, out = build_inv(tmp_path, wn=0.15, columns=ACT_COLUMNS, rows=ACT_ROWS)
+    assert (out / "inv.gds").is_file()
+    assert b.access["A"] and b.access["Y"]
+
+
+# gate contacts: the gate's net on exactly one of rows L and H
+
+def test_a_gate_whose_net_is_on_neither_l_nor_h_is_cnt_d(tmp_path):
+    msg = refused(tmp_path, "Cnt.d", columns="Y/Y I:B VSS/VDD")
+    assert "net B" in msg
+
+
+def test_a_gate_whose_net_is_on_both_l_and_h_is_cnt_d(tmp_path):
+    refused(tmp_path, "Cnt.d", rows={"H": "Y  A  ."})
+
+
+# Metal1 of two nets
+
+def test_two_nets_metal1_touching_is_m1_b(tmp_path):
+    # the tap's NWell tie Metal1 (VDD, from y = 2.32 up to the rail over x = 0.245..0.505) and a Y contact on
+    # row P2 in the first column (x = 0.30..0.46, y up to 2.62) overlap
+    msg = refused(tmp_path, "M1.b", frame={"ties": True}, rows={"P2": "Y  .  VDD"})
+    assert "VDD and Y touch" in msg
+
+
+def test_two_nets_metal1_closer_than_m1_b_is_m1_b(tmp_path):
+    # the same tie Metal1 and Y's P1 contact (top 2.23) are 0.09 apart
+    msg = refused(tmp_path, "M1.b", frame={"ties": True})
+    assert "VDD and Y closer than M1.b" in msg
+
+
+def test_two_gate_pads_side_by_side_are_m1_b(tmp_path):
+    # two gates with no diffusion between sit a gate pitch (0.31) apart: their contact pads are 0.15 apart
+    cdl = CDL.replace(".SUBCKT inv A Y", ".SUBCKT inv A B Y")
+    msg = refused(tmp_path, "M1.b", cdl=cdl, columns="Y/Y I:A J:B VSS/VDD",
+                  rows={"P2": ". . . VDD", "P1": "Y . . .", "H": "Y . . .", "L": "Y A B B",
+                        "N2": "Y . . .", "N1": "Y Y Y VSS"})
+    assert "A and B closer than M1.b" in msg
+
+
+def test_a_rail_net_off_a_rail_contact_is_m1_b(tmp_path):
+    refused(tmp_path, "M1.b", rows={"N2": "Y  .  VSS"})
+
+
+# runs of Activ
+
+def test_a_gate_at_the_end_of_a_run_is_act_c(tmp_path):
+    refused(tmp_path, "Act.c", columns="Y/Y VSS/VDD I:A")
+
+
+def test_a_gate_at_the_start_of_a_run_is_act_c(tmp_path):
+    refused(tmp_path, "Act.c", columns="I:A Y/Y VSS/VDD")
+
+
+def test_two_diffusion_columns_without_a_gate_are_act_b(tmp_path):
+    refused(tmp_path, "Act.b", columns="Y/Y VSS/VDD",
+            rows={"P2": ". VDD", "P1": "Y .", "H": "Y .", "L": "Y .", "N2": "Y .", "N1": "Y VSS"})
+
+
+def test_a_break_after_a_gate_is_act_b(tmp_path):
+    refused(tmp_path, "Act.b", columns="Y/Y I:A | VSS/VDD")
+
+
+# contacts on the Activ: Cnt.c. The P2 contact (VDD's) needs the PMOS Activ to reach Cnt.c below it.
+
+def p2_wp_min():
+    return r5(T.pmos_top_max - (T.levels["P2"] - R["Cnt.a"] / 2 - R["Cnt.c"]))
+
+
+def test_a_pmos_contact_on_p2_with_wp_too_small_is_cnt_c(tmp_path):
+    # drawn right to left, VDD's column (the P2 contact) is the first the builder places
+    rows, cols = mirrored(None, COLUMNS)
+    msg = refused(tmp_path, "Cnt.c", columns=cols, rows=rows, wp=r5(p2_wp_min() - R["grid"]))
+    assert "contact on P2" in msg
+
+
+def test_a_p2_contact_at_its_wp_limit_builds(tmp_path):
+    # the same with Y's PMOS contact (P1, which needs more) taken out, at the P2 limit and one step under
+    assert p2_wp_min() == approx(2.64 - (2.49 - 0.08 - 0.07)) == approx(0.30)
+    rows, cols = mirrored({"P1": ".  .  ."}, COLUMNS)
+    build_inv(tmp_path, columns=cols, rows=rows, wp=p2_wp_min())
+
+
+def test_the_p2_contact_one_step_under_its_wp_limit_is_cnt_c(tmp_path):
+    rows, cols = mirrored({"P1": ".  .  ."}, COLUMNS)
+    msg = refused(tmp_path, "Cnt.c", columns=cols, rows=rows, wp=r5(p2_wp_min() - R["grid"]))
+    assert "contact on P2" in msg
+
+
+def n2_wn_min():
+    # N2 needs nmos_bot_min + WN >= N2 + Cnt.a/2 + Cnt.c
+    return r5(T.levels["N2"] + R["Cnt.a"] / 2 + R["Cnt.c"] - T.nmos_bot_min)
+
+
+def test_an_n2_contact_at_its_wn_limit_builds(tmp_path):
+    assert n2_wn_min() == approx(0.84 + 0.08 + 0.07 - 0.27) == approx(0.72)
+    build_inv(tmp_path, wn=n2_wn_min())
+
+
+def test_an_nmos_contact_on_n2_with_wn_too_small_is_cnt_c(tmp_path):
+    msg = refused(tmp_path, "Cnt.c", wn=r5(n2_wn_min() - R["grid"]))
+    assert "contact on N2" in msg
+
+
+# loose Metal1
+
+def test_a_lone_metal1_node_is_m1_d(tmp_path):
+    msg = refused(tmp_path, "M1.d", rows={"H": "Y  .  Y"})
+    assert "lone Metal1 of Y at column 2 row H" in msg
+
+
+def test_a_gate_pad_with_no_wire_is_under_m1_d(tmp_path):
+    # the gate's Metal1 pad alone is 0.16 x 0.26 = 0.042 um2
+    msg = refused(tmp_path, "M1.d", rows={"L": "Y  A  ."})
+    assert "smaller than M1.d" in msg
+
+
+# pins
+
+def test_an_input_pin_off_every_metal2_track_has_no_access_point(tmp_path):
+    first = tmp_path / "positions"
+    first.mkdir()
+    b = Built(write_source(first, source_text(rows={"N1": ".  .  VSS"})))
+    with pytest.raises(RuleError):
+        b.build()
+    assert b.xs == [approx(0.42), approx(0.76), approx(1.015)]
+    msg = refused(tmp_path, "V1.c", rows={"N1": ".  .  VSS"})
+    assert "pin A" in msg
+
+
+def test_a_port_with_no_metal1_is_refused(tmp_path):
+    refused(tmp_path, "Cnt.h", cdl=CDL.replace(".SUBCKT inv A Y", ".SUBCKT inv A Y Z"))
+
+
+# -- garbled sources and schematics --------------------------------------------------------------------------
+
+def garbled(tmp_path, text, cdl=CDL):
+    out = tmp_path / "out"
+    out.mkdir()
+    with pytest.raises(ValueError) as e:
+        Built(write_source(tmp_path, text, cdl=cdl)).build().write(str(out))
+    assert not isinstance(e.value, RuleError), str(e.value)
+    assert list(out.iterdir()) == []
+    return str(e.value)
+
+
+def test_a_columns_token_that_is_not_a_column_fails(tmp_path):
+    assert "'I-A'" in garbled(tmp_path, source_text(columns="Y/Y I-A VSS/VDD"))
+
+
+def test_a_metal1_row_with_too_few_tokens_fails(tmp_path):
+    assert "row H has 2 tokens for 3 columns" in garbled(tmp_path, source_text(rows={"H": "Y  ."}))
+
+
+def test_a_metal1_row_with_too_many_tokens_fails(tmp_path):
+    assert "row N1 has 4 tokens for 3 columns" in garbled(tmp_path, source_text(rows={"N1": "Y  Y  VSS  ."}))
+
+
+def test_a_metal1_row_that_is_not_a_row_fails(tmp_path):
+    text = source_text() + 'METAL1["M"] = ".  .  ."\n'
+    assert "'M'" in garbled(tmp_path, text)
+
+
+def test_a_cdl_without_the_subckt_fails(tmp_path):
+    msg = garbled(tmp_path, source_text(), cdl=CDL.replace(".SUBCKT inv", ".SUBCKT vni"))
+    assert "no .SUBCKT inv" in msg
+
+
+def test_a_missing_cdl_fails(tmp_path):
+    d = tmp_path / "src"
+    d.mkdir()
+    (d / "inv.py").write_text(source_text())
+    with pytest.raises(OSError):
+        Source("inv", path=str(d / "inv.py"), cdl=str(d / "nocell.cdl"))
+
+
+def test_a_missing_source_fails(tmp_path):
+    (tmp_path / "inv.cdl").write_text(CDL)
+    with pytest.raises(OSError):
+        Source("inv", path=str(tmp_path / "nocell.py"), cdl=str(tmp_path / "inv.cdl"))

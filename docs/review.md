@@ -1,0 +1,49 @@
+# ICHOR design review: findings and what shows each
+
+The project's own table of the findings of "ICHOR design review, round 1" (D1 to D12), of the findings that
+this project's own runs added while the template was drawn (T1 to T6), and of the cases of the second review of
+the plan (R2-1 to R2-4). Each row names the test or run that shows it, or the pending row (signoff/pending) or
+later part that will. "Shown" means the named test or run passes on the current main; "open" means not yet.
+
+## Round 1
+
+| finding | fix in the design | shown by | state |
+|---|---|---|---|
+| D1 rail leaves no room for a Via1 on tracks 1 and 6 | rail 0.27 um = 2 (0.42 - 0.105 - 0.18), derived in ichor/template.py from the kit's Via1_XY Metal1 pad and M1.b | tests/test_template.py (rail_w by hand, and moved by M1.b and the pad height in a copy); tests/test_access_vias.py: the kit's Via1_XY at every declared access point of every cell, in a 3-row block of abutted, mirrored and flipped cells with taps, clean in the kit's DRC deck, and a via moved 0.04 um towards the rail caught as M1.b | shown for the cells; the routed block's DRC is open (ichor:routed) |
+| D2 taps missing in small blocks | template.tapcell_distance = 19.68 um (LU.a/LU.b along the row less the tie's offset, one site spare); cell tap drawn with the first central cell, 2 sites, also meant as the end cap | tests/test_template.py (tapcell_distance computed independently); signoff drc places each row cell between taps and passes | the routed block's LU.a/LU.b are open (ichor:routed, part:flow:platform, part:demo:cells) |
+| D3 deadlocked FIFO ends Icarus with status 0 | scoreboard line and $finish required, stall and x watch | part:tb:icarus | open |
+| D4 checker exits 0 on a negative margin | integer fs, margin <= 0 a violation, non-zero exit for unlisted violations and listed rows met again | part:checker:*, part:fault:checker_margins | open |
+| D5 CI cannot fit 120 minutes on 2 cores | CI does not characterise; bounds in core-minutes | docs/ci.md records .ci/run's time on a clean clone | 8-core time recorded; the `taskset -c 0,1` time is open (part:ci:taskset) |
+| D6 routed net names lost before the checker's extraction | Magic reads cell GDS, LEF and routed DEF | part:checker:ngspice_source | open |
+| D7 a UDP latch cannot be seeded | dlh_x1 and dfrq_x1 keep their state in a reg; C-elements keep UDPs | c2r_x1 uses the UDP ichor7t_udp_c2r (cells/ichor7t_udp.v); signoff logic passes for c2r_x1 at both corners; dlh_x1 is part:cell:dlh_x1 | open for dlh_x1 and dfrq_x1 |
+| D8 a sequential cell cannot fit one part | dlh_x1 and dfrq_x1 in parts of their own; make lib CELL= with a cache | the parts "dlh_x1: layout, characterisation and route" and "dfrq_x1: ..." are filed | open (no characteriser yet) |
+| D9 a cut keeper can still hold its state | hold bench with charge sharing and an injected charge, both corners | part:bench:hold, part:fault:c2r_keeper_cut | open |
+| D10 the flow deletes delay chains and spare cells; stock tracks swapped | dont_touch, spare outputs to ports, tracks as the kit's LEF | part:flow:platform, part:tb:flow_instances | open |
+| D11 en1- in the specification, en1+ in the circuit | the checker traces the edge the netlist gives | part:checker:mousetrap_hold | open |
+| D12 signoff does not see a pin touching the cell's side | signal Metal1 keeps M1.b/2 from the sides (template.m1_side); the builder refuses a source that breaks it | tests/test_pin_sides.py on every built cell, with planted copies of c2r_x1 (pin touching x = 0, 0.005 um inside the limit on either side) that it reports | shown |
+
+## Found while drawing the template (this part's runs)
+
+Each came from `signoff run signoff/ichor.toml --only drc,lvs,lef,abutment,original,pex` or the kit's deck on a
+built cell; the fix is in ichor/template.py and docs/template.md lists the values.
+
+| finding | fix | shown by |
+|---|---|---|
+| T1 one gate-contact row at y = 1.32 (ICHOR architecture, section 3.5) cannot route c2r_x1: a column that joins NMOS and PMOS drains crosses that row, and every neighbouring gate pad blocks it | two gate-contact rows on tracks 3 and 4 (rows L and H) with the PMOS Activ from 1.95 um (Wp 0.69) under them; the middle row stays for wide-PMOS cells | c2r_x1 passes drc, lvs, lef, abutment and pex |
+| T2 a pSD band that crossed the top edge left a 0.03 um sliver under a mirrored tap (pSD.a) | pSD ends on the top edge; the PMOS Activ keeps pSD.i below it (top 2.64 um) | signoff abutment |
+| T3 the substrate tie's pSD across the bottom edge came 0.18 um from the mirrored row's NFET gates (pSD.j, 0.30), and mirrored taps' contacts were 0.14 um apart (Cnt.b) | the substrate tie and its pSD stay inside the row, pSD.b/2 from the edge | signoff abutment |
+| T4 a tap with no pSD in the PMOS band met a logic cell's pSD diagonally across the shared edge at one point (pSD.a, pSD.b) | the tap keeps the pSD band, with a hole around its NWell tie that opens to its left side and stops pSD.a below the top edge | signoff abutment (tap beside and above every cell in every flip) |
+| T5 NWell to the top edge left the tallest PMOS 0.30 um inside it (NW.c, 0.31) | NWell to 2.95 um, NW.c above the PMOS; every cell has it along its whole top edge, so it merges with the row above | signoff drc and abutment |
+| T6 contacts on track 1 put their M1.c1 endcap 0.155 um from the VSS rail (M1.b) | contact rows N1 and P2 at 0.445 and 2.49 um, M1.b plus the endcap from the rails | the builder's own check and signoff drc |
+
+## Second review of the plan
+
+The cases were found by reading the plan; none of the parts they concern is built yet, so none could be
+simulated in this part. Each rule now stands in the description of its pending row.
+
+| case | what it says | state |
+|---|---|---|
+| R2-1 no setup or hold constraint on the data latches and flip-flops | the checker needs a row for every data bit, stage and corner of all three FIFOs: latest data plus setup before the capturing edge, and earliest next data later than that edge plus hold; a buf_x2 chain on the control path adds margin to the control rows only | not built yet: part:checker:data_setup_hold |
+| R2-2 the micropipeline FIFO's latch enable pulse may be shorter than dlh_x1 needs | the enable's high time (xnr2_x1 opening, one inverter and c2r_x1 closing) must exceed dlh_x1's minimum pulse width and capture time, from Liberty and from extracted ngspice; a longer request chain does not widen it | not built yet: part:checker:latch_pulse_width |
+| R2-3 the Click FIFO deadlocks when Req is high as reset is released | en1 rises while the phase flip-flops are held clear and never falls; a c2r_x1 with A = B = Req, reset by RESET_B, ahead of stage 1's delay chain takes the waiting token; a bench must release reset with Req = 1 | not built yet: part:review2:click_reset_req |
+| R2-4 the FIFO area comparison leaves out the taps that only this library needs | both twins must be sized to equal utilisation after tapcell, counting taps and end caps (2 sites each), before the core areas are compared | not built yet: part:review2:fifo_area_taps |
