@@ -71,7 +71,7 @@ verdict=$$(grep -v '^[[:space:]]*$$' $(SIGNOFF_OUT) | tail -n 1 || true); \
 echo "==== $(PENDING) ===="; \
 if [ -f $(PENDING) ]; then cat $(PENDING); pending_ok=1; else echo "$(PENDING) is missing"; pending_ok=0; fi; \
 echo "==== end of $(PENDING) ===="; \
-case "$$verdict" in "SIGNOFF PASS"|"SIGNOFF OPEN") verdict_ok=1 ;; *) verdict_ok=0 ;; esac; \
+case "$$verdict" in "SIGNOFF PASS "*|"SIGNOFF OPEN "*|"SIGNOFF PASS"|"SIGNOFF OPEN") verdict_ok=1 ;; *) verdict_ok=0 ;; esac; \
 if [ $$verdict_ok -eq 1 ] && [ $$so_rc -eq 0 ] && [ $$pending_ok -eq 1 ]; then so_ok=1; fi; \
 echo "signoff: exit $$so_rc, last line: '$$verdict'$$( [ $$so_ok -eq 1 ] && echo ': accepted' || echo ': FAILED')"
 endef

@@ -9,7 +9,7 @@ later part that will. "Shown" means the named test or run passes on the current 
 
 | finding | fix in the design | shown by | state |
 |---|---|---|---|
-| D1 rail leaves no room for a Via1 on tracks 1 and 6 | rail 0.27 um = 2 (0.42 - 0.105 - 0.18), derived in ichor/template.py from the kit's Via1_XY Metal1 pad and M1.b | tests/test_template.py (rail_w by hand, and moved by M1.b and the pad height in a copy); tests/test_access_vias.py: the kit's Via1_XY at every declared access point of every cell, in a 3-row block of abutted, mirrored and flipped cells with taps, clean in the kit's DRC deck, and a via moved 0.04 um towards the rail caught as M1.b | shown for the cells; the routed block's DRC is open (ichor:routed) |
+| D1 rail leaves no room for a Via1 on tracks 1 and 6 | rail 0.27 um = 2 (0.42 - 0.105 - 0.18), derived in ichor/template.py from the kit's Via1_XY Metal1 pad and M1.b | tests/test_template.py (rail_w against the arithmetic written in the test, and moved by M1.b and the pad height in a copy); tests/test_access_vias.py: the kit's Via1_XY at every declared access point of every cell, in a 3-row block of abutted, mirrored and flipped cells with taps, clean in the kit's DRC deck, and a via moved 0.04 um towards the rail caught as M1.b | shown for the cells; the routed block's DRC is open (ichor:routed) |
 | D2 taps missing in small blocks | template.tapcell_distance = 19.68 um (LU.a/LU.b along the row less the tie's offset, one site spare); cell tap drawn with the first central cell, 2 sites, also meant as the end cap | tests/test_template.py (tapcell_distance computed independently); signoff drc places each row cell between taps and passes | the routed block's LU.a/LU.b are open (ichor:routed, part:flow:platform, part:demo:cells) |
 | D3 deadlocked FIFO ends Icarus with status 0 | scoreboard line and $finish required, stall and x watch | part:tb:icarus | open |
 | D4 checker exits 0 on a negative margin | integer fs, margin <= 0 a violation, non-zero exit for unlisted violations and listed rows met again | part:checker:*, part:fault:checker_margins | open |
