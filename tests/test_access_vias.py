@@ -129,17 +129,8 @@ def run_deck(gds, run_dir, topcell):
 
 # -- the test block -----------------------------------------------------------------------------------------
 
-@pytest.fixture(scope="module")
-def built(tmp_path_factory):
-    """Every cell of cells/ built into a temporary folder: (folder, {cell: its JSON})."""
-    out = str(tmp_path_factory.mktemp("gds"))
-    info = {}
-    for name in build.all_cells():
-        build.build_one(name, out_dir=out)
-        with open(os.path.join(out, name + ".json")) as f:
-            info[name] = json.load(f)
-    assert TAP in info, f"no tie cell {TAP} among the cells"
-    return out, info
+def test_the_tie_cell_is_built(built):
+    assert TAP in built[1], f"no tie cell {TAP} among the cells"
 
 
 def signal_cells(info):

@@ -70,18 +70,6 @@ def pins_near_side(gds, pins, keep=T.m1_side):
     return out
 
 
-@pytest.fixture(scope="module")
-def built(tmp_path_factory):
-    """Every cell of cells/ built into a temporary folder: (folder, {cell: its JSON})."""
-    out = str(tmp_path_factory.mktemp("gds"))
-    info = {}
-    for name in build.all_cells():
-        build.build_one(name, out_dir=out)
-        with open(os.path.join(out, name + ".json")) as f:
-            info[name] = json.load(f)
-    return out, info
-
-
 def signal_pins(d):
     return [p for p in d["ports"] if p not in RAILS]
 

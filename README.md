@@ -39,13 +39,15 @@ met is listed in signoff/pending; there is no release while that file holds a ro
     ichor/         the Python package: rules.py (kit rule values), template.py (the row template),
                    pcells/ (KLayout PCells), build.py (GDS), lef.py (LEF)
     cells/CELL/    CELL.cdl (schematic), CELL.py (layout source), CELL.v (model), one folder a cell
-    tech/          the ichor7t site, tracks and the OpenROAD flow platform
+    tech/          the ichor7t site LEF (the OpenROAD flow platform comes with the routing part)
     lef/ lib/      generated views, committed
     benches/       SPICE benches
     tb/            Icarus benches
     signoff/       ichor.limits.toml (locked), ichor.toml, pending
     tests/         pytest; tests/faults/ holds the planted-fault patches
-    docs/          datasheets and reports
+    docs/          template.md (the row template's values), cells.md (cells, areas), review.md (design review
+                   findings and what shows each), ci.md (CI times); datasheets later
+    tools/         plan_cell.py, the search aid that found c2r_x1's column order (not part of the build)
     build/         everything built: venv, GDS, LEF, sign-off output; never committed
 
 ## Tools

@@ -11,10 +11,10 @@ Widths and areas are the figures of the sign-off run named under "Run"; a row he
 
 ## Run
 
-`signoff run signoff/ichor.toml` on the commit that adds this file (SIGNOFF OPEN; drc, lvs, lef, abutment,
-original, pex, logic and rebuilt passed for c2r_x1, tap and fill1), figures `c2r_x1.area_um2=15.523`,
-`tap.area_um2=2.8224`, `fill1.area_um2=1.4112`. The widths are those of build/gds/CELL.json from
-`python3 -m ichor.build` in the same run.
+`signoff run signoff/ichor.toml` in `.ci/run` on a clean clone of commit 66b28ae, 2026-12-19 (SIGNOFF OPEN;
+drc, lvs, lef, abutment, original, pex, logic and rebuilt passed for c2r_x1, tap and fill1; docs/ci.md), figures
+`c2r_x1.area_um2=15.523`, `tap.area_um2=2.8224`, `fill1.area_um2=1.4112`. The widths in sites are those of
+build/gds/CELL.json written by `python3 -m ichor.build` in the same run.
 
 ## c2r_x1
 

@@ -13,7 +13,7 @@ later part that will. "Shown" means the named test or run passes on the current 
 | D2 taps missing in small blocks | template.tapcell_distance = 19.68 um (LU.a/LU.b along the row less the tie's offset, one site spare); cell tap drawn with the first central cell, 2 sites, also meant as the end cap | tests/test_template.py (tapcell_distance computed independently); signoff drc places each row cell between taps and passes | the routed block's LU.a/LU.b are open (ichor:routed, part:flow:platform, part:demo:cells) |
 | D3 deadlocked FIFO ends Icarus with status 0 | scoreboard line and $finish required, stall and x watch | part:tb:icarus | open |
 | D4 checker exits 0 on a negative margin | integer fs, margin <= 0 a violation, non-zero exit for unlisted violations and listed rows met again | part:checker:*, part:fault:checker_margins | open |
-| D5 CI cannot fit 120 minutes on 2 cores | CI does not characterise; bounds in core-minutes | docs/ci.md records .ci/run's time on a clean clone | 8-core time recorded; the `taskset -c 0,1` time is open (part:ci:taskset) |
+| D5 CI cannot fit 120 minutes on 2 cores | CI does not characterise; bounds in core-minutes | docs/ci.md records .ci/run's time on a clean clone, on 8 cores and under `taskset -c 0,1` | shown for this part |
 | D6 routed net names lost before the checker's extraction | Magic reads cell GDS, LEF and routed DEF | part:checker:ngspice_source | open |
 | D7 a UDP latch cannot be seeded | dlh_x1 and dfrq_x1 keep their state in a reg; C-elements keep UDPs | c2r_x1 uses the UDP ichor7t_udp_c2r (cells/ichor7t_udp.v); signoff logic passes for c2r_x1 at both corners; dlh_x1 is part:cell:dlh_x1 | open for dlh_x1 and dfrq_x1 |
 | D8 a sequential cell cannot fit one part | dlh_x1 and dfrq_x1 in parts of their own; make lib CELL= with a cache | the parts "dlh_x1: layout, characterisation and route" and "dfrq_x1: ..." are filed | open (no characteriser yet) |
@@ -24,12 +24,12 @@ later part that will. "Shown" means the named test or run passes on the current 
 
 ## Found while drawing the template (this part's runs)
 
-Each came from `signoff run signoff/ichor.toml --only drc,lvs,lef,abutment,original,pex` or the kit's deck on a
-built cell; the fix is in ichor/template.py and docs/template.md lists the values.
+T2 to T6 came from `signoff run signoff/ichor.toml --only drc,lvs,lef,abutment,original,pex` or the kit's deck on
+a built cell, T1 from planning c2r_x1; the fixes are in ichor/template.py and docs/template.md lists the values.
 
 | finding | fix | shown by |
 |---|---|---|
-| T1 one gate-contact row at y = 1.32 (ICHOR architecture, section 3.5) cannot route c2r_x1: a column that joins NMOS and PMOS drains crosses that row, and every neighbouring gate pad blocks it | two gate-contact rows on tracks 3 and 4 (rows L and H) with the PMOS Activ from 1.95 um (Wp 0.69) under them; the middle row stays for wide-PMOS cells | c2r_x1 passes drc, lvs, lef, abutment and pex |
+| T1 with one gate-contact row at y = 1.32 (ICHOR architecture, section 3.5), the column orders worked through while planning c2r_x1 left no way to wire it in Metal1: a column that joins NMOS and PMOS drains crosses that row, and the gate pads beside it block it (reasoned through, not searched: tools/plan_cell.py searches the two-row grid and was not run with one row) | two gate-contact rows on tracks 3 and 4 (rows L and H) with the PMOS Activ from 1.95 um (Wp 0.69) under them; the middle row stays for wide-PMOS cells | c2r_x1 passes drc, lvs, lef, abutment and pex |
 | T2 a pSD band that crossed the top edge left a 0.03 um sliver under a mirrored tap (pSD.a) | pSD ends on the top edge; the PMOS Activ keeps pSD.i below it (top 2.64 um) | signoff abutment |
 | T3 the substrate tie's pSD across the bottom edge came 0.18 um from the mirrored row's NFET gates (pSD.j, 0.30), and mirrored taps' contacts were 0.14 um apart (Cnt.b) | the substrate tie and its pSD stay inside the row, pSD.b/2 from the edge | signoff abutment |
 | T4 a tap with no pSD in the PMOS band met a logic cell's pSD diagonally across the shared edge at one point (pSD.a, pSD.b) | the tap keeps the pSD band, with a hole around its NWell tie that opens to its left side and stops pSD.a below the top edge | signoff abutment (tap beside and above every cell in every flip) |
