@@ -93,9 +93,8 @@ class Source:
             if col[0] == "G":
                 require(0 < c < len(self.cols) - 1, "Act.c", f"{self.name}: gate {col[1]} ends a run of Activ")
         for c, col in enumerate(self.cols):
-            if col[0] == "D":
-                if col[0] == "D" and c not in self.breaks and c + 1 < len(self.cols):
-                    require(self.cols[c + 1][0] == "G", "Act.b", f"{self.name}: two diffusion columns {c}, {c+1} with no gate or break")
+            if col[0] == "D" and c not in self.breaks and c + 1 < len(self.cols):
+                require(self.cols[c + 1][0] == "G", "Act.b", f"{self.name}: two diffusion columns {c}, {c+1} with no gate or break")
         for (c, r), net in self.grid.items():
             if net in RAILS:
                 col = self.cols[c]
