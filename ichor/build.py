@@ -189,8 +189,8 @@ class Built:
                 pad = s.pad_row(c)
                 pc_column.check(s.wn, s.wp, pad, ext_l, ext_r)
                 self.place("Column", {"wn": s.wn, "wp": s.wp, "pad": pad, "ext_l": ext_l, "ext_r": ext_r}, x)
-                y = T.levels[pad]
-                self.m1.setdefault(col[2], []).append(_dbox(x - HALF, y - HALF - R["M1.c1"], x + HALF, y + HALF + R["M1.c1"]))
+                for b in pc_column.m1_boxes(pad):
+                    self.m1.setdefault(col[2], []).append(_dbox(x + b[0], b[1], x + b[2], b[3]))
             else:
                 _, nn, pn = col
                 nrows = [ROWS[r] for r in (0, 1) if nn and s.grid.get((c, r)) == nn]
@@ -201,16 +201,10 @@ class Built:
                           "n_rail": n_rail, "p_rail": p_rail}
                 pc_contacts.check(params["n_rows"], params["p_rows"], params["wn"], params["wp"], n_rail, p_rail)
                 self.place("Contacts", params, x)
-                for rows, net, rail in ((nrows, nn, n_rail), (prows, pn, p_rail)):
-                    for r in rows:
-                        y = T.levels[r]
-                        self.m1.setdefault(net, []).append(_dbox(x - HALF, y - HALF - R["M1.c1"], x + HALF, y + HALF + R["M1.c1"]))
-                    if rows and rail:
-                        ys = [T.levels[r] for r in rows]
-                        if net == "VSS":
-                            self.m1["VSS"].append(_dbox(x - HALF, 0.0, x + HALF, min(ys)))
-                        else:
-                            self.m1["VDD"].append(_dbox(x - HALF, max(ys), x + HALF, T.row_h))
+                boxes = pc_contacts.m1_boxes(params["n_rows"], params["p_rows"], n_rail, p_rail)
+                for side, net in (("n", nn), ("p", pn)):
+                    for b in boxes[side]:
+                        self.m1.setdefault(net, []).append(_dbox(x + b[0], b[1], x + b[2], b[3]))
         self._wires()
         self._flatten()
         self._check()
@@ -218,25 +212,9 @@ class Built:
         return self
 
     def _tie_m1(self):
-        # mirror of frame._tie's Metal1, so that the builder's own checks know the rail metal of cell tap
-        w = self.width
-        half = R["Cnt.a"] / 2
-        e = R["M1.c1"]
-        pitch = R["Cnt.a"] + R["Cnt.b"]
-        x0, x1 = T.tie_x_inset, w - T.tie_x_inset
-        n = int(math.floor(round((x1 - x0 - 2 * R["Cnt.c"] - R["Cnt.a"]) / pitch, 6))) + 1
-        xc = (x0 + x1) / 2
-        xa = xc - (n - 1) / 2 * pitch - half - e
-        xb = xc + (n - 1) / 2 * pitch + half + e
-        yc = sum(T.ptie_activ) / 2
-        self.m1["VSS"].append(_dbox(xa, 0.0, xb, yc + half + e))
-        x0, x1 = T.ntie_x
-        n = int(math.floor(round((x1 - x0 - 2 * R["Cnt.c"] - R["Cnt.a"]) / pitch, 6))) + 1
-        xc = (x0 + x1) / 2
-        xa = xc - (n - 1) / 2 * pitch - half - e
-        xb = xc + (n - 1) / 2 * pitch + half + e
-        yc = sum(T.ntie_activ) / 2
-        self.m1["VDD"].append(_dbox(xa, yc - half - e, xb, T.row_h))
+        # the ties' Metal1, as Frame draws it, so that the builder's own checks know cell tap's rail metal
+        for net, b in pc_frame.tie_m1(self.width).items():
+            self.m1[net].append(_dbox(*b))
 
     def _wires(self):
         s, xs = self.src, self.xs

@@ -35,6 +35,16 @@ def check(wn, wp, pad, ext_l, ext_r):
         require(e >= T.gate_l / 2, "Act.c", f"Activ extends {e} um from the gate centre, less than the gate")
 
 
+def m1_boxes(pad):
+    """Metal1 of the column (x0, y0, x1, y1 from the gate's centre): over the gate contact, Cont wide, with
+    M1.c1 endcaps above and below (two opposite sides at M1.c)."""
+    if not pad:
+        return []
+    y = pad_y(pad)
+    hc = R["Cnt.a"] / 2
+    return [(-hc, y - hc - R["M1.c1"], hc, y + hc + R["M1.c1"])]
+
+
 class Column(db.PCellDeclarationHelper):
     def __init__(self):
         super().__init__()
@@ -70,7 +80,7 @@ class Column(db.PCellDeclarationHelper):
             box(poly, -hp, y - hp, hp, y + hp)
             hc = R["Cnt.a"] / 2
             box(cont, -hc, y - hc, hc, y + hc)
-            # Metal1 over the contact: Cont wide, M1.c1 endcaps above and below (two opposite sides at M1.c)
-            box(m1, -hc, y - hc - R["M1.c1"], hc, y + hc + R["M1.c1"])
+            for b in m1_boxes(self.pad):
+                box(m1, *b)
             ys += [y - hp, y + hp]
         box(poly, -hl, min(ys), hl, max(ys))

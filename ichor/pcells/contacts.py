@@ -33,6 +33,26 @@ def check(n_rows, p_rows, wn, wp, n_rail, p_rail):
     require(not p_rail or pr, "Cnt.h", "VDD strap with no PMOS contact")
 
 
+def m1_boxes(n_rows, p_rows, n_rail, p_rail):
+    """Metal1 of the column (x0, y0, x1, y1 from its centre), as {"n": [...], "p": [...]}: over each contact,
+    Cont wide with M1.c1 endcaps above and below, joined when there are two, and to the rail when strapped."""
+    half = R["Cnt.a"] / 2
+    ends = R["M1.c1"]
+    out = {}
+    for side, rows, rail, rail_y in (("n", _rows(n_rows, N_ROWS), n_rail, 0.0), ("p", _rows(p_rows, P_ROWS), p_rail, T.row_h)):
+        bs = []
+        ys = [T.levels[r] for r in rows]
+        for y in ys:
+            bs.append((-half, y - half - ends, half, y + half + ends))
+        if ys and rail:
+            y_end = min(ys) if rail_y == 0.0 else max(ys)
+            bs.append((-half, min(rail_y, y_end), half, max(rail_y, y_end)))
+        if len(ys) > 1:
+            bs.append((-half, min(ys), half, max(ys)))
+        out[side] = bs
+    return out
+
+
 class Contacts(db.PCellDeclarationHelper):
     def __init__(self):
         super().__init__()
@@ -58,18 +78,9 @@ class Contacts(db.PCellDeclarationHelper):
             box(activ, -ea, T.nmos_bot_min, ea, T.nmos_bot_min + self.wn)
         if self.wp > 0:
             box(activ, -ea, T.pmos_top_max - self.wp, ea, T.pmos_top_max)
-        ends = R["M1.c1"]
-        for rows, rail, rail_y in ((_rows(self.n_rows, N_ROWS), self.n_rail, 0.0),
-                                   (_rows(self.p_rows, P_ROWS), self.p_rail, T.row_h)):
-            for r in rows:
-                y = T.levels[r]
-                box(cont, -half, y - half, half, y + half)
-                # Metal1: Cont wide, endcaps above and below
-                box(m1, -half, y - half - ends, half, y + half + ends)
-            if rows and rail:
-                ys = [T.levels[r] for r in rows]
-                y_end = min(ys) if rail_y == 0.0 else max(ys)
-                box(m1, -half, rail_y, half, y_end)
-            if len(rows) > 1:
-                ys = [T.levels[r] for r in rows]
-                box(m1, -half, min(ys), half, max(ys))
+        for r in _rows(self.n_rows, N_ROWS) + _rows(self.p_rows, P_ROWS):
+            y = T.levels[r]
+            box(cont, -half, y - half, half, y + half)
+        for bs in m1_boxes(self.n_rows, self.p_rows, self.n_rail, self.p_rail).values():
+            for b in bs:
+                box(m1, *b)

@@ -14,20 +14,35 @@ def check(sites, ties):
         require(w * (T.ntie_activ[1] - T.ntie_activ[0]) >= R["Act.d"] - 1e-9, "Act.d", f"tie Activ too small in {sites} sites")
 
 
-def _tie(ly, cell, x0, x1, y0, y1, rail_y):
-    """Activ [x0,x1]x[y0,y1] with a centred row of Cont and Metal1 from them to the rail."""
-    box(cell.shapes(layer(ly, "Activ")), x0, y0, x1, y1)
+def tie_layout(x0, x1, y0, y1, rail_y):
+    """Contacts and Metal1 of a tie whose Activ is [x0,x1]x[y0,y1]: a centred row of Cont (their x and y) and
+    the Metal1 from them to the rail at rail_y (x0, y0, x1, y1)."""
     half = R["Cnt.a"] / 2
     pitch = R["Cnt.a"] + R["Cnt.b"]
     n = int(math.floor(round((x1 - x0 - 2 * R["Cnt.c"] - R["Cnt.a"]) / pitch, 6))) + 1
     xc = (x0 + x1) / 2
     yc = (y0 + y1) / 2
     xs = [xc + (i - (n - 1) / 2) * pitch for i in range(n)]
-    for x in xs:
-        box(cell.shapes(layer(ly, "Cont")), x - half, yc - half, x + half, yc + half)
     e = R["M1.c1"]
     y_far = yc + half + e if rail_y < yc else yc - half - e
-    box(cell.shapes(layer(ly, "Metal1")), xs[0] - half - e, rail_y, xs[-1] + half + e, y_far)
+    return xs, yc, (xs[0] - half - e, min(rail_y, y_far), xs[-1] + half + e, max(rail_y, y_far))
+
+
+def tie_m1(width):
+    """Metal1 of cell tap's ties, {"VSS": box, "VDD": box}, for a tap of this width."""
+    _, _, vss = tie_layout(T.tie_x_inset, width - T.tie_x_inset, T.ptie_activ[0], T.ptie_activ[1], 0.0)
+    _, _, vdd = tie_layout(T.ntie_x[0], T.ntie_x[1], T.ntie_activ[0], T.ntie_activ[1], T.row_h)
+    return {"VSS": vss, "VDD": vdd}
+
+
+def _tie(ly, cell, x0, x1, y0, y1, rail_y):
+    """Activ [x0,x1]x[y0,y1] with its contacts and Metal1 to the rail."""
+    box(cell.shapes(layer(ly, "Activ")), x0, y0, x1, y1)
+    half = R["Cnt.a"] / 2
+    xs, yc, m1 = tie_layout(x0, x1, y0, y1, rail_y)
+    for x in xs:
+        box(cell.shapes(layer(ly, "Cont")), x - half, yc - half, x + half, yc + half)
+    box(cell.shapes(layer(ly, "Metal1")), *m1)
 
 
 class Frame(db.PCellDeclarationHelper):
