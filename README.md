@@ -37,14 +37,17 @@ met is listed in signoff/pending; there is no release while that file holds a ro
 ## Folders
 
     ichor/         the Python package: rules.py (kit rule values), template.py (the row template),
-                   pcells/ (KLayout PCells), build.py (GDS), lef.py (LEF)
+                   pcells/ (KLayout PCells), build.py (GDS), lef.py (LEF), kit_drc.py (runs the kit's
+                   KLayout DRC deck serially and reads its report: every rule table proven present)
     cells/CELL/    CELL.cdl (schematic), CELL.py (layout source), CELL.v (model), one folder a cell
     tech/          the ichor7t site LEF (the OpenROAD flow platform comes with the routing part)
     lef/ lib/      generated views, committed
     benches/       SPICE benches
     tb/            Icarus benches
     signoff/       ichor.limits.toml (locked), ichor.toml, pending
-    tests/         pytest; tests/faults/ holds the planted-fault patches
+    tests/         pytest; tests/cases/ holds the project's own test inputs: planted cases (kit_drc/, cut
+                   from real runs of the kit's DRC deck by its make_cases.py) and tests/cases/faults/, the
+                   planted-fault patches (none yet)
     docs/          template.md (the row template's values), cells.md (cells, areas), review.md (design review
                    findings and what shows each), ci.md (CI times); datasheets later
     tools/         plan_cell.py, the search aid that found c2r_x1's column order (not part of the build)

@@ -1,8 +1,9 @@
 # ICHOR design review: findings and what shows each
 
 The project's own table of the findings of "ICHOR design review, round 1" (D1 to D12), of the findings that
-this project's own runs added while the template was drawn (T1 to T6), and of the cases of the second review of
-the plan (R2-1 to R2-4). Each row names the test or run that shows it, or the pending row (signoff/pending) or
+this project's own runs added while the template was drawn (T1 to T6), of the cases of the second review of
+the plan (R2-1 to R2-4), and of the findings of its third review round ("ICHOR design review", Round 3: R3-1 to
+R3-5). Each row names the test or run that shows it, or the pending row (signoff/pending) or
 later part that will. "Shown" means the named test or run passes on the current main; "open" means not yet.
 
 ## Round 1
@@ -47,3 +48,20 @@ simulated in this part. Each rule now stands in the description of its pending r
 | R2-2 the micropipeline FIFO's latch enable pulse may be shorter than dlh_x1 needs | the enable's high time (xnr2_x1 opening, one inverter and c2r_x1 closing) must exceed dlh_x1's minimum pulse width and capture time, from Liberty and from extracted ngspice; a longer request chain does not widen it | not built yet: part:checker:latch_pulse_width |
 | R2-3 the Click FIFO deadlocks when Req is high as reset is released | en1 rises while the phase flip-flops are held clear and never falls; a c2r_x1 with A = B = Req, reset by RESET_B, ahead of stage 1's delay chain takes the waiting token; a bench must release reset with Req = 1 | not built yet: part:review2:click_reset_req |
 | R2-4 the FIFO area comparison leaves out the taps that only this library needs | both twins must be sized to equal utilisation after tapcell, counting taps and end caps (2 sites each), before the core areas are compared | not built yet: part:review2:fifo_area_taps |
+
+## Third review of the plan (Round 3)
+
+The reviewer's measurement under R3-3 (24 routed c2r_x1) is the review's own and was not run again here.
+
+| finding | fix in the design | shown by | state |
+|---|---|---|---|
+| R3-1 the kit's run_lvs.py exits 0 when the netlists don't match | the shuttle's second LVS passes only on the log line "Congratulations! Netlists match.", with a planted mismatch that must fail it (ICHOR architecture, section 12) | read in the kit's run_lvs.py (not run): check_lvs_results() asks only that a report exists, and the "Netlists don't match" outcome changes the summary it prints, not the exit status | not built yet: part:shuttle:lvs |
+| R3-2 run_drc.py in parallel mode logs a crashed rule table, merges the other results and says "Passed" | ichor/kit_drc.py runs the deck with --mp=1 and reads every table the deck asks for (the main deck's include lines and the maximal rule set, each table's rule names from its own .output calls) and proves each present in the merged results database; a traceback, a KLayout ERROR line, an ERROR log line other than the script's verdict, or a missing or disagreeing verdict fails the run | tests/test_kit_drc.py: the table list equals run_drc.py's own get_list_of_tables plus the maximal set; the planted cases of tests/cases/kit_drc/ (make_cases.py, run 2026-12-19 on cell tap): with a Ruby raise in a copy of the pSD table, run_drc.py --mp=2 exited 0 and printed "KLayout DRC Check Passed"; the reader fails that output (its logged failure), and the same output with the failure lines taken out (the pSD table missing from the database); the clean --mp=2 run passes. The reader of 012c055 passed both planted cases (run 2026-12-19). tests/test_access_vias.py runs the deck through it | shown |
+| R3-3 Metal2 tracks half a pitch off every access point with the kit LEF's Metal2 OFFSET 0.0 | track offsets from template.py, die and core origins on the site grid, and a test that every access point of every placed cell lies on a floorplan TRACKS line, with a planted track script at the kit's offset that must fail it (section 9.2) | the route part ("The central cells route") | not built yet: part:flow:access_tracks |
+| R3-4 the micropipeline's last stage keeps the short latch-enable pulse: stage 3's closing edge comes from the right Ack, which the R2-2 delay does not reach | the same delay after stage 3's xnr2_x1 branch on its right Ack input, and a pulse-width row driven from the Ack port (section 10.3) | the micropipeline FIFO and the checker | not built yet: part:checker:mp_last_stage_pulse |
+| R3-5 stage-1 data hold against the environment: Ack reaches the left about one xnr2_x1 delay before latch 1 closes | a stated minimum environment response from Liberty (t(Ack -> en1 closing) + thold of stage 1 at the slow corner), the floor of the Icarus delay list and of the checker's environment, and its own checker row (section 10.4) | the Icarus benches and the checker | not built yet: part:checker:env_min_response |
+
+What ichor/kit_drc.py does not prove: that every rule of a present table ran. One category a table is enough,
+because a table that fails in either mode leaves none of its categories in the merged database (serial: the
+script stops before the merge; parallel: the failed table's database is not merged); a rule skipped without a
+failure (the kit skips Seal.l and MIM.gR on conditions of the layout) is not required.
