@@ -1,6 +1,6 @@
 """Writes the planted cases of the kit DRC deck's report reader (ichor/kit_drc.py) in this folder.
 
-Run by hand from the repository's root (needs the kit under $PDK_ROOT, KLayout and the venv; about two minutes):
+Not run by CI or pytest; run it from the repository's root (needs the kit under $PDK_ROOT, KLayout and the venv; about two minutes):
 
     build/venv/bin/python tests/cases/kit_drc/make_cases.py
 
