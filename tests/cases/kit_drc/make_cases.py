@@ -1,6 +1,7 @@
 """Writes the planted cases of the kit DRC deck's report reader (ichor/kit_drc.py) in this folder.
 
-Not run by CI or pytest; run it from the repository's root (needs the kit under $PDK_ROOT, KLayout and the venv; about two minutes):
+Not run by CI or pytest; run it from the repository's root (it needs the kit under $PDK_ROOT, KLayout and the
+venv, and takes about two minutes):
 
     build/venv/bin/python tests/cases/kit_drc/make_cases.py
 
