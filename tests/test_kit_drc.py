@@ -160,9 +160,11 @@ LYRDB = """<?xml version="1.0" encoding="utf-8"?>
 </report-database>
 """
 LOG = "19-Dec-2026 21:18:49 | {level:<7} | {msg}\n"
-PASSED = LOG.format(level="INFO", msg="✅ --- KLayout DRC Check Passed: No DRC violations detected in the layout. --- ✅")
+PASSED = LOG.format(level="INFO",
+                    msg="✅ --- KLayout DRC Check Passed: No DRC violations detected in the layout. --- ✅")
 FAILED = (LOG.format(level="ERROR", msg="=" * 40)
-          + LOG.format(level="ERROR", msg="❌ --- KLayout DRC Check Failed: Violations were detected in the layout. --- ❌")
+          + LOG.format(level="ERROR",
+                       msg="❌ --- KLayout DRC Check Failed: Violations were detected in the layout. --- ❌")
           + LOG.format(level="ERROR", msg="=" * 40)
           + LOG.format(level="ERROR", msg="Violated rules are : {'M1.b'}\n"))
 RULES = "Rule LU.a: 0 error(s)\nRule M2.d: 0 error(s)\nNumber of DRC errors for maximum rule set: 0\n"
