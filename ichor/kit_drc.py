@@ -238,9 +238,14 @@ def read_report(rc, text, lyrdbs, tables):
     return errors
 
 
-def command(gds, run_dir, topcell, drc_dir=KIT_DRC_DIR, python=None):
+def nonzero(errors):
+    """The rules of read_report()'s result with at least one error, in name order."""
+    return {k: v for k, v in sorted(errors.items()) if v}
+
+
+def command(gds, run_dir, topcell, drc_dir=KIT_DRC_DIR):
     """The command line of one serial run of the deck: FEOL, BEOL and the maximal rule set, no density."""
-    py = python or os.environ.get("PYTHON_EXE") or sys.executable
+    py = os.environ.get("PYTHON_EXE") or sys.executable
     return [py, os.path.join(drc_dir, RUN_DRC), f"--path={gds}", f"--run_dir={run_dir}", f"--topcell={topcell}",
             "--no_density", "--mp=1"]
 

@@ -23,7 +23,7 @@ import os
 
 import klayout.db as db
 
-from ichor.kit_drc import run_deck
+from ichor.kit_drc import nonzero, run_deck
 from ichor.template import T, LAYERS
 
 RAILS = ("VDD", "VSS")
@@ -112,10 +112,6 @@ def make_block(gds_dir, info, names, path, extra=()):
     opt.write_context_info = False
     ly.write(path, opt)
     return points
-
-
-def nonzero(errors):
-    return {k: v for k, v in sorted(errors.items()) if v}
 
 
 def test_every_access_via_in_flipped_abutted_rows_is_drc_clean(built, tmp_path):

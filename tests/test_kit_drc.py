@@ -13,7 +13,7 @@ import subprocess
 import pytest
 
 from ichor import kit_drc
-from ichor.kit_drc import DeckError, attribute, deck_tables, read_log, read_report
+from ichor.kit_drc import DeckError, attribute, deck_tables, nonzero, read_log, read_report
 
 CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases", "kit_drc")
 
@@ -93,30 +93,16 @@ def test_deck_without_includes_fails(tmp_path):
         deck_tables(d)
 
 
-def test_deck_including_a_missing_table_fails(tmp_path):
+@pytest.mark.parametrize("kw", [
+    {"extra_includes": ["rule_decks/feol/5_99_nokit.drc"]},                          # an included table missing
+    {"maximal": None},                                                                # no maximal rule set
+    {"tables": dict(TABLES, **{"feol/5_10_psd.drc": "x = 1\n"})},                     # a table without output
+    {"tables": dict(TABLES, **{"feol/5_10_psd.drc": "x.output('pSD.c1', 't')\nx.output(rule_name, 't')\n"})},
+    {"tables": dict(TABLES, **{"beol/5_99_psd.drc": "x.output('V9.a', 't')\n"})},      # two tables named psd
+], ids=["missing_table", "no_maximal", "no_output", "unread_name", "two_psd"])
+def test_garbled_deck_fails(tmp_path, kw):
     with pytest.raises(DeckError):
-        deck_tables(make_deck(tmp_path, extra_includes=["rule_decks/feol/5_99_nokit.drc"]))
-
-
-def test_deck_without_maximal_set_fails(tmp_path):
-    with pytest.raises(DeckError):
-        deck_tables(make_deck(tmp_path, maximal=None))
-
-
-def test_deck_table_without_output_fails(tmp_path):
-    with pytest.raises(DeckError):
-        deck_tables(make_deck(tmp_path, tables=dict(TABLES, **{"feol/5_10_psd.drc": "x = 1\n"})))
-
-
-def test_deck_output_with_unread_name_fails(tmp_path):
-    bad = dict(TABLES, **{"feol/5_10_psd.drc": "x.output('pSD.c1', 't')\nx.output(rule_name, 't')\n"})
-    with pytest.raises(DeckError):
-        deck_tables(make_deck(tmp_path, tables=bad))
-
-
-def test_deck_with_two_tables_of_one_name_fails(tmp_path):
-    with pytest.raises(DeckError):
-        deck_tables(make_deck(tmp_path, tables=dict(TABLES, **{"beol/5_99_psd.drc": "x.output('V9.a', 't')\n"})))
+        deck_tables(make_deck(tmp_path, **kw))
 
 
 def test_rule_written_by_two_tables_fails(tmp_path):
@@ -182,10 +168,6 @@ def lyrdb(tmp_path, items=(), names=NAMES):
     p = tmp_path / "x_full.lyrdb"
     p.write_text(LYRDB.format(cats=cats, top=TOP, items=its))
     return str(p)
-
-
-def nonzero(errors):
-    return {k: v for k, v in sorted(errors.items()) if v}
 
 
 def test_report_clean(tmp_path, tables):
