@@ -4,6 +4,8 @@
 #   make test        the views, pytest, then `signoff run signoff/ichor.toml`
 #   make signoff     the sign-off alone (on what build/ already holds)
 #   make lef-update  copies build/lef/*.lef to the committed lef/
+#   make function    the function bench: the C-elements' CDLs against their Verilog models, both corners
+#   make hold-report the hold bench on the C-elements and the kit's sg13g2_dlhq_1; writes docs/hold.md
 #   make apt         the Debian packages the project uses (root; nothing to do when all are there)
 #   make clean       removes build/
 #
@@ -27,11 +29,12 @@ SIGNOFF_OUT := build/signoff.out
 PENDING := signoff/pending
 
 # Debian packages that the Makefile and .ci/run call and that come from apt (Essential packages such as
-# coreutils, grep and sed are always there). KLayout, Magic, netgen, ngspice, OpenROAD, Yosys and Icarus are
-# the machine's own builds in /usr/local and python3 is pyenv's 3.11; none of them comes from apt.
-APT_PACKAGES ?= make
+# coreutils, grep and sed are always there): make, and patch (tests/test_function_bench.py and signoff's faults
+# check apply the patches of tests/cases/faults/). KLayout, Magic, netgen, ngspice, OpenROAD, Yosys and Icarus
+# are the machine's own builds in /usr/local and python3 is pyenv's 3.11; none of them comes from apt.
+APT_PACKAGES ?= make patch
 
-.PHONY: all venv gds lef lef-update test signoff apt clean
+.PHONY: all venv gds lef lef-update function hold-report test signoff apt clean
 
 all: gds lef
 
@@ -55,6 +58,13 @@ lef: gds
 lef-update: lef
 	mkdir -p lef
 	cp $(if $(CELLS),$(CELLS:%=build/lef/%.lef),build/lef/*.lef) lef/
+
+# ---- cell benches (benches/); pytest runs the function bench too, and signoff runs the hold bench --------------------
+function: venv
+	$(PY) -m benches.function
+
+hold-report: venv
+	$(PY) -m benches.hold_report
 
 # ---- test: pytest, then the sign-off; both always run, and either failing fails the target ---------------------
 # The sign-off step: output to the terminal and to build/signoff.out, signoff/pending printed, and a pass only

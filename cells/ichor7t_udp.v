@@ -21,3 +21,18 @@ primitive ichor7t_udp_c2r (Q, A, B, RESET_B);
       1  x  1       : 1 : 1 ;
   endtable
 endprimitive
+
+// Asymmetric C-element: Q+ = A.(B + Q). A = 0 clears Q, A = B = 1 sets it; B alone gates only the rise.
+primitive ichor7t_udp_c2a (Q, A, B);
+  output Q;
+  reg Q;
+  input A, B;
+  table
+  //  A  B : Q : Q+
+      0  ? : ? : 0 ;
+      1  1 : ? : 1 ;
+      1  0 : ? : - ;
+      1  x : 1 : 1 ;
+      x  0 : 0 : 0 ;
+  endtable
+endprimitive

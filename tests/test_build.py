@@ -25,7 +25,7 @@ from ichor.pcells.common import RuleError
 from ichor.template import T, LAYERS, r5
 
 R = T.rule
-REAL_CELLS = ("c2r_x1", "tap", "fill1")
+REAL_CELLS = ("c2a_x1", "c2r_x1", "tap", "fill1")
 RAILS = ("VDD", "VSS")
 
 
@@ -52,7 +52,7 @@ def built(tmp_path_factory):
     return out
 
 
-def test_the_three_cells_are_sources():
+def test_the_real_cells_are_sources():
     assert set(REAL_CELLS) <= set(build.all_cells())
 
 

@@ -1,12 +1,16 @@
 """Search aid for a cell source: gate orders and Metal1 rows on the cell-source grid.
 
-Used to find c2r_x1's column order and Metal1 rows (cells/c2r_x1/c2r_x1.py was then written out from the
-printed plan, with RESET_B's pin widened along row H). It enumerates the gate orders whose NMOS and PMOS
-diffusion paths share their breaks, routes each net on the rows N1 N2 L H P1 P2 with a shortest-path router in
-a few net orders, keeps the plans whose pins have room for an access via, and prints the narrowest. It is an
-exploration aid, not part of the build: the builder checks whatever source it is given.
+Used to find the column order and Metal1 rows of c2r_x1 and c2a_x1 (cells/CELL/CELL.py was then written out
+from the narrowest printed plan, with pins widened in the source: c2r_x1's RESET_B along row H, c2a_x1's A and B
+along row H). For the cell named, it enumerates the gate orders whose NMOS and PMOS diffusion paths share their
+breaks (at most one), over the series orders of the cell's stacks given in CELLS below, routes each net on the
+rows N1 N2 L H P1 P2 with a shortest-path router in a few net orders, keeps the plans whose pins have room for an
+access via, and prints how many it kept and the narrowest. It is an exploration aid, not part of the build: the
+builder checks whatever source it is given, and a printed plan may still need a pin widened (M1.d) or space
+added for an access via.
 
-    python3 tools/plan_cell.py
+    python3 tools/plan_cell.py c2r_x1
+    python3 tools/plan_cell.py c2a_x1
 """
 import collections
 import heapq
@@ -202,11 +206,16 @@ def pin_access_ok(slots, occ, pins):
     return ok
 
 
-# ---- c2r_x1 ----
+# ---- the cells: gate columns, their gate nets, and the series orders of each stack ----------------------------
+#
+# A cell is described by its gate columns (one NMOS and one PMOS on one poly line, named as in the cell source's
+# COLUMNS), each column's gate net, and the diffusion nets of each column's NMOS and PMOS in every series order
+# of the cell's stacks that the search may take (nvariants, pvariants). nets: the nets routed, in the order that
+# the random net orders shuffle; internal: the nets that need no Metal1 where they sit in one diffusion column
+# only; pins: the signal ports that need room for an access via; twins: pairs of interchangeable gate columns,
+# searched in one order only.
 
-GATES = ["R", "A1", "B1", "Q1", "A2", "B2", "N"]
-GN = {"R": "RESET_B", "A1": "A", "A2": "A", "B1": "B", "B2": "B", "Q1": "Q", "N": "n"}
-def nvariants():
+def c2r_nvariants():
     for s1 in (0, 1):
         for s2 in (0, 1):
             d = {"R": ("VSS", "F"), "N": ("VSS", "Q")}
@@ -215,7 +224,7 @@ def nvariants():
             if s2 == 0: d["Q1"] = ("n", "y"); d["A2"] = ("y", "F"); d["B2"] = ("y", "F")
             else:       d["Q1"] = ("y", "F"); d["A2"] = ("n", "y"); d["B2"] = ("n", "y")
             yield d
-def pvariants():
+def c2r_pvariants():
     for s1 in (0, 1):
         for s2 in (0, 1):
             d = {"R": ("VDD", "n"), "N": ("VDD", "Q")}
@@ -224,6 +233,43 @@ def pvariants():
             if s2 == 0: d["Q1"] = ("n", "yp"); d["A2"] = ("yp", "VDD"); d["B2"] = ("yp", "VDD")
             else:       d["Q1"] = ("yp", "VDD"); d["A2"] = ("n", "yp"); d["B2"] = ("n", "yp")
             yield d
+
+# c2a_x1: n = NOT(A.(B + Q)), Q = NOT n with two output fingers N1, N2.
+# NMOS: A in series with the pair B || Q, either at the foot (s = 0) or next to n (s = 1).
+# PMOS: A alone from VDD to n, beside the series B, Q, either B next to VDD (s = 0) or Q next to VDD (s = 1).
+def c2a_nvariants():
+    for s in (0, 1):
+        d = {"N1": ("VSS", "Q"), "N2": ("VSS", "Q")}
+        if s == 0: d["A"] = ("VSS", "x"); d["B"] = ("x", "n"); d["Q"] = ("x", "n")
+        else:      d["B"] = ("VSS", "x"); d["Q"] = ("VSS", "x"); d["A"] = ("x", "n")
+        yield d
+def c2a_pvariants():
+    for s in (0, 1):
+        d = {"N1": ("VDD", "Q"), "N2": ("VDD", "Q"), "A": ("VDD", "n")}
+        if s == 0: d["B"] = ("VDD", "xp"); d["Q"] = ("xp", "n")
+        else:      d["Q"] = ("VDD", "xp"); d["B"] = ("xp", "n")
+        yield d
+
+CELLS = {
+    "c2r_x1": {
+        "gates": ["R", "A1", "B1", "Q1", "A2", "B2", "N"],
+        "gn": {"R": "RESET_B", "A1": "A", "A2": "A", "B1": "B", "B2": "B", "Q1": "Q", "N": "n"},
+        "nvariants": c2r_nvariants, "pvariants": c2r_pvariants,
+        "nets": ["A", "B", "Q", "n", "F", "y", "yp", "x", "xp", "RESET_B"],
+        "internal": ("x", "xp", "y", "yp"),
+        "pins": ["A", "B", "RESET_B", "Q"],
+        "twins": (),
+    },
+    "c2a_x1": {
+        "gates": ["A", "B", "Q", "N1", "N2"],
+        "gn": {"A": "A", "B": "B", "Q": "Q", "N1": "n", "N2": "n"},
+        "nvariants": c2a_nvariants, "pvariants": c2a_pvariants,
+        "nets": ["A", "B", "Q", "n", "x", "xp"],
+        "internal": ("x", "xp"),
+        "pins": ["A", "B", "Q"],
+        "twins": (("N1", "N2"),),
+    },
+}
 
 def width(slots):
     w = 0.0; prev = None
@@ -235,11 +281,15 @@ def width(slots):
         prev = s
     return w
 
-if __name__ == "__main__":
+def plan(cell):
+    """The plans of one cell, narrowest first: (width um, gate order, slots, Metal1 by (column, row))."""
+    spec = CELLS[cell]
+    GN = spec["gn"]
     sols = []
-    NV = list(nvariants()); PV = list(pvariants())
-    for order in itertools.permutations(GATES):
+    NV = list(spec["nvariants"]()); PV = list(spec["pvariants"]())
+    for order in itertools.permutations(spec["gates"]):
         if order[0] > order[-1]: continue   # mirror symmetry
+        if any(order.index(a) > order.index(b) for a, b in spec["twins"]): continue
         for nd in NV:
             bn, nres = euler_rows(order, nd, 'N')
             if bn > 1: continue
@@ -254,26 +304,29 @@ if __name__ == "__main__":
                         cnt = collections.Counter()
                         for s in slots:
                             if s[0] == 'D': cnt[s[1]] += 1; cnt[s[2]] += 1
-                        internal = tuple(k for k, v in cnt.items() if v == 1 and k in ("x", "xp", "y", "yp"))
+                        internal = tuple(k for k, v in cnt.items() if v == 1 and k in spec["internal"])
                         for trial in range(12):
                             rnd = random.Random(trial)
-                            nets = ["A", "B", "Q", "n", "F", "y", "yp", "x", "xp", "RESET_B"]
+                            nets = list(spec["nets"])
                             onets = None
                             if trial:
                                 onets = nets[:]; rnd.shuffle(onets)
                             # filter nets present
-                            try:
-                                r = route(slots, GN, internal=internal, order_nets=None if onets is None else [n for n in onets if any((s[0]=='D' and n in s[1:]) or (s[0]=='G' and GN[s[1]]==n) for s in slots)])
-                            except Exception as e:
-                                raise
+                            r = route(slots, GN, internal=internal, order_nets=None if onets is None else [n for n in onets if any((s[0]=='D' and n in s[1:]) or (s[0]=='G' and GN[s[1]]==n) for s in slots)])
                             if r:
-                                acc = pin_access_ok(slots, r[0], ["A","B","RESET_B","Q"])
+                                acc = pin_access_ok(slots, r[0], spec["pins"])
                                 if not all(acc.values()): continue
                                 xs, w = compact_width(slots, r[0])
                                 sols.append((w, order, slots, r[0]))
                                 break
-    print(len(sols))
     sols.sort(key=lambda t: t[0])
+    return sols
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2 or sys.argv[1] not in CELLS:
+        sys.exit("usage: python3 tools/plan_cell.py CELL  (CELL: %s)" % ", ".join(sorted(CELLS)))
+    sols = plan(sys.argv[1])
+    print(len(sols))
     seen = set()
     for w, order, slots, occ in sols[:15]:
         key = (order, tuple(slots))

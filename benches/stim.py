@@ -1,0 +1,24 @@
+"""Stimulus and deck pieces shared by the cell benches."""
+import re
+
+
+def pwl(values, step, edge, vdd_name="vdd", t0=0.0):
+    """A PWL source's values for a level sequence: values[k] (0 or 1) holds from t0 + k*step, each change a
+    straight ramp of `edge` seconds that starts at the step's start. Levels are {vdd} or 0."""
+    pts = [(0.0, values[0])]
+    for k in range(1, len(values)):
+        if values[k] != values[k - 1]:
+            t = t0 + k * step
+            pts.append((t, values[k - 1]))
+            pts.append((t + edge, values[k]))
+    text = " ".join(f"{t:.6g} {'{' + vdd_name + '}' if v else '0'}" for t, v in pts)
+    return f"pwl({text})"
+
+
+def subckt_ports(text, cell):
+    """Port list of .SUBCKT cell in a netlist (CDL or SPICE), with + continuation lines joined."""
+    joined = re.sub(r"\n\+", " ", text)
+    m = re.search(r"^\.subckt\s+%s\s+([^\n]*)$" % re.escape(cell), joined, re.M | re.I)
+    if not m:
+        raise ValueError(f"no .SUBCKT {cell}")
+    return [p for p in m.group(1).split() if "=" not in p]

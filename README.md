@@ -10,9 +10,16 @@ well ties: the `tap` cell does, and the flow places it in every row. Views: a CD
 PCell layout source, GDS, a LEF abstract written from the GDS, a Verilog model, and Liberty at typ_1p20V_25C and
 slow_1p08V_125C (ICHOR architecture, sections 3 to 6).
 
-Drawn now: `c2r_x1` (Muller C-element with active-low reset), `tap` and `fill1`. Planned: c2a_x1, dlh_x1,
-xnr2_x1, clken_x1, dfrq_x1, inv_x1, inv_x4, buf_x2 and tiehl, then the FIFO demonstrators; every cell, view and
-figure not built or not met yet is a row of `signoff/pending`.
+Drawn now: `c2r_x1` (Muller C-element with active-low reset), `c2a_x1` (asymmetric C-element), `tap` and
+`fill1`. Planned: dlh_x1, xnr2_x1, clken_x1, dfrq_x1, inv_x1, inv_x4, buf_x2 and tiehl, then the FIFO
+demonstrators; every cell, view and figure not built or not met yet is a row of `signoff/pending`.
+
+Cell benches (ICHOR architecture, section 8): the function bench runs each C-element's CDL at both corners
+through a walk that takes every single-input change from every reachable state of its Verilog model, against
+that model (pytest runs it); the hold bench, on the extracted netlists, is signoff's [[bench]] hold_c2r_x1 and
+hold_c2a_x1 with their [[spec]] rows: each stored value held after the input walk with the most charge sharing
+and after 5 fC injected at the state node, and the critical charge (docs/hold.md, beside the kit's
+sg13g2_dlhq_1).
 
 ## Set-up and test
 
@@ -25,7 +32,9 @@ On a fresh machine, from the repository's root:
 SIGNOFF OPEN. CI runs `.ci/run`, which runs `make apt` and then `make test`.
 
 Other targets: `make gds`, `make lef`, `make lef-update` (copies build/lef/*.lef to the committed lef/),
-`make signoff` (the sign-off alone), `make venv`, `make apt` (Debian packages, as root), `make clean`.
+`make signoff` (the sign-off alone), `make function` (the function bench), `make hold-report` (the hold bench on
+the C-elements and the kit's latch, writing docs/hold.md; not run by CI), `make venv`, `make apt` (Debian
+packages, as root), `make clean`.
 `CELLS="c2r_x1 tap"` limits gds, lef and lef-update to those cells; `NPROC=N` sets the build's jobs.
 
 ## Sign-off
@@ -38,22 +47,28 @@ met is listed in signoff/pending; there is no release while that file holds a ro
 
     ichor/         the Python package: rules.py (kit rule values), template.py (the row template),
                    pcells/ (KLayout PCells), build.py (GDS), lef.py (LEF), kit_drc.py (runs the kit's
-                   KLayout DRC deck serially and reads its report: every rule table proven present)
+                   KLayout DRC deck serially and reads its report: every rule table proven present),
+                   spice.py (the one ngspice runner: a run folder and one thread a run, the corner's
+                   models, a strictly read log), model.py (a cell's Verilog model as a state table, by Icarus)
     cells/CELL/    CELL.cdl (schematic), CELL.py (layout source), CELL.v (model), one folder a cell
     tech/          the ichor7t site LEF (the OpenROAD flow platform comes with the routing part)
     lef/ lib/      generated views, committed
-    benches/       SPICE benches
+    benches/       cell benches that write ngspice decks and run them through ichor/spice.py:
+                   function.py, hold.py (signoff's hold benches), hold_report.py (writes docs/hold.md)
     tb/            Icarus benches
     signoff/       ichor.limits.toml (locked), ichor.toml, pending
     tests/         pytest; tests/cases/ holds the project's own test inputs: planted cases (kit_drc/, cut
-                   from real runs of the kit's DRC deck by its make_cases.py) and tests/cases/faults/, the
-                   planted-fault patches (none yet)
+                   from real runs of the kit's DRC deck by its make_cases.py; hold/, a dynamic latch for the
+                   hold bench's hand calculation) and tests/cases/faults/, the planted-fault patches of
+                   signoff's [[fault]] entries (c2r_x1's keeper cut, c2a_x1's A and B swapped)
     docs/          template.md (the row template's values), cells.md (cells, areas), review.md (design review
-                   findings and what shows each), ci.md (CI times); datasheets later
-    tools/         plan_cell.py, the search aid that found c2r_x1's column order (not part of the build)
+                   findings and what shows each), ci.md (CI times), hold.md (the hold bench's figures);
+                   datasheets later
+    tools/         plan_cell.py, the search aid that found c2r_x1's and c2a_x1's column orders (not part of
+                   the build)
     build/         everything built: venv, GDS, LEF, sign-off output; never committed
 
 ## Tools
 
-KLayout (and its Python module `klayout`, installed in the venv), Magic, netgen and ngspice, all from the
-machine; Python 3.11 (`python3`); GNU make. The IHP SG13G2 kit is read from `$PDK_ROOT/ihp-sg13g2`.
+KLayout (and its Python module `klayout`, installed in the venv), Magic, netgen, ngspice and Icarus Verilog
+(`iverilog`, `vvp`), all from the machine; Python 3.11 (`python3`); GNU make and patch. The IHP SG13G2 kit is read from `$PDK_ROOT/ihp-sg13g2`.
