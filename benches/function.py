@@ -16,7 +16,7 @@ import sys
 
 from ichor import spice
 from ichor.model import Model, ModelError, tour
-from benches.stim import pwl, subckt_ports
+from benches.stim import net, pwl, subckt_ports
 
 ROOT = spice.ROOT
 CELLS = ["c2r_x1", "c2a_x1"]
@@ -36,15 +36,15 @@ def deck(cell, cdl_text, inputs, output, vectors, corner):
     for p in inputs + [output]:
         if p not in ports:
             raise ValueError(f"{cell}: the model's port {p} is not on the CDL's .SUBCKT line {' '.join(ports)}")
-    conn = " ".join("0" if p == "VSS" else p.lower() for p in ports)
+    conn = " ".join(net(p) for p in ports)
     lines = [f"* function bench: {cell} at {corner} (written by benches/function.py)", spice.header(corner),
-             spice.cdl_to_spice(cdl_text), f"xdut {conn} {cell}", "vvdd vdd 0 {vdd}", f"cload {output.lower()} 0 {LOAD:g}"]
+             spice.cdl_to_spice(cdl_text), f"xdut {conn} {cell}", "vvdd vdd 0 {vdd}", f"cload {net(output)} 0 {LOAD:g}"]
     for i, p in enumerate(inputs):
-        lines.append(f"v{p.lower()} {p.lower()} 0 " + pwl([int(v[i]) for v in vectors], STEP, EDGE))
+        lines.append(f"v_{net(p)} {net(p)} 0 " + pwl([int(v[i]) for v in vectors], STEP, EDGE))
     tstop = len(vectors) * STEP
-    lines += [".control", f"tran 5p {tstop:g}"]
+    lines += [".control", f"tran 20p {tstop:g}"]
     for k in range(len(vectors)):
-        lines.append(f"meas tran q{k} find v({output.lower()}) at={(k + 1) * STEP - SAMPLE:g}")   # prints q<k> = V
+        lines.append(f"meas tran m_q{k} find v({net(output)}) at={(k + 1) * STEP - SAMPLE:g}")   # prints m_q<k> = V
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -102,7 +102,7 @@ def main(argv=None):
     for (cell, corner, model, vectors, expected), r in zip(keys, runs):
         vdd = corners[corner]["vdd"]
         try:
-            measured = [r[f"q{k}"] for k in range(len(vectors))]
+            measured = [r[f"m_q{k}"] for k in range(len(vectors))]
             misses = judge(expected, measured, vdd)
         except (ValueError, spice.SpiceError) as e:
             print(f"function bench: FAIL {cell} {corner}: {e}")

@@ -9,21 +9,25 @@ after the input sequence with the most charge sharing, and after a charge inject
 
 The cell's Verilog model (Icarus, ichor.model) gives its reachable states and hold states. Each run is one deck
 with one copy of the cell, in a folder of its own, run in parallel through ichor.spice; every run's last
-input change falls at the same time. Steps:
+input change falls at the same time. V below is a stored value, 0 or 1; a target is a stored value in one of
+the hold vectors (input vectors in which the cell keeps either value).
 1. Survey: every walk of three single-input changes that ends in a hold state, each reached from power-up by
-   the model's shortest path. For each stored value, the walk whose last change moves the state node furthest
-   from its settled level is the sequence with the most charge sharing (figure share_mv_V, in mV).
-   held_share_V is 1 when every such walk leaves the state node and the output back within 10% of their
-   rails at the end.
-2. Injection on that worst walk: a double-exponential current (rise 5 ps, fall 50 ps, the model of the
-   radiation-hardened mutex paper, Section 2.1) into the state node at the end of the last input ramp, out of
-   it to VSS where the node is high and into it from VDD where it is low. held_inject_V: after QREF fC, the
-   node and the output are back within 10% of their rails at the end. qcrit_V_fC: the least charge that
-   leaves the output on the other side of VDD/2 at the end, by three rounds of 16 charges each, each round
-   within the bracket the last found (from 0 to QMAX fC first): a resolution of QMAX / 15^3.
-A failed run, a missing figure, a state node that does not settle at a rail before the last change, no flip
-at QMAX, or flips that do not rise with the charge fail the bench (exit 1); nothing is printed as a zero in
-their place. Figures are printed as "name = number", V being the stored value 0 or 1.
+   the model's shortest path. For each target, the walk whose last change moves the state node furthest from
+   its settled level (to 0.1 mV; the first of equals) is its sequence with the most charge sharing.
+   held_share_V is 1 when every walk into V leaves the state node and the output back within 10% of their
+   rails at the end; share_mv_V is the largest such move, in mV.
+2. Injection on each target's worst walk: a double-exponential current (rise 5 ps, fall 50 ps, the model of
+   the radiation-hardened mutex paper, Section 2.1) at the state node from the end of the last input ramp,
+   out of it to VSS where the node is high and into it from VDD where it is low; every run measures the charge
+   its source delivered, which must be the charge asked within 2%. held_inject_V: after QREF fC, the node and
+   the output are back within 10% of their rails at the end, in every target of V. qcrit_V_fC: the critical
+   charge, the largest charge of the search that leaves the output on its side of VDD/2 at the end (the next
+   point up flips it), the least over the targets of V; three rounds of 16 charges, each round within the
+   bracket the last found (0 to QMAX fC first), give a resolution of QMAX / 15^3.
+A failed run, a missing figure, a state node that does not settle at a rail before the last change or sits at
+one rail for both values, a charge not delivered, no flip at QMAX, or flips that do not rise with the charge
+fail the bench (exit 1); nothing is printed as a zero in their place. Figures are printed as "name = number";
+lines starting with # give each target's walk and last bracket.
 """
 import argparse
 import os
@@ -32,7 +36,7 @@ import sys
 
 from ichor import spice
 from ichor.model import Model, ModelError, walks
-from benches.stim import pwl, subckt_ports
+from benches.stim import net, pwl, subckt_ports
 
 ROOT = spice.ROOT
 KIT_VERILOG = os.path.join("{pdk}", "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "verilog")
@@ -60,6 +64,7 @@ QREF = 5.0           # fC injected for held_inject
 QMAX = 200.0         # fC, the top of the first round of the critical-charge search
 POINTS = 16          # charges a round
 ROUNDS = 3
+CHARGE_TOL = 0.02    # the charge a run delivers (the 0 V source's current, integrated) against the charge asked
 
 
 class BenchError(RuntimeError):
@@ -67,7 +72,7 @@ class BenchError(RuntimeError):
 
 
 def probe_netlist(text, cell, state):
-    """The cell's subcircuit with its state node added as a last port, as CELL_probe."""
+    """The netlist with the cell's subcircuit renamed CELL_probe and its state node added as a last port."""
     ports = subckt_ports(text, cell)
     lines = re.sub(r"\n\+", " ", text).splitlines()
     out, inside, found = [], False, False
@@ -81,10 +86,9 @@ def probe_netlist(text, cell, state):
             inside = False
             out.append(f".ends {cell}_probe")
             continue
-        if inside:
-            if not line.strip().startswith("*") and state in line.split()[1:]:
-                found = True
-            out.append(line)
+        if inside and not line.strip().startswith("*") and state in line.split()[1:]:
+            found = True
+        out.append(line)                   # the rest of the netlist (other subcircuits, parameters) stays
     if not found:
         raise BenchError(f"{cell}: state node {state} is on no device or capacitor of the netlist")
     if state in ports:
@@ -145,122 +149,148 @@ class Bench:
         holds = set(self.graph.holds())
         if not holds:
             raise BenchError(f"{cell}: the model has no hold state")
-        self.candidates = {"0": [], "1": []}
+        # candidates: every walk of WALK changes into a hold state, by (stored value, hold vector)
+        self.candidates = {}
         for w in walks(self.graph, WALK):
             if w[-1] in holds:
                 seq = self.graph.path[w[0]][:-1] + [s[0] for s in w]
-                self.candidates[w[-1][1]].append(seq)
+                self.candidates.setdefault((w[-1][1], w[-1][0]), []).append(seq)
         for v in "01":
-            if not self.candidates[v]:
+            if not any(k[0] == v for k in self.candidates):
                 raise BenchError(f"{cell}: no walk ends holding {v}")
+        self.targets = sorted(self.candidates)
         self.length = max(len(s) for c in self.candidates.values() for s in c)
         self.t_last = (self.length - 1) * STEP
+        self.t_inj = self.t_last + EDGE
         self.t_end = self.t_last + WINDOW
         self.level = {}       # stored value -> the state node's rail, from the survey
-        self.walk = {}        # stored value -> the walk with the most charge sharing
+        self.walk = {}        # (stored value, hold vector) -> the walk into it with the most charge sharing
+        self.brackets = {}    # (stored value, hold vector) -> the critical charge's last bracket (fC)
 
     # ---- decks --------------------------------------------------------------------------------------------
     def deck(self, title, seq, charge, level, measures):
         """One copy of the cell on walk `seq` (padded at its start so that its last change falls at t_last),
         its output loaded, with `charge` fC injected at the state node (towards the rail other than `level`)
-        at the end of the last input ramp, or none."""
+        from the end of the last input ramp, or none. Node names: the ports' p_<port> (stim.net), the state
+        node's h_state; measures are named m_..."""
         seq = [seq[0]] * (self.length - len(seq)) + seq
-        conn = ["vdd" if p == "VDD" else "0" if p == "VSS" else p.lower() for p in self.ports]
-        out = self.model.output.lower()
+        out = net(self.model.output)
         lines = [f"* hold bench: {self.cell}, {title} (written by benches/hold.py)", self.header, self.netlist,
-                 "vvdd vdd 0 {vdd}", f"xdut {' '.join(conn)} s {self.cell}_probe", f"cload {out} 0 {LOAD:g}"]
+                 "vvdd vdd 0 {vdd}", f"xdut {' '.join(net(p) for p in self.ports)} h_state {self.cell}_probe",
+                 f"cload {out} 0 {LOAD:g}"]
         for i, p in enumerate(self.model.inputs):
-            lines.append(f"v{p.lower()} {p.lower()} 0 " + pwl([int(v[i]) for v in seq], STEP, EDGE))
+            lines.append(f"v_{net(p)} {net(p)} 0 " + pwl([int(v[i]) for v in seq], STEP, EDGE))
         if charge:
-            t0 = self.t_last + EDGE
             amp = charge * 1e-15 / (TAU_F - TAU_R)
-            a, b = ("s", "0") if level == "1" else ("vdd", "s")
-            lines.append(f"iinj {a} {b} exp(0 {amp:.6g} {t0:.6g} {TAU_R:g} {t0:.6g} {TAU_F:g})")
+            a, b = ("h_state", "0") if level == "1" else ("vdd", "h_state")
+            # the current runs through a 0 V source so that the charge delivered can be measured
+            lines.append(f"iinj {a} h_inj exp(0 {amp:.6g} {self.t_inj:.6g} {TAU_R:g} {self.t_inj:.6g} {TAU_F:g})")
+            lines.append(f"vinj h_inj {b} 0")
+            measures = measures + [f"meas tran m_qinj integ i(vinj) from={self.t_inj:g} to={self.t_end:g}"]
         lines += [".control", f"tran {TSTEP:g} {self.t_end:g}"] + measures
-        lines += [f"meas tran se find v(s) at={self.t_end:g}", f"meas tran qe find v({out}) at={self.t_end:g}",
-                  ".endc", ".end", ""]
+        lines += [f"meas tran m_se find v(h_state) at={self.t_end:g}",
+                  f"meas tran m_qe find v({out}) at={self.t_end:g}", ".endc", ".end", ""]
         return "\n".join(lines)
 
     def held(self, r, stored):
         """1 when the state node and the output end at their rails for `stored`."""
-        return 1 if rail(r["se"], self.vdd) == self.level[stored] and rail(r["qe"], self.vdd) == stored else 0
+        return 1 if rail(r["m_se"], self.vdd) == self.level[stored] and rail(r["m_qe"], self.vdd) == stored else 0
 
     def flipped(self, r, stored):
-        return r["qe"] < self.vdd / 2 if stored == "1" else r["qe"] > self.vdd / 2
+        return r["m_qe"] < self.vdd / 2 if stored == "1" else r["m_qe"] > self.vdd / 2
+
+    def delivered(self, r, charge, where):
+        """The charge the run's source delivered must be the charge asked for, within CHARGE_TOL."""
+        got = abs(r["m_qinj"]) * 1e15
+        if abs(got - charge) > CHARGE_TOL * charge:
+            raise BenchError(f"{self.cell}: {where}: {got:.4g} fC delivered for {charge:.4g} fC asked")
 
     # ---- steps --------------------------------------------------------------------------------------------
     def survey(self):
         jobs, index = [], []
-        for stored in "01":
-            for seq in self.candidates[stored]:
-                measures = [f"meas tran s0 find v(s) at={self.t_last - SETTLE:g}",
-                            f"meas tran smax max v(s) from={self.t_last:g} to={self.t_end:g}",
-                            f"meas tran smin min v(s) from={self.t_last:g} to={self.t_end:g}"]
+        for key in self.targets:
+            for seq in self.candidates[key]:
+                measures = [f"meas tran m_s0 find v(h_state) at={self.t_last - SETTLE:g}",
+                            f"meas tran m_smax max v(h_state) from={self.t_last:g} to={self.t_end:g}",
+                            f"meas tran m_smin min v(h_state) from={self.t_last:g} to={self.t_end:g}"]
                 jobs.append((self.deck(f"survey walk {len(index)}: {' '.join(seq)}", seq, None, None, measures),
                              os.path.join(self.dir, "survey", str(len(index)))))
-                index.append((stored, seq))
+                index.append((key, seq))
         runs = spice.run_many(jobs, self.workers)
+        moves = {k: [] for k in self.targets}
+        held = {"0": 1, "1": 1}
+        for (key, seq), r in zip(index, runs):
+            stored = key[0]
+            level = rail(r["m_s0"], self.vdd)
+            if level is None:
+                raise BenchError(f"{self.cell}: state node at {r['m_s0']:.3f} V before the last change of "
+                                 f"{' '.join(seq)}: not at a rail")
+            if self.level.setdefault(stored, level) != level:
+                raise BenchError(f"{self.cell}: the state node holds {stored} at both rails")
+            move = r["m_smax"] - r["m_s0"] if level == "0" else r["m_s0"] - r["m_smin"]
+            moves[key].append((round(move, 4), seq))       # to 0.1 mV, so that noise does not pick the walk
+            held[stored] = min(held[stored], self.held(r, stored))
+        if self.level["0"] == self.level["1"]:
+            raise BenchError(f"{self.cell}: the state node {self.state} sits at the same rail for 0 and 1")
         figures = {}
-        for stored in "01":
-            moves, held = [], 1
-            for (s, seq), r in zip(index, runs):
-                if s != stored:
-                    continue
-                level = rail(r["s0"], self.vdd)
-                if level is None:
-                    raise BenchError(f"{self.cell}: state node at {r['s0']:.3f} V before the last change of "
-                                     f"{' '.join(seq)}: not at a rail")
-                if self.level.setdefault(stored, level) != level:
-                    raise BenchError(f"{self.cell}: the state node holds {stored} at both rails")
-                moves.append((r["smax"] - r["s0"] if level == "0" else r["s0"] - r["smin"], seq))
-                held = min(held, self.held(r, stored))
-            move, self.walk[stored] = worst(moves)
-            figures[f"held_share_{stored}"] = held
-            figures[f"share_mv_{stored}"] = round(move * 1e3, 3)
+        for key in self.targets:
+            self.walk[key] = worst(moves[key])[1]
+        for v in "01":
+            figures[f"held_share_{v}"] = held[v]
+            move = max(m for k in self.targets if k[0] == v for m, _ in moves[k])
+            figures[f"share_mv_{v}"] = round(move * 1e3, 1) + 0.0          # + 0.0: no "-0"
         return figures
 
     def inject(self, tag, charges):
-        """Runs on each stored value's worst walk, one a charge: {stored: [run, ...]} in the charges' order."""
+        """Runs on each target's worst walk, one a charge: {target: [run, ...]} in the charges' order."""
         jobs, index = [], []
-        for stored in "01":
-            for q in charges[stored]:
-                jobs.append((self.deck(f"{tag}, stored {stored}, {q:.6g} fC injected", self.walk[stored], q,
-                                       self.level[stored], []), os.path.join(self.dir, tag, str(len(index)))))
-                index.append(stored)
+        for key, qs in charges.items():
+            for q in qs:
+                jobs.append((self.deck(f"{tag}, stored {key[0]} at {key[1]}, {q:.6g} fC injected", self.walk[key], q,
+                                       self.level[key[0]], []), os.path.join(self.dir, tag, str(len(index)))))
+                index.append((key, q))
         runs = spice.run_many(jobs, self.workers)
-        out = {"0": [], "1": []}
-        for stored, r in zip(index, runs):
-            out[stored].append(r)
+        out = {k: [] for k in charges}
+        for (key, q), r in zip(index, runs):
+            if q:
+                self.delivered(r, q, f"{tag}, stored {key[0]} at {key[1]}")
+            out[key].append(r)
         return out
 
     def critical(self):
-        figures = {}
-        lo = {"0": 0.0, "1": 0.0}
-        hi = {"0": QMAX, "1": QMAX}
+        held = {"0": 1, "1": 1}
+        lo = {k: 0.0 for k in self.targets}
+        hi = {k: QMAX for k in self.targets}
         for rnd in range(1, ROUNDS + 1):
-            charges = {v: [lo[v] + (hi[v] - lo[v]) * i / (POINTS - 1) for i in range(POINTS)] for v in "01"}
+            live = [k for k in self.targets if lo[k] != hi[k]]
+            if not live:
+                break
+            charges = {k: [lo[k] + (hi[k] - lo[k]) * i / (POINTS - 1) for i in range(POINTS)] for k in live}
             if rnd == 1:
-                for v in "01":
-                    charges[v].append(QREF)
+                for k in live:
+                    charges[k].append(QREF)
             runs = self.inject(f"round{rnd}", charges)
-            for v in "01":
-                if lo[v] == hi[v]:
-                    continue
+            for k in live:
+                v = k[0]
                 if rnd == 1:
-                    figures[f"held_inject_{v}"] = self.held(runs[v][POINTS], v)
-                flips = [self.flipped(r, v) for r in runs[v][:POINTS]]
+                    held[v] = min(held[v], self.held(runs[k][POINTS], v))
+                flips = [self.flipped(r, v) for r in runs[k][:POINTS]]
                 try:
-                    b = bracket(charges[v][:POINTS], flips)
+                    b = bracket(charges[k][:POINTS], flips)
                 except BenchError as e:
-                    raise BenchError(f"{self.cell}: stored {v}, round {rnd}: {e}")
+                    raise BenchError(f"{self.cell}: stored {v} at {k[1]}, round {rnd}: {e}")
                 if b is None:
-                    raise BenchError(f"{self.cell}: stored {v} is not flipped by {hi[v]:g} fC in round {rnd}: "
-                                     f"the critical charge lies above the search")
+                    raise BenchError(f"{self.cell}: stored {v} at {k[1]} is not flipped by {hi[k]:g} fC in round "
+                                     f"{rnd}: the critical charge lies above the search")
                 if b[0] == b[1] and rnd > 1:
-                    raise BenchError(f"{self.cell}: stored {v}, round {rnd}: the bracket's low end flips")
-                lo[v], hi[v] = b
+                    raise BenchError(f"{self.cell}: stored {v} at {k[1]}, round {rnd}: the bracket's low end flips")
+                lo[k], hi[k] = b
+        self.brackets = {k: (lo[k], hi[k]) for k in self.targets}
+        figures = {}
         for v in "01":
-            figures[f"qcrit_{v}_fC"] = round(hi[v], 4)
+            figures[f"held_inject_{v}"] = held[v]
+            # the largest charge that still held: the critical charge to within the last bracket, from below
+            figures[f"qcrit_{v}_fC"] = round(min(lo[k] for k in self.targets if k[0] == v), 3)
         return figures
 
     def run(self):
@@ -303,9 +333,11 @@ def main(argv=None):
     except (OSError, ValueError, ModelError, spice.SpiceError, BenchError) as e:
         print(f"hold bench: FAIL: {e}", file=sys.stderr)
         return 1
-    for v in "01":
-        print(f"# stored {v}, the walk with the most charge sharing ({' '.join(bench.model.inputs)}): "
-              f"{' '.join(bench.walk[v])}")
+    names = " ".join(bench.model.inputs)
+    for key in bench.targets:
+        lo, hi = bench.brackets[key]
+        print(f"# stored {key[0]} at {names} = {key[1]}: critical charge in ({lo:.3f}, {hi:.3f}] fC after the walk "
+              f"with the most charge sharing, {' '.join(bench.walk[key])}")
     for name in sorted(figures):
         print(f"{name} = {figures[name]:g}")
     return 0

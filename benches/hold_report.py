@@ -72,13 +72,17 @@ def main():
         "section 8.2; design review D9).",
         "",
         f"Injected current: a double exponential, rise {hold.TAU_R * 1e12:g} ps and fall {hold.TAU_F * 1e12:g} ps "
-        "(the radiation-hardened mutex paper, Section 2.1), into the state node at the end of the last input ramp "
-        "of the walk with the most charge sharing, towards the other rail. held: the state node and the output "
-        f"are back within {hold.SHARE:.0%} of their rails {hold.WINDOW * 1e9:g} ns after the last input change "
-        f"(held_inject after {hold.QREF:g} fC). qcrit: the least charge that leaves the output on the other side "
-        f"of VDD/2 ({hold.ROUNDS} rounds of {hold.POINTS} charges from 0 to {hold.QMAX:g} fC: a resolution of "
-        f"{hold.QMAX / (hold.POINTS - 1) ** hold.ROUNDS:.2f} fC). share: the largest move of the state node "
-        "towards the other rail over every walk of three input changes into the hold state.",
+        "(the radiation-hardened mutex paper, Section 2.1), into the state node from the end of the last input "
+        "ramp, towards the other rail, after the walk with the most charge sharing into each hold vector; each run "
+        f"measures the charge delivered, which must be the charge asked within {hold.CHARGE_TOL:.0%}. held: the "
+        f"state node and the output are back within {hold.SHARE:.0%} of their rails {hold.WINDOW * 1e9:g} ns after "
+        f"the last input change, in every hold vector (held_inject after {hold.QREF:g} fC). qcrit: the critical "
+        "charge, the largest charge of the search that leaves the output on its side of VDD/2 (the next point up "
+        "flips it), the least over the hold vectors; "
+        f"{hold.ROUNDS} rounds of {hold.POINTS} charges from 0 to {hold.QMAX:g} fC give a resolution of "
+        f"{hold.QMAX / (hold.POINTS - 1) ** hold.ROUNDS:.2f} fC, and the largest time step "
+        f"({hold.TSTEP * 1e12:g} ps) moves it by about 1% (design review D9). share: the largest move of the state "
+        "node towards the other rail over every walk of three input changes into the hold states.",
         "",
         "| cell | state node | corner | stored | held after sharing | held after "
         f"{hold.QREF:g} fC | qcrit (fC) | share (mV) |",
@@ -98,7 +102,8 @@ def main():
         f"{hold.QREF:g} fC, and a critical charge of at least {hold.QREF:g} fC, that is no less than the kit's own "
         "latch keeps.",
         "",
-        "The walks with the most charge sharing (inputs in the model's port order):",
+        "Each hold vector's critical-charge bracket and its walk with the most charge sharing (the input vectors "
+        "from power-up, inputs in the model's port order):",
         "",
     ]
     for cell in CELLS:

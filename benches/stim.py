@@ -22,3 +22,13 @@ def subckt_ports(text, cell):
     if not m:
         raise ValueError(f"no .SUBCKT {cell}")
     return [p for p in m.group(1).split() if "=" not in p]
+
+
+def net(port):
+    """The bench's node for a cell port: the supplies by name in any case (VDD to the supply source, VSS to
+    ground), every other port as p_<port>, a name space of its own apart from the bench's other nodes."""
+    if port.upper() == "VDD":
+        return "vdd"
+    if port.upper() == "VSS":
+        return "0"
+    return "p_" + port.lower()

@@ -31,7 +31,7 @@ def module_ports(text, cell):
     if not m:
         raise ModelError(f"no module {cell}")
     order = [p.strip() for p in m.group(1).split(",") if p.strip()]
-    body = re.sub(r"//[^\n]*", "", m.group(2))
+    body = re.sub(r"/\*.*?\*/", " ", re.sub(r"//[^\n]*", "", m.group(2)), flags=re.S)
     dirs = {}
     for kind, names in re.findall(r"\b(input|output|inout)\b([^;]*);", body):
         for n in names.split(","):

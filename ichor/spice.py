@@ -25,10 +25,10 @@ LIMITS = os.path.join(ROOT, "signoff", "ichor.limits.toml")
 NGSPICE = os.environ.get("NGSPICE", "ngspice")
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)(?:\s+at=\s*\S+)?\s*$")
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)(?:\s+(?:at|from|to)=\s*\S+)*\s*$")
 ERROR = re.compile(r"(^\s*error\b|\berror:|\berror\s+on\s+line|^\s*meas\w*\s.*\bfailed\b|"
                    r"timestep too small|simulation\(s\) aborted|singular matrix|no such vector|"
-                   r"\bfatal\b|could not find|unknown (model|subckt|device|parameter)|syntax error)", re.I)
+                   r"\bfatal\b|could not find|unknown (model|subckt|device|parameter)|syntax error|non-increasing)", re.I)
 
 
 class SpiceError(RuntimeError):
@@ -149,15 +149,17 @@ def run(deck, folder):
     log = p.stdout + p.stderr
     with open(os.path.join(folder, "run.log"), "w") as f:
         f.write(log)
+    figures = read_log(log, os.path.join(folder, "run.log"))      # an error line is reported first
     if p.returncode != 0:
         raise SpiceError(f"{folder}: ngspice exited {p.returncode}")
-    return Run(folder, log, read_log(log, os.path.join(folder, "run.log")))
+    return Run(folder, log, figures)
 
 
 def run_many(jobs, workers=None):
-    """Runs (deck, folder) pairs, each in its own folder, `workers` at a time (default: the machine's cores);
+    """Runs (deck, folder) pairs, each in its own folder, `workers` at a time (default: the cores this process may
+    use, which taskset narrows);
     results in the order of the jobs. The first failure is raised after all have ended."""
-    workers = max(1, workers or os.cpu_count() or 1)
+    workers = max(1, workers or len(os.sched_getaffinity(0)))
     with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = [pool.submit(run, deck, folder) for deck, folder in jobs]
     results, first = [], None

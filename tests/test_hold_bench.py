@@ -120,3 +120,48 @@ def test_the_specification_rows_and_docs_hold_md_agree_with_the_bench():
     kit = [float(m) for m in re.findall(r"^\| sg13g2_dlhq_1 \| qint \| \S+ \| [01] \| [01] \| [01] \| ([0-9.]+) \|",
                                         doc, re.M)]
     assert len(kit) == 4 and min(kit) > hold.QREF
+
+
+def test_delivered_charge_just_inside_and_just_past_its_tolerance():
+    b = hold.Bench.__new__(hold.Bench)
+    b.cell = "x"
+    t = hold.CHARGE_TOL
+    for sign in (1, -1):                        # the measured integral's sign does not matter
+        b.delivered({"m_qinj": sign * 10e-15 * (1 + t - 1e-6)}, 10.0, "here")
+        b.delivered({"m_qinj": sign * 10e-15 * (1 - t + 1e-6)}, 10.0, "here")
+        for q in (10e-15 * (1 + t + 1e-4), 10e-15 * (1 - t - 1e-4)):
+            with pytest.raises(BenchError):
+                b.delivered({"m_qinj": sign * q}, 10.0, "here")
+
+
+def test_the_probe_netlist_keeps_the_rest_of_the_netlist():
+    text, _ = hold.probe_netlist(".param w=1\n" + NETLIST + ".subckt other A\n.ends other\n", "cell", "n")
+    assert ".param w=1" in text and ".subckt other A" in text and ".subckt cell_probe" in text
+
+
+def dynl_copy(tmp_path, d="D", supplies=("VDD", "VSS")):
+    net = open(os.path.join(CASES, "dynl.spice")).read()
+    net = net.replace(".subckt dynl D GATE Q VDD VSS", f".subckt dynl {d} GATE Q {supplies[0]} {supplies[1]}")
+    net = net.replace(" D VSS sg13", f" {d} {supplies[1]} sg13").replace(" D VDD sg13", f" {d} {supplies[0]} sg13")
+    for a, b in (("VDD", supplies[0]), ("VSS", supplies[1])):
+        net = net.replace(f" {a} ", f" {b} ").replace(f" {a}\n", f" {b}\n")
+    v = open(os.path.join(CASES, "dynl.v")).read().replace("(D, GATE, Q)", f"({d}, GATE, Q)").replace(
+        "input D, GATE", f"input {d}, GATE").replace("q = D;", f"q = {d};").replace("@(D or", f"@({d} or")
+    (tmp_path / "dynl.v").write_text(v)
+    return net, [str(tmp_path / "dynl.v")]
+
+
+def test_a_port_named_like_a_bench_node_and_lower_case_supplies(tmp_path):
+    # a port S and supplies vdd/vss: the bench's own nodes and the ports must not meet
+    net, v = dynl_copy(tmp_path, d="S", supplies=("vdd", "vss"))
+    b = hold.Bench("dynl", net, spice.header("typ_1p20V_25C"), VDD, str(tmp_path / "w"), v, "sn")
+    f = b.survey()
+    assert b.level == {"0": "0", "1": "1"} and f["held_share_0"] == 1 and f["held_share_1"] == 1
+
+
+def test_a_state_node_at_one_rail_for_both_values_fails(tmp_path):
+    # gb is GATE inverted: high in every hold state, whatever is stored
+    net, v = dynl_copy(tmp_path)
+    b = hold.Bench("dynl", net, spice.header("typ_1p20V_25C"), VDD, str(tmp_path / "w"), v, "gb")
+    with pytest.raises(BenchError, match="both rails|same rail"):
+        b.survey()

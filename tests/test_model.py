@@ -28,6 +28,8 @@ def test_ports_in_the_port_lists_order():
     assert module_ports(text, "m") == (["B", "A"], ["Q"])
     text = "module m (A, B, Q);\n  input B, A;\n  output Q;\nendmodule\n"
     assert module_ports(text, "m") == (["A", "B"], ["Q"])
+    text = "module m (A, Q);\n  /* input R;\n  output S; */\n  input A;\n  output Q;\nendmodule\n"
+    assert module_ports(text, "m") == (["A"], ["Q"])
 
 
 @pytest.mark.parametrize("text", [

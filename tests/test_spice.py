@@ -10,8 +10,9 @@ from ichor.spice import SpiceError
 
 # ---- the log reader ------------------------------------------------------------------------------------------
 def test_figures_are_read_with_and_without_a_place():
-    log = "No. of Data Rows : 10\nv1                  =  1.234e-09\nsmax = 1.2 at=  1.21e-08\nnote: x\n"
-    assert spice.read_log(log) == {"v1": 1.234e-09, "smax": 1.2}
+    log = ("No. of Data Rows : 10\nv1                  =  1.234e-09\nsmax = 1.2 at=  1.21e-08\nnote: x\n"
+           "qi                  =  4.95e-15 from=  1.2e-08 to=  2.2e-08\n")
+    assert spice.read_log(log) == {"v1": 1.234e-09, "smax": 1.2, "qi": 4.95e-15}
 
 
 @pytest.mark.parametrize("line", [
@@ -22,6 +23,7 @@ def test_figures_are_read_with_and_without_a_place():
     "tran simulation(s) aborted",
     "Error: no such vector v(x)",
     "unknown subckt: c2q_x1",
+    "Warning : voltage source va has non-increasing PWL time points.",
 ])
 def test_an_error_line_fails(line):
     with pytest.raises(SpiceError):

@@ -18,7 +18,7 @@ later part that will. "Shown" means the named test or run passes on the current 
 | D6 routed net names lost before the checker's extraction | Magic reads cell GDS, LEF and routed DEF | part:checker:ngspice_source | open |
 | D7 a UDP latch cannot be seeded | dlh_x1 and dfrq_x1 keep their state in a reg; C-elements keep UDPs | c2r_x1 uses the UDP ichor7t_udp_c2r (cells/ichor7t_udp.v); signoff logic passes for c2r_x1 at both corners; dlh_x1 is part:cell:dlh_x1 | open for dlh_x1 and dfrq_x1 |
 | D8 a sequential cell cannot fit one part | dlh_x1 and dfrq_x1 in parts of their own; make lib CELL= with a cache | the parts "dlh_x1: layout, characterisation and route" and "dfrq_x1: ..." are filed | open (no characteriser yet) |
-| D9 a cut keeper can still hold its state | hold bench with charge sharing and an injected charge, both corners: benches/hold.py surveys every walk of three input changes into a hold state on the extracted netlist, takes the one that moves the state node most, then injects a double-exponential current (5 ps, 50 ps) at the state node; held = node and output back at their rails; 5 fC, below the least critical charge of the kit's sg13g2_dlhq_1 in the same bench | signoff [[bench]] hold_c2r_x1 and hold_c2a_x1 with [[spec]] rows held_share, held_inject and qcrit at both corners; [[fault]] c2r_keeper_cut (tests/cases/faults/c2r_keeper_cut.patch) is caught by spec:c2r_x1_held_inject_1 (held 0 at both corners) in signoff's faults check; charge sharing alone did not expose it (the worst walk moved the floating node by 42 mV); docs/hold.md gives the critical charges beside sg13g2_dlhq_1 (benches/hold_report.py); the bench's critical charge of a planted 50 fF dynamic latch lies within 0.95 to 1.2 times its hand calculation (tests/test_hold_bench.py); c2r_x1 at typ with a 2 ps instead of a 20 ps largest time step moved qcrit by 0.4% and 1.0% (run 2026-12-19, not repeated by CI) | shown; the datasheet with the critical charge is open (part:view:datasheet:c2r_x1) |
+| D9 a cut keeper can still hold its state | hold bench with charge sharing and an injected charge, both corners: benches/hold.py surveys every walk of three input changes into a hold state on the extracted netlist, takes for each hold vector the walk that moves the state node most, then injects a double-exponential current (5 ps, 50 ps) at the state node; held = node and output back at their rails; 5 fC, below the least critical charge of the kit's sg13g2_dlhq_1 in the same bench | signoff [[bench]] hold_c2r_x1 and hold_c2a_x1 with [[spec]] rows held_share, held_inject and qcrit at both corners; [[fault]] c2r_keeper_cut (tests/cases/faults/c2r_keeper_cut.patch) is caught by spec:c2r_x1_held_inject_1 in signoff's faults check; charge sharing alone did not expose it (its worst walk moved the floating node by 42 mV), while its critical charge fell to 4.4 and 5.5 fC at typ_1p20V_25C and 4.0 and 5.1 fC at slow_1p08V_125C (benches/hold.py on the extracted netlist of a copy with that patch, run 2026-12-19, not repeated by CI); docs/hold.md gives the critical charges beside sg13g2_dlhq_1 (benches/hold_report.py); the bench's critical charge of a planted 50 fF dynamic latch lies within 0.95 to 1.2 times its hand calculation (tests/test_hold_bench.py); c2r_x1 at typ with a 2 ps instead of a 20 ps largest time step raised qcrit by 1.0% and 1.1% (run 2026-12-19, not repeated by CI) | shown; the datasheet with the critical charge is open (part:view:datasheet:c2r_x1) |
 | D10 the flow deletes delay chains and spare cells; stock tracks swapped | dont_touch, spare outputs to ports, tracks as the kit's LEF | part:flow:platform, part:tb:flow_instances | open |
 | D11 en1- in the specification, en1+ in the circuit | the checker traces the edge the netlist gives | part:checker:mousetrap_hold | open |
 | D12 signoff does not see a pin touching the cell's side | signal Metal1 keeps M1.b/2 from the sides (template.m1_side); the builder refuses a source that breaks it | tests/test_pin_sides.py on every built cell, with planted copies of c2r_x1 (pin touching x = 0, 0.005 um inside the limit on either side) that it reports | shown |
