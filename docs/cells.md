@@ -12,16 +12,11 @@ Widths and areas are the figures of the sign-off runs named under "Run"; a row h
 
 ## Run
 
-`signoff run signoff/ichor.toml` in `.ci/run` on a clean clone of commit 66b28ae, 2026-12-19 (SIGNOFF OPEN;
-drc, lvs, lef, abutment, original, pex, logic and rebuilt passed for c2r_x1, tap and fill1; docs/ci.md), figures
-`c2r_x1.area_um2=15.523`, `tap.area_um2=2.8224`, `fill1.area_um2=1.4112`. The widths in sites are those of
-build/gds/CELL.json written by `python3 -m ichor.build` in the same run.
-
-c2a_x1's figures come from another run: `signoff run signoff/scratch_c2a.toml --only
-drc,abutment,lvs,pex,lef,original,logic,rebuilt` on the work tree (uncommitted), 2026-12-19, with a scratch
-configuration that was signoff/ichor.toml with c2a_x1 added to its cells (deleted after the run); SIGNOFF PARTIAL,
-those eight checks passed for c2a_x1, c2r_x1, tap and fill1, figure `c2a_x1.area_um2=11.29`. Its width in sites
-is that of build/gds/c2a_x1.json written by `make CELLS=c2a_x1` before that run.
+`signoff run signoff/ichor.toml` in `.ci/run` on a clean clone of commit 657cab3, 2026-12-19 (SIGNOFF OPEN;
+drc, lvs, lef, abutment, original, pex, logic, rebuilt, spec and faults passed for c2r_x1, c2a_x1, tap and
+fill1; docs/ci.md), figures `c2r_x1.area_um2=15.523`, `c2a_x1.area_um2=11.29`, `tap.area_um2=2.8224`,
+`fill1.area_um2=1.4112`. The widths in sites are those of build/gds/CELL.json written by `python3 -m ichor.build`
+in the same run.
 
 ## c2r_x1
 

@@ -1,17 +1,19 @@
 # CI times
 
-`.ci/run` on a clean clone (`git clone . ../ci-check && cd ../ci-check && CI=true HOME=$(mktemp -d) bash .ci/run`),
-on this project's 8-core machine, for commit a3a3da7 ("Kit DRC deck run serially and read table by table"),
-2026-12-19. The times are the "ci wall time" line that .ci/run prints.
+`.ci/run` on a clean clone (`git clone` of the project beside it, `HOME` an empty folder), on this project's
+8-core machine, for commit 657cab3 ("docs/hold.md from benches/hold_report.py on faeaa1e"), 2026-12-19. The times
+are the "ci wall time" line that .ci/run prints and the seconds signoff gives each check.
 
 | run | wall time | pytest | signoff run signoff/ichor.toml |
 |---|---|---|---|
-| 8 cores | 51 s | 388 passed in 33 s | SIGNOFF OPEN; drc 6 s, abutment 8 s |
-| `taskset -c 0,1` (2 cores) | 63 s | 388 passed in 36 s | SIGNOFF OPEN; drc 15 s, abutment 18 s |
+| 8 cores | 102 s | 463 passed in 38 s | SIGNOFF OPEN; drc 18 s, abutment 20 s, logic 21 s, spec 35 s, faults 22 s |
+| `taskset -c 0,1` (2 cores) | 266 s | 463 passed in 55 s | SIGNOFF OPEN; drc 22 s, abutment 30 s, logic 83 s, spec 125 s, faults 78 s |
 
 The specification's bound for .ci/run is 45 minutes on 8 cores and 110 on 2 (ICHOR architecture, section 13).
-Most of pytest's time is the two runs of the kit's DRC deck in tests/test_access_vias.py. `python3 -m ichor.build
---jobs 1` builds the three cells in 0.44 s of wall time (the bound for `make gds`, all cells: 2 core-minutes).
+The hold bench (signoff's spec check, and the keeper-cut fault, which runs it again on the planted copy) starts
+one ngspice run a core; on 2 cores its time grows most. In pytest, the two runs of the kit's DRC deck in
+tests/test_access_vias.py, the function bench and the hold bench on the planted dynamic latch take the most.
+Before this part (commit a3a3da7, 2026-12-19): 51 s on 8 cores and 63 s under `taskset -c 0,1`, 388 tests.
 
 ## The access-via test before and after the repair of design review R3-2
 
