@@ -15,8 +15,9 @@ import os
 import sys
 
 from ichor import spice
+from ichor.spice import subckt_ports
 from ichor.model import Model, ModelError, tour
-from benches.stim import net, pwl, subckt_ports
+from benches.stim import net, pwl
 
 ROOT = spice.ROOT
 CELLS = ["c2r_x1", "c2a_x1"]

@@ -35,8 +35,9 @@ import re
 import sys
 
 from ichor import spice
+from ichor.spice import subckt_ports
 from ichor.model import Model, ModelError, walks
-from benches.stim import net, pwl, subckt_ports
+from benches.stim import net, pwl
 
 ROOT = spice.ROOT
 KIT_VERILOG = os.path.join("{pdk}", "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "verilog")

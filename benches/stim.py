@@ -1,5 +1,4 @@
 """Stimulus and deck pieces shared by the cell benches."""
-import re
 
 
 def pwl(values, step, edge, vdd_name="vdd", t0=0.0):
@@ -13,15 +12,6 @@ def pwl(values, step, edge, vdd_name="vdd", t0=0.0):
             pts.append((t + edge, values[k]))
     text = " ".join(f"{t:.6g} {'{' + vdd_name + '}' if v else '0'}" for t, v in pts)
     return f"pwl({text})"
-
-
-def subckt_ports(text, cell):
-    """Port list of .SUBCKT cell in a netlist (CDL or SPICE), with + continuation lines joined."""
-    joined = re.sub(r"\n\+", " ", text)
-    m = re.search(r"^\.subckt\s+%s\s+([^\n]*)$" % re.escape(cell), joined, re.M | re.I)
-    if not m:
-        raise ValueError(f"no .SUBCKT {cell}")
-    return [p for p in m.group(1).split() if "=" not in p]
 
 
 def net(port):

@@ -26,6 +26,7 @@ import sys
 
 import klayout.db as db
 
+from .spice import subckt_ports
 from .template import T, LAYERS, r5
 from .pcells import register, LIB_NAME
 from .pcells.common import RuleError, require
@@ -41,11 +42,10 @@ SIDE = r5(T.activ_side + R["Cnt.c"] + R["Cnt.a"] / 2)  # end diffusion column to
 
 
 def ports_of(cdl_path, name):
-    text = open(cdl_path).read()
-    m = re.search(r"^\.SUBCKT\s+%s\s+([^\n]*)$" % re.escape(name), text, re.M | re.I)
-    if not m:
-        raise ValueError(f"{cdl_path}: no .SUBCKT {name}")
-    return m.group(1).split()
+    try:
+        return subckt_ports(open(cdl_path).read(), name)
+    except ValueError as e:
+        raise ValueError(f"{cdl_path}: {e}")
 
 
 class Source:

@@ -4,6 +4,7 @@ corner's models, and a log that is read strictly.
     run(deck, folder)            writes folder/deck.sp and folder/.spiceinit, runs `ngspice -b`, returns Run
     run_many(jobs, workers)      each (deck, folder) in its own folder, `workers` at a time
     header(corner)               the corner's model, temperature and supply lines (signoff/ichor.limits.toml)
+    subckt_ports(text, cell)     the port list of a .SUBCKT line (the one reader of it: build.py uses it too)
     cdl_to_spice(text)           a hand-written CDL made simulable: M devices become subcircuit calls (the kit's
                                  sg13_lv_nmos and sg13_lv_pmos are subcircuits in its ngspice models)
 
@@ -87,6 +88,16 @@ def spiceinit():
             raise SpiceError(f"{path}: missing")
         lines.append(f"osdi {path}")
     return "\n".join(lines) + "\n"
+
+
+def subckt_ports(text, cell):
+    """Port list of .SUBCKT cell in a netlist (CDL or SPICE), + continuation lines joined, parameters left out;
+    ValueError when the netlist has no such subcircuit."""
+    joined = re.sub(r"\n\+", " ", text)
+    m = re.search(r"^\.subckt\s+%s\s+([^\n]*)$" % re.escape(cell), joined, re.M | re.I)
+    if not m:
+        raise ValueError(f"no .SUBCKT {cell}")
+    return [p for p in m.group(1).split() if "=" not in p]
 
 
 def cdl_to_spice(text):

@@ -136,3 +136,11 @@ def test_run_many_keeps_order_and_fails_on_one_failure(tmp_path):
     jobs.append((DIVIDER.format(header=h).replace("r2 b 0 1k", "x1 b 0 nokit_cell"), str(tmp_path / "bad")))
     with pytest.raises(SpiceError):
         spice.run_many(jobs, workers=2)
+
+
+def test_subckt_ports_joins_continuations_and_leaves_parameters_out():
+    text = "* x\n.subckt cell A B\n+ Q VDD VSS w=1\nX0 Q A VSS VSS n\n.ends\n"
+    assert spice.subckt_ports(text, "cell") == ["A", "B", "Q", "VDD", "VSS"]
+    assert spice.subckt_ports(".SUBCKT Cell A Y VDD VSS\n.ENDS\n", "Cell") == ["A", "Y", "VDD", "VSS"]
+    with pytest.raises(ValueError):
+        spice.subckt_ports(text, "nokit_cell")
