@@ -10,7 +10,9 @@ A cell source (cells/CELL/CELL.py) is plain Python that sets:
     SPACE       optional {column: um} of space added before that column (for a pin's access via)
 
 Where a diffusion column's own net stands on one of its contact rows it gets a contact (VSS on N1 and VDD on
-P2 also a strap to the rail); where a gate column's net stands on row L or H it gets its gate contact there.
+P2 also a strap to the rail); where a gate column's net stands on row L it gets its gate contact there, else
+where it stands on row H (its Metal1 on H over a gate contacted on L is a wire over the poly). A gate contacted on
+L leaves the PMOS room to be the row's widest (1.01 um, from NW.c above the NWell edge); one on H, 0.69 um.
 Equal neighbouring tokens are joined by Metal1 along a row and up a column. Port names come from the
 .SUBCKT line of cells/CELL/CELL.cdl. A source that breaks a rule that the PCells or this builder know stops
 with the rule's name, and nothing is written.
@@ -103,9 +105,10 @@ class Source:
         for c, col in enumerate(self.cols):
             if col[0] == "G":
                 rows = [r for r in (2, 3) if self.grid.get((c, r)) == col[2]]
-                require(len(rows) == 1, "Cnt.d", f"{self.name}: gate {col[1]} needs its net {col[2]} on exactly one of rows L, H")
+                require(rows, "Cnt.d", f"{self.name}: gate {col[1]} needs its net {col[2]} on row L or H")
 
     def pad_row(self, c):
+        """The gate contact's row: L where the gate's net stands on L, else H."""
         return ROWS[[r for r in (2, 3) if self.grid.get((c, r)) == self.cols[c][2]][0]]
 
     def positions(self):
@@ -118,7 +121,7 @@ class Source:
             if (c - 1) in self.breaks:
                 d = 2 * (R["Cnt.a"] / 2 + R["Cnt.c"]) + R["Act.b"]
             elif a[0] == "G" and b[0] == "G":
-                d = T.gate_pitch_bare
+                d = T.gate_pitch_pad          # every gate has its contact pad, and two pads keep Gat.b
             else:
                 clash = any(self.grid.get((c - 1, r)) and self.grid.get((c, r)) and self.grid[(c - 1, r)] != self.grid[(c, r)]
                             for r in range(len(ROWS)))
@@ -206,6 +209,7 @@ class Built:
                     for b in boxes[side]:
                         self.m1.setdefault(net, []).append(_dbox(x + b[0], b[1], x + b[2], b[3]))
         self._wires()
+        self._fill_notches()
         self._flatten()
         self._check()
         self._pins()
@@ -255,6 +259,35 @@ class Built:
                   (col[0] == "D" and ((r in (0, 1) and col[1] == net) or (r in (4, 5) and col[2] == net)))
             joined = any(s.grid.get(nb) == net for nb in ((c - 1, r), (c + 1, r), (c, r - 1), (c, r + 1)))
             require(own or joined, "M1.d", f"{s.name}: lone Metal1 of {net} at column {c} row {ROWS[r]}")
+
+    def _fill_notches(self):
+        """Fills each net's own Metal1 notches narrower than M1.b (a gate pad's Metal1 stands 0.025 um above and
+        below a row wire, so a pad beside a strap of its own net leaves one), as the kit's deck would flag them."""
+        um = lambda v: int(round(v * 1000))
+        for net in sorted(self.m1):
+            for _ in range(4):
+                reg = self._net_region(net)
+                pairs = list(reg.notch_check(um(R["M1.b"])).each())
+                if not pairs:
+                    break
+                for ep in pairs:
+                    # the space between the two facing edges, over the stretch where both run
+                    e1, e2 = ep.first, ep.second
+                    if e1.x1 == e1.x2 and e2.x1 == e2.x2:            # vertical edges: fill across in x
+                        lo = max(min(e1.y1, e1.y2), min(e2.y1, e2.y2))
+                        hi = min(max(e1.y1, e1.y2), max(e2.y1, e2.y2))
+                        box = (min(e1.x1, e2.x1), lo, max(e1.x1, e2.x1), hi)
+                    elif e1.y1 == e1.y2 and e2.y1 == e2.y2:          # horizontal edges: fill across in y
+                        lo = max(min(e1.x1, e1.x2), min(e2.x1, e2.x2))
+                        hi = min(max(e1.x1, e1.x2), max(e2.x1, e2.x2))
+                        box = (lo, min(e1.y1, e2.y1), hi, max(e1.y1, e2.y1))
+                    else:
+                        raise RuleError("M1.b", f"{self.src.name}: Metal1 notch of {net} between edges that are not parallel")
+                    if box[2] <= box[0] or box[3] <= box[1]:
+                        raise RuleError("M1.b", f"{self.src.name}: Metal1 notch of {net} between edges that do not face")
+                    self.add_m1(net, _dbox(*(v / 1000 for v in box)))
+            else:
+                raise RuleError("M1.b", f"{self.src.name}: Metal1 notch of {net} left after filling")
 
     def _flatten(self):
         self.top.flatten(True)

@@ -138,6 +138,7 @@ class Template:
     cont_pitch: float = 0.0        # Cont to Cont in a column
     gate_to_cont: float = 0.0      # centre of gate to centre of a diffusion contact beside it
     gate_pitch_bare: float = 0.0   # centre to centre of two gates with no contact between
+    gate_pitch_pad: float = 0.0    # the same, both gates with a poly pad (any gate-contact row)
     activ_past_cont: float = 0.0   # Activ beyond a contact's edge at the end of a run
 
     def m2_track_x(self, j):
@@ -226,6 +227,9 @@ def derive(rule=None, tech=None):
     t.cont_pitch = r5(R["Cnt.a"] + R["Cnt.b"])
     t.gate_to_cont = r5(t.gate_l / 2 + R["Cnt.f"] + R["Cnt.a"] / 2)
     t.gate_pitch_bare = r5(t.gate_l + R["Gat.b"])
+    # two gates side by side that both carry a contact: their poly pads keep Gat.b (on rows L and H as on one
+    # row, the pads are closer than Gat.b diagonally at the bare pitch)
+    t.gate_pitch_pad = r5(max(t.gate_pitch_bare, t.gc_poly + R["Gat.b"]))
     t.activ_past_cont = R["Cnt.c"]
 
     # Ties of cell `tap` (2 sites).
@@ -319,6 +323,7 @@ EXPLAIN = {
     "cont_pitch": "Cont pitch in a column, Cnt.a + Cnt.b",
     "gate_to_cont": "gate centre to a diffusion contact's centre, L/2 + Cnt.f + Cnt.a/2",
     "gate_pitch_bare": "gate pitch with no contact between, L + Gat.b",
+    "gate_pitch_pad": "gate pitch with no contact between, both gates contacted: gc_poly + Gat.b",
     "activ_past_cont": "Activ beyond a contact, Cnt.c",
     "m1_pitch": "Metal1 pitch of the kit's technology LEF",
     "m2_pitch": "Metal2 pitch of the kit's technology LEF",

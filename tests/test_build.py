@@ -25,7 +25,7 @@ from ichor.pcells.common import RuleError
 from ichor.template import T, LAYERS, r5
 
 R = T.rule
-REAL_CELLS = ("c2a_x1", "c2r_x1", "tap", "fill1")
+REAL_CELLS = ("c2a_x1", "c2r_x1", "xnr2_x1", "clken_x1", "tap", "fill1")
 RAILS = ("VDD", "VSS")
 
 
@@ -232,15 +232,18 @@ def test_wn_at_act_a_builds(tmp_path):
     assert b.access["A"] and b.access["Y"]
 
 
-# gate contacts: the gate's net on exactly one of rows L and H
+# gate contacts: on row L where the gate's net is there, else on row H
 
 def test_a_gate_whose_net_is_on_neither_l_nor_h_is_cnt_d(tmp_path):
     msg = refused(tmp_path, "Cnt.d", columns="Y/Y I:B VSS/VDD")
     assert "net B" in msg
 
 
-def test_a_gate_whose_net_is_on_both_l_and_h_is_cnt_d(tmp_path):
-    refused(tmp_path, "Cnt.d", rows={"H": "Y  A  ."})
+def test_a_gate_whose_net_is_on_both_l_and_h_is_contacted_on_l_only(tmp_path):
+    b, _ = build_inv(tmp_path, rows={"H": "Y  A  ."})
+    conts = [s.bbox().center() for s in b.top.shapes(b.ly.layer(*LAYERS["Cont"])).each()]
+    x = round(b.xs[1] * 1000)
+    assert db.Point(x, 1260) in conts and db.Point(x, 1680) not in conts
 
 
 # Metal1 of two nets
@@ -258,13 +261,15 @@ def test_two_nets_metal1_closer_than_m1_b_is_m1_b(tmp_path):
     assert "VDD and Y closer than M1.b" in msg
 
 
-def test_two_gate_pads_side_by_side_are_m1_b(tmp_path):
-    # two gates with no diffusion between sit a gate pitch (0.31) apart: their contact pads are 0.15 apart
+def test_two_gates_side_by_side_sit_a_pad_pitch_apart(tmp_path):
+    # two gates with no diffusion between: at the bare gate pitch (0.31) their contact pads would be 0.15 apart
+    # in Metal1 and 0.01 in GatPoly; the builder sets them the pads' width and Gat.b apart
     cdl = CDL.replace(".SUBCKT inv A Y", ".SUBCKT inv A B Y")
-    msg = refused(tmp_path, "M1.b", cdl=cdl, columns="Y/Y I:A J:B VSS/VDD",
-                  rows={"P2": ". . . VDD", "P1": "Y . . .", "H": "Y . . .", "L": "Y A B B",
-                        "N2": "Y . . .", "N1": "Y Y Y VSS"})
-    assert "A and B closer than M1.b" in msg
+    src = write_source(tmp_path, source_text(columns="Y/Y I:A J:B VSS/VDD",
+                                             rows={"P2": ". . . VDD", "P1": "Y . . .", "H": "Y . B B", "L": "Y A A .",
+                                                   "N2": "Y . . .", "N1": "Y Y Y VSS"}), cdl=cdl)
+    b = Built(src).build()
+    assert b.xs[2] - b.xs[1] == approx(T.gate_pitch_pad) == approx(0.30 + 0.18)
 
 
 def test_a_rail_net_off_a_rail_contact_is_m1_b(tmp_path):
@@ -407,3 +412,50 @@ def test_a_missing_source_fails(tmp_path):
     (tmp_path / "inv.cdl").write_text(CDL)
     with pytest.raises(OSError):
         Source("inv", path=str(tmp_path / "nocell.py"), cdl=str(tmp_path / "inv.cdl"))
+
+
+
+# -- wide PMOS: a gate contacted on row L leaves the PMOS room down to NW.c above the NWell edge ----------------
+
+def test_with_every_gate_on_row_l_the_pmos_may_be_the_rows_widest(tmp_path):
+    # the inverter's gate is on L (1.26): Cnt.e and Gat.d hold below a PMOS from 2.64 - 1.01 = 1.63
+    b, _ = build_inv(tmp_path, wp=T.wp_max)
+    act = db.Region(b.top.begin_shapes_rec(b.ly.layer(*LAYERS["Activ"]))).merged()
+    assert any(p.bbox().bottom == 1630 and p.bbox().top == 2640 for p in act.each())
+    assert b.access["A"] and b.access["Y"]
+
+
+def test_a_gate_on_row_h_under_a_wide_pmos_is_cnt_e(tmp_path):
+    msg = refused(tmp_path, "Cnt.e", wp=T.wp_max, rows={"L": "Y  .  .", "H": "Y  A  A"})
+    assert "row H" in msg
+
+
+def test_a_pmos_one_step_past_the_rows_widest_is_nw_c(tmp_path):
+    msg = refused(tmp_path, "NW.c", wp=r5(T.wp_max + R["grid"]))
+    assert "1.015" in msg
+
+
+# -- a gate pad beside a strap of its own net: the notch between them is filled --------------------------------
+
+NOTCH_ROWS = {"H": "Y  .  A", "L": "Y  A  A", "N1": "Y  .  VSS"}
+
+
+def test_a_pad_beside_its_own_nets_strap_has_its_notch_filled(tmp_path):
+    # A's gate pad (x 0.68..0.84, y 1.13..1.39) and A's strap up the third column (x from 0.935) are joined by
+    # the row-L wire (y 1.155..1.365): over the wire, between pad and strap, a notch 0.095 wide and 0.025 tall
+    b = Built(write_source(tmp_path, source_text(rows=NOTCH_ROWS)))
+    b._pins = lambda: None                # this source leaves A no access point; only the Metal1 is judged here
+    b.build()
+    assert b.xs == [approx(0.42), approx(0.76), approx(1.015)]
+    fills = [bx for bx in b.m1["A"] if bx.left == approx(0.84) and bx.right == approx(0.935)]
+    assert len(fills) == 1
+    assert (fills[0].bottom, fills[0].top) == (approx(1.365), approx(1.39))
+
+
+def test_the_same_notch_unfilled_is_m1_b(tmp_path):
+    b = Built(write_source(tmp_path, source_text(rows=NOTCH_ROWS)))
+    b._pins = lambda: None
+    b._fill_notches = lambda: None
+    with pytest.raises(RuleError) as e:
+        b.build()
+    assert e.value.rule == "M1.b" and "notch" in str(e.value)

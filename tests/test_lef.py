@@ -16,7 +16,7 @@ from ichor import build, lef
 from ichor.build import build_one
 from ichor.template import LAYERS
 
-REAL_CELLS = ("c2a_x1", "c2r_x1", "tap", "fill1")
+REAL_CELLS = ("c2a_x1", "c2r_x1", "xnr2_x1", "clken_x1", "tap", "fill1")
 RAILS = ("VDD", "VSS")
 DIRS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
 

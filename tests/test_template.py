@@ -77,6 +77,12 @@ def test_pmos_bottom_with_gate_contacts_on_two_rows():
     assert T.pmos_bot_2row == approx(max(1.68 + 0.08 + 0.14, 1.68 + 0.15 + 0.07, 2.10 - 0.08 - 0.07)) == approx(1.95)
 
 
+def test_gate_pitch_with_two_pads():
+    # two gates with no contact between, both with a gate contact: their 0.30 poly pads keep Gat.b (0.18)
+    assert T.gate_pitch_pad == approx(0.30 + 0.18) == approx(0.48)
+    assert T.gate_pitch_bare == approx(0.13 + 0.18)
+
+
 def test_wells_and_implants():
     assert T.psd_bot == approx(1.32)
     assert T.psd_top == approx(2.94)                              # the top edge

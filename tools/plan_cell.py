@@ -1,16 +1,20 @@
 """Search aid for a cell source: gate orders and Metal1 rows on the cell-source grid.
 
-Used to find the column order and Metal1 rows of c2r_x1 and c2a_x1 (cells/CELL/CELL.py was then written out
-from the narrowest printed plan, with pins widened in the source: c2r_x1's RESET_B along row H, c2a_x1's A and B
-along row H). For the cell named, it enumerates the gate orders whose NMOS and PMOS diffusion paths share their
-breaks (at most one), over the series orders of the cell's stacks given in CELLS below, routes each net on the
-rows N1 N2 L H P1 P2 with a shortest-path router in a few net orders, keeps the plans whose pins have room for an
-access via, and prints how many it kept and the narrowest. It is an exploration aid, not part of the build: the
-builder checks whatever source it is given, and a printed plan may still need a pin widened (M1.d) or space
-added for an access via.
+Used to find the column order and Metal1 rows of c2r_x1, c2a_x1, xnr2_x1 and clken_x1 (cells/CELL/CELL.py was
+then written out from a printed plan, with pins widened in the source where the builder asked for it). For the
+cell named, it enumerates the gate orders whose NMOS and PMOS diffusion paths need at most one break each (a break
+cuts both Activ rows; a net that runs on across it is split and joined in Metal1), over the series orders of the
+cell's stacks given in CELLS below. It routes each net on the rows N1 N2 L H P1 P2, one net at a time with a
+shortest-path router in a few net orders, or, for the cells marked "negotiated", all nets at once by negotiated
+congestion; it keeps the plans whose pins have room for an access via and prints how many it kept and the
+narrowest. A "wide" cell contacts every gate on row L, so that its PMOS may be 1.01 um wide. It is an exploration
+aid, not part of the build: the builder checks whatever source it is given, and a printed plan may still need a
+pin widened (M1.d) or space added for an access via.
 
     python3 tools/plan_cell.py c2r_x1
     python3 tools/plan_cell.py c2a_x1
+    python3 tools/plan_cell.py xnr2_x1
+    python3 tools/plan_cell.py clken_x1      (some minutes)
 """
 import collections
 import heapq
@@ -54,9 +58,7 @@ def columns(order, nseq, pseq):
         if i == 0:
             slots.append(('D', nl, pl))
         else:
-            if nb != pb:
-                return None
-            if nb:
+            if nb or pb:    # a break cuts both Activ rows; the side that runs on is split (its net joined in Metal1)
                 slots.append(('D', nseq[i-1][1], pseq[i-1][1]))
                 slots.append(('B',))
                 slots.append(('D', nl, pl))
@@ -71,7 +73,7 @@ def columns(order, nseq, pseq):
     # remove duplicate D created when no break: we appended D for left of gate i which equals right of gate i-1
     return out
 
-def route(slots, gatenet, rails=("VSS", "VDD"), internal=(), order_nets=None):
+def route(slots, gatenet, rails=("VSS", "VDD"), internal=(), order_nets=None, gate_rows=(2, 3)):
     cols = [s for s in slots if s[0] != 'B']
     K = len(cols)
     occ = {}
@@ -93,7 +95,7 @@ def route(slots, gatenet, rails=("VSS", "VDD"), internal=(), order_nets=None):
             elif pn and pn not in internal:
                 terms[pn].append({(c, 4), (c, 5)})
         else:
-            terms[gatenet[s[1]]].append({(c, 2), (c, 3)})
+            terms[gatenet[s[1]]].append({(c, l) for l in gate_rows})
     nets = [n for n in terms if len(terms[n]) >= 1 and n not in rails]
     # single-terminal nets (pins) still need a pad/contact: reserve later
     def span(n):
@@ -157,18 +159,122 @@ def route(slots, gatenet, rails=("VSS", "VDD"), internal=(), order_nets=None):
         paths[net] = cur
     return occ, paths
 
-def show(slots, occ):
+def route_negotiated(slots, gatenet, internal=(), gate_rows=(2, 3), rounds=40, poly=False, seed=None, growth=1.6):
+    """Routes every net at once by negotiated congestion (rip up and reroute each net each round, with a node's
+    cost growing with its present and past sharing), for cells where the one-net-at-a-time route() finds no
+    order. Returns (occ, paths) as route() does, or None when nodes are still shared after `rounds` rounds.
+    poly: treat gates of one net with no other gate between them as joined in GatPoly, so that one of them needs a
+    pad; the builder draws no such join, so this only asks whether one would help (clken_c3)."""
+    cols = [s for s in slots if s[0] != 'B']
+    K = len(cols)
+    fixed = {}
+    terms = collections.defaultdict(list)
+    for c, s in enumerate(cols):
+        if s[0] == 'D':
+            _, nn, pn = s
+            if nn == 'VSS':
+                fixed[(c, 0)] = 'VSS'
+            elif nn and nn not in internal:
+                terms[nn].append({(c, 0), (c, 1)})
+            if pn == 'VDD':
+                fixed[(c, 5)] = 'VDD'
+            elif pn and pn not in internal:
+                terms[pn].append({(c, 4), (c, 5)})
+        else:
+            net = gatenet[s[1]]
+            prev = [k for k in range(c - 1, -1, -1) if cols[k][0] == 'G']
+            if poly and prev and gatenet[cols[prev[0]][1]] == net:
+                terms[net][-1] |= {(c, l) for l in gate_rows}    # joined to the gate before it in poly
+            else:
+                terms[net].append({(c, l) for l in gate_rows})
+    nets = sorted(n for n in terms if n not in ("VSS", "VDD"))
+    if seed is not None:
+        random.Random(seed).shuffle(nets)
+    history = collections.Counter()
+    paths = {n: set() for n in nets}
+    for rnd in range(rounds):
+        pres = 0.5 * (growth ** rnd)
+        for net in nets:
+            paths[net] = set()
+            use = collections.Counter()
+            for n2, p2 in paths.items():
+                for node in p2:
+                    use[node] += 1
+
+            def cost(node):
+                if fixed.get(node, net) != net:
+                    return None
+                return 1.0 + history[node] + pres * use[node]
+            ts = terms[net]
+            tree = set()
+            todo = list(range(len(ts)))
+            # start from the cheapest option of the first terminal
+            first = [n for n in ts[0] if cost(n) is not None]
+            if not first:
+                return None
+            tree.add(min(first, key=cost))
+            todo.remove(0)
+            while todo:
+                targets = {n: ti for ti in todo for n in ts[ti] if cost(n) is not None}
+                dist = {n: 0.0 for n in tree}
+                prev = {}
+                pq = [(0.0, n) for n in tree]
+                heapq.heapify(pq)
+                found = None
+                while pq:
+                    d, u = heapq.heappop(pq)
+                    if d > dist.get(u, 1e18):
+                        continue
+                    if u in targets:
+                        found = u
+                        break
+                    c, l = u
+                    for v, w in (((c + 1, l), 1.0), ((c - 1, l), 1.0), ((c, l + 1), 1.3), ((c, l - 1), 1.3)):
+                        if not (0 <= v[0] < K and 0 <= v[1] < NL):
+                            continue
+                        cv = cost(v)
+                        if cv is None:
+                            continue
+                        nd = d + w * cv
+                        if nd < dist.get(v, 1e18):
+                            dist[v] = nd
+                            prev[v] = u
+                            heapq.heappush(pq, (nd, v))
+                if found is None:
+                    return None
+                node = found
+                while node not in tree:
+                    tree.add(node)
+                    node = prev[node]
+                todo = [ti for ti in todo if not (ts[ti] & tree)]
+            paths[net] = tree
+        use = collections.Counter()
+        for p2 in paths.values():
+            for node in p2:
+                use[node] += 1
+        shared = [n for n, k in use.items() if k > 1]
+        if not shared:
+            occ = dict(fixed)
+            for net, p2 in paths.items():
+                for node in p2:
+                    occ[node] = net
+            return occ, paths
+        for n in shared:
+            history[n] += 1
+    return None
+
+def show(slots, occ, levels=LEVELS):
     cols = [s for s in slots if s[0] != 'B']
     lines = []
     for l in reversed(range(NL)):
-        row = LEVELS[l].ljust(3) + ' '
+        row = levels[l].ljust(3) + ' '
         for c in range(len(cols)):
             row += (occ.get((c, l), '.') or '.')[:4].ljust(5)
         lines.append(row)
     hdr = '    ' + ''.join(((s[1] if s[0]=='G' else (str(s[1])[:2]+'/'+str(s[2])[:2]))[:4]).ljust(5) for s in cols)
     return hdr + '\n' + '\n'.join(lines)
 
-def compact_width(slots, occ, side_margin=0.33):
+def compact_width(slots, occ, side_margin=0.33, gg=0.48):
     cols = [s for s in slots if s[0] != 'B']
     # positions of breaks between col indices
     brk = set(); k = 0
@@ -181,12 +287,29 @@ def compact_width(slots, occ, side_margin=0.33):
         if (c-1) in brk:
             d = 0.51
         elif a[0] == 'G' and b[0] == 'G':
-            d = 0.31
+            d = gg
         else:
             clash = any(occ.get((c-1, l)) and occ.get((c, l)) and occ.get((c-1, l)) != occ.get((c, l)) for l in range(NL))
             d = 0.34 if clash else 0.255
         xs.append(round(xs[-1] + d, 3))
     return xs, xs[-1] + side_margin
+
+def pads_ok(slots, occ, gatenet, gate_rows, poly=False):
+    """Each gate column has its own net on one of its pad rows at least (the builder contacts it on L where it is
+    on both); with poly joins, a run of gates of one net with no other gate between needs it on one of them only."""
+    cols = [s for s in slots if s[0] != 'B']
+    gates = [(c, gatenet[s[1]]) for c, s in enumerate(cols) if s[0] == 'G']
+    groups = []
+    for c, net in gates:
+        if poly and groups and groups[-1][0] == net:
+            groups[-1][1].append(c)
+        else:
+            groups.append((net, [c]))
+    for net, cs in groups:
+        counts = [sum(occ.get((c, l)) == net for l in gate_rows) for c in cs]
+        if sum(counts) < 1 or (not poly and min(counts) < 1):
+            return False
+    return True
 
 def pin_access_ok(slots, occ, pins):
     cols = [s for s in slots if s[0] != 'B']
@@ -250,6 +373,60 @@ def c2a_pvariants():
         else:      d["Q"] = ("VDD", "xp"); d["B"] = ("xp", "n")
         yield d
 
+# xnr2_x1 (wide cell): nd = NAND(A, B) by NA, NB; Y = NOT(nd.(A + B)) by OA, OB, N (the kit's xnor2 topology).
+def xnr2_nvariants():
+    for s in (0, 1):
+        for t in (0, 1):
+            d = {}
+            if s == 0: d["NB"] = ("nd", "n2"); d["NA"] = ("n2", "VSS")
+            else:      d["NA"] = ("nd", "n2"); d["NB"] = ("n2", "VSS")
+            if t == 0: d["OA"] = ("VSS", "m"); d["OB"] = ("VSS", "m"); d["N"] = ("m", "Y")
+            else:      d["N"] = ("VSS", "m"); d["OA"] = ("m", "Y"); d["OB"] = ("m", "Y")
+            yield d
+def xnr2_pvariants():
+    for u in (0, 1):
+        d = {"NA": ("VDD", "nd"), "NB": ("VDD", "nd"), "N": ("VDD", "Y")}
+        if u == 0: d["OA"] = ("VDD", "p"); d["OB"] = ("p", "Y")
+        else:      d["OB"] = ("VDD", "p"); d["OA"] = ("p", "Y")
+        yield d
+
+# clken_c3, the 14-device two-stage form of clken_x1: s = NOT(A + B.C) (devices SA, SB, SC); Y = NOT(A.(B + C) + s)
+# (YA, YB, YC, YS). No plan routes in six Metal1 rows, with gates on rows L and H or on L alone (the negotiated
+# router, with or without gates of one net joined in poly; `python3 tools/plan_cell.py clken_c3` prints 0 after
+# some minutes); clken_x1 takes two devices more.
+# A gate column pairs any NMOS with any PMOS of its gate net: columns A1, A2, B1, B2, C1, C2 each take one stage's
+# device of that net on each side, in either assignment (the twins A1/A2, B1/B2, C1/C2 fix the order).
+def _clken_assign(devs):
+    for a, b, c in itertools.product((0, 1), repeat=3):
+        d = {"S": devs["YS"]}
+        for net, flip in (("A", a), ("B", b), ("C", c)):
+            first, second = ("S" + net, "Y" + net) if not flip else ("Y" + net, "S" + net)
+            d[net + "1"] = devs[first]; d[net + "2"] = devs[second]
+        yield d
+def clken_c3_nvariants():
+    for v in (0, 1):
+        for w in (0, 1):
+            d = {"SA": ("VSS", "s"), "YS": ("VSS", "Y")}
+            if v == 0: d["SB"] = ("s", "q"); d["SC"] = ("q", "VSS")
+            else:      d["SC"] = ("s", "q"); d["SB"] = ("q", "VSS")
+            if w == 0: d["YA"] = ("Y", "k"); d["YB"] = ("k", "VSS"); d["YC"] = ("k", "VSS")
+            else:      d["YB"] = ("Y", "k"); d["YC"] = ("Y", "k"); d["YA"] = ("k", "VSS")
+            yield from _clken_assign(d)
+def clken_c3_pvariants():
+    for v in (0, 1):
+        for x in (0, 1):
+            for bc in (0, 1):
+                d = {}
+                if v == 0: d["SA"] = ("VDD", "r"); d["SB"] = ("r", "s"); d["SC"] = ("r", "s")
+                else:      d["SB"] = ("VDD", "r"); d["SC"] = ("VDD", "r"); d["SA"] = ("r", "s")
+                top, bot = ("VDD", "j") if x == 0 else ("j", "Y")     # the parallel group A || (B-C)
+                if x == 0: d["YS"] = ("j", "Y")
+                else:      d["YS"] = ("VDD", "j")
+                d["YA"] = (top, bot)
+                f, g = ("YB", "YC") if bc == 0 else ("YC", "YB")
+                d[f] = (top, "h"); d[g] = ("h", bot)
+                yield from _clken_assign(d)
+
 CELLS = {
     "c2r_x1": {
         "gates": ["R", "A1", "B1", "Q1", "A2", "B2", "N"],
@@ -269,7 +446,68 @@ CELLS = {
         "pins": ["A", "B", "Q"],
         "twins": (("N1", "N2"),),
     },
+    "xnr2_x1": {
+        "gates": ["NA", "NB", "OA", "OB", "N"],
+        "gn": {"NA": "A", "OA": "A", "NB": "B", "OB": "B", "N": "nd"},
+        "nvariants": xnr2_nvariants, "pvariants": xnr2_pvariants,
+        "nets": ["A", "B", "Y", "nd", "m", "n2", "p"],
+        "internal": ("n2", "p", "m"),
+        "pins": ["A", "B", "Y"],
+        "twins": (),
+        "wide": True,
+    },
+    "clken_c3": {
+        "gates": ["A1", "A2", "B1", "B2", "C1", "C2", "S"],
+        "gn": {"A1": "A", "A2": "A", "B1": "B", "B2": "B", "C1": "C", "C2": "C", "S": "s"},
+        "nvariants": clken_c3_nvariants, "pvariants": clken_c3_pvariants,
+        "nets": ["A", "B", "C", "Y", "s", "q", "r", "k", "j", "h"],
+        "internal": ("q", "r", "k", "j", "h"),
+        "pins": ["A", "B", "C", "Y"],
+        "twins": (("A1", "A2"), ("B1", "B2"), ("C1", "C2")),
+        "wide": False,
+        "negotiated": True,
+        "poly": True,
+    },
 }
+# clken_x1: Y = NOT(A.(B + C) + Ab.nd), Ab = NOT A (inverter IA), nd = NOT(B.C) (NAND2 of NB, NC): 16 devices,
+# gates on rows L and H, routed by the negotiated router.
+def clken_nvariants():
+    for w in (0, 1):
+        for z in (0, 1):
+            for bc in (0, 1):
+                d = {"IA": ("VSS", "Ab")}
+                if w == 0: d["A"] = ("Y", "k"); d["B"] = ("k", "VSS"); d["C"] = ("k", "VSS")
+                else:      d["B"] = ("Y", "k"); d["C"] = ("Y", "k"); d["A"] = ("k", "VSS")
+                if z == 0: d["Ab"] = ("Y", "m"); d["N"] = ("m", "VSS")
+                else:      d["N"] = ("Y", "m"); d["Ab"] = ("m", "VSS")
+                if bc == 0: d["NB"] = ("nd", "g"); d["NC"] = ("g", "VSS")
+                else:       d["NC"] = ("nd", "g"); d["NB"] = ("g", "VSS")
+                yield d
+def clken_pvariants():
+    for x in (0, 1):
+        for bc in (0, 1):
+            d = {"IA": ("VDD", "Ab"), "NB": ("VDD", "nd"), "NC": ("VDD", "nd")}
+            # (A || B-C) and (Ab || N) in series between VDD and Y, either at VDD
+            g1 = ("VDD", "u") if x == 0 else ("u", "Y")
+            g2 = ("u", "Y") if x == 0 else ("VDD", "u")
+            d["A"] = g1
+            f, g = ("B", "C") if bc == 0 else ("C", "B")
+            d[f] = (g1[0], "h"); d[g] = ("h", g1[1])
+            d["Ab"] = g2; d["N"] = g2
+            yield d
+CELLS["clken_x1"] = {
+    "gates": ["IA", "A", "B", "C", "Ab", "N", "NB", "NC"],
+    "gn": {"IA": "A", "A": "A", "B": "B", "C": "C", "Ab": "Ab", "N": "nd", "NB": "B", "NC": "C"},
+    "nvariants": clken_nvariants, "pvariants": clken_pvariants,
+    "nets": ["A", "B", "C", "Y", "Ab", "nd", "k", "m", "g", "u", "h"],
+    "internal": ("k", "m", "g", "u", "h"),
+    "pins": ["A", "B", "C", "Y"],
+    "twins": (),
+    "wide": False,
+    "negotiated": True,
+}
+# a "wide" cell contacts every gate on row L (index 2), which leaves its PMOS room to be 1.01 um wide; row H
+# (index 3) then lies over the PMOS Activ and is wiring only
 
 def width(slots):
     w = 0.0; prev = None
@@ -285,6 +523,7 @@ def plan(cell):
     """The plans of one cell, narrowest first: (width um, gate order, slots, Metal1 by (column, row))."""
     spec = CELLS[cell]
     GN = spec["gn"]
+    wide = spec.get("wide", False)
     sols = []
     NV = list(spec["nvariants"]()); PV = list(spec["pvariants"]())
     for order in itertools.permutations(spec["gates"]):
@@ -305,6 +544,13 @@ def plan(cell):
                         for s in slots:
                             if s[0] == 'D': cnt[s[1]] += 1; cnt[s[2]] += 1
                         internal = tuple(k for k, v in cnt.items() if v == 1 and k in spec["internal"])
+                        if spec.get("negotiated"):
+                            poly = spec.get("poly", False)
+                            r = route_negotiated(slots, GN, internal=internal, gate_rows=(2,) if wide else (2, 3), poly=poly)
+                            if r and pads_ok(slots, r[0], GN, (2,) if wide else (2, 3), poly) and all(pin_access_ok(slots, r[0], spec["pins"]).values()):
+                                xs, w = compact_width(slots, r[0])
+                                sols.append((w, order, slots, r[0]))
+                            continue
                         for trial in range(12):
                             rnd = random.Random(trial)
                             nets = list(spec["nets"])
@@ -312,7 +558,8 @@ def plan(cell):
                             if trial:
                                 onets = nets[:]; rnd.shuffle(onets)
                             # filter nets present
-                            r = route(slots, GN, internal=internal, order_nets=None if onets is None else [n for n in onets if any((s[0]=='D' and n in s[1:]) or (s[0]=='G' and GN[s[1]]==n) for s in slots)])
+                            r = route(slots, GN, internal=internal, order_nets=None if onets is None else [n for n in onets if any((s[0]=='D' and n in s[1:]) or (s[0]=='G' and GN[s[1]]==n) for s in slots)],
+                                      gate_rows=(2,) if wide else (2, 3))
                             if r:
                                 acc = pin_access_ok(slots, r[0], spec["pins"])
                                 if not all(acc.values()): continue

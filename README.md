@@ -10,16 +10,18 @@ well ties: the `tap` cell does, and the flow places it in every row. Views: a CD
 PCell layout source, GDS, a LEF abstract written from the GDS, a Verilog model, and Liberty at typ_1p20V_25C and
 slow_1p08V_125C (ICHOR architecture, sections 3 to 6).
 
-Drawn now: `c2r_x1` (Muller C-element with active-low reset), `c2a_x1` (asymmetric C-element), `tap` and
-`fill1`. Planned: dlh_x1, xnr2_x1, clken_x1, dfrq_x1, inv_x1, inv_x4, buf_x2 and tiehl, then the FIFO
-demonstrators; every cell, view and figure not built or not met yet is a row of `signoff/pending`.
+Drawn now: `c2r_x1` (Muller C-element with active-low reset), `c2a_x1` (asymmetric C-element), `xnr2_x1`
+(two-input XNOR, the Mousetrap enable), `clken_x1` (the Click enable, Y = !A.B.C + A.!B.!C), `tap` and `fill1`.
+Planned: dlh_x1, dfrq_x1, inv_x1, inv_x4, buf_x2 and tiehl, then the FIFO demonstrators; every cell, view and
+figure not built or not met yet is a row of `signoff/pending`.
 
-Cell benches (ICHOR architecture, section 8): the function bench runs each C-element's CDL at both corners
-through a walk that takes every single-input change from every reachable state of its Verilog model, against
-that model (pytest runs it); the hold bench, on the extracted netlists, is signoff's [[bench]] hold_c2r_x1 and
-hold_c2a_x1 with their [[spec]] rows: each stored value held after the input walk with the most charge sharing
-and after 5 fC injected at the state node, and the critical charge (docs/hold.md, beside the kit's
-sg13g2_dlhq_1).
+Cell benches (ICHOR architecture, section 8): the function bench runs each drawn cell's CDL at both corners
+against its Verilog model, through a walk that takes every single-input change from every reachable state (the
+C-elements) or every transition between input vectors, several inputs at once included (xnr2_x1, clken_x1); it
+counts and reports glitches, and fails on one where a single input changed (pytest runs it). The hold bench,
+on the extracted netlists, is signoff's [[bench]] hold_c2r_x1 and hold_c2a_x1 with their [[spec]] rows: each
+stored value held after the input walk with the most charge sharing and after 5 fC injected at the state node,
+and the critical charge (docs/hold.md, beside the kit's sg13g2_dlhq_1).
 
 ## Set-up and test
 
@@ -59,13 +61,14 @@ met is listed in signoff/pending; there is no release while that file holds a ro
     signoff/       ichor.limits.toml (locked), ichor.toml, pending
     tests/         pytest; tests/cases/ holds the project's own test inputs: planted cases (kit_drc/, cut
                    from real runs of the kit's DRC deck by its make_cases.py; hold/, a dynamic latch for the
-                   hold bench's hand calculation) and tests/cases/faults/, the planted-fault patches of
+                   hold bench's hand calculation; function/, two glitching cells for the function bench's
+                   glitch count) and tests/cases/faults/, the planted-fault patches of
                    signoff's [[fault]] entries (c2r_x1's keeper cut, c2a_x1's A and B swapped)
     docs/          template.md (the row template's values), cells.md (cells, areas), review.md (design review
                    findings and what shows each), ci.md (CI times), hold.md (the hold bench's figures);
                    datasheets later
-    tools/         plan_cell.py, the search aid that found c2r_x1's and c2a_x1's column orders (not part of
-                   the build)
+    tools/         plan_cell.py, the search aid that found the drawn cells' column orders and Metal1 rows (not
+                   part of the build)
     build/         everything built: venv, GDS, LEF, sign-off output; never committed
 
 ## Tools

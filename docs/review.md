@@ -1,7 +1,7 @@
 # ICHOR design review: findings and what shows each
 
 The project's own table of the findings of "ICHOR design review, round 1" (D1 to D12), of the findings that
-this project's own runs added while the template was drawn (T1 to T6), of the cases of the second review of
+this project's own runs added while the template and the cells were drawn (T1 to T10), of the cases of the second review of
 the plan (R2-1 to R2-4), and of the findings of its third review round ("ICHOR design review", Round 3: R3-1 to
 R3-5). Each row names the test or run that shows it, or the pending row (signoff/pending) or
 later part that will. "Shown" means the named test or run passes on the current main; "open" means not yet.
@@ -36,6 +36,16 @@ a built cell, T1 from planning c2r_x1; the fixes are in ichor/template.py and do
 | T4 a tap with no pSD in the PMOS band met a logic cell's pSD diagonally across the shared edge at one point (pSD.a, pSD.b) | the tap keeps the pSD band, with a hole around its NWell tie that opens to its left side and stops pSD.a below the top edge | signoff abutment (tap beside and above every cell in every flip) |
 | T5 NWell to the top edge left the tallest PMOS 0.30 um inside it (NW.c, 0.31) | NWell to 2.95 um, NW.c above the PMOS; every cell has it along its whole top edge, so it merges with the row above | signoff drc and abutment |
 | T6 contacts on track 1 put their M1.c1 endcap 0.155 um from the VSS rail (M1.b) | contact rows N1 and P2 at 0.445 and 2.49 um, M1.b plus the endcap from the rails | the builder's own check and signoff drc |
+
+Found while drawing xnr2_x1 and clken_x1 (part "xnr2_x1 and clken_x1 through the drawn checks"): T7 from the
+builder's own checks and signoff drc, T8 and T9 from the builder, T10 from tools/plan_cell.py.
+
+| finding | fix | shown by |
+|---|---|---|
+| T7 the middle gate-contact row at y = 1.32 is off the Metal1 tracks: its gate pads (0.26 um of Metal1) leave no via row above them (a Via1 on track 4 comes 0.125 um from a pad, M1.b), and the access vias on track 3 overhang them; but a gate contacted on row L (track 3, y = 1.26) already keeps Cnt.e and Gat.d below a PMOS from 1.63 um, the middle row's 1.01 um PMOS | a cell whose gates are all contacted on row L has its PMOS up to 1.01 um wide (xnr2_x1, whose output stage rises through two series PMOS); a gate on row H keeps the PMOS at 0.69; the builder contacts a gate on L where its net stands on both L and H; the middle row (Column's pad "M") is left unused | tests/test_build.py (a 1.01 um PMOS under a gate on L builds, under one on H is Cnt.e, one grid step more is NW.c); xnr2_x1 passes drc, lvs, lef, abutment, original, pex and logic |
+| T8 a gate pad's Metal1 stands 0.025 um above and below a row-L or row-H wire (0.26 against the access via's 0.21), so a pad beside a strap of its own net left a notch 0.095 um wide (M1.b) | the builder fills each net's own Metal1 notches under M1.b, across the stretch where both facing edges run (on the 5 nm grid) | tests/test_build.py (the notch of a planted inverter source filled to the hand-worked box, and M1.b with the fill taken out); xnr2_x1 drc |
+| T9 two gates side by side at the bare gate pitch (0.31 um) leave their poly pads 0.01 um apart (Gat.b), on one row or on L and H | two neighbouring gates sit gc_poly + Gat.b = 0.48 um apart (template.gate_pitch_pad) | tests/test_build.py, tests/test_template.py |
+| T10 the 14-transistor two-stage form of clken_x1, s = NOT(A + B.C), Y = NOT(A.(B + C) + s), needs about seven Metal1 tracks where three inputs, s and the output stage's nodes cross (tools/plan_cell.py found no plan in six rows, with its negotiated router, gates on L and H or on L alone) | clken_x1 takes two transistors more: Y = NOT(A.(B + C) + Ab.nd) with Ab = NOT A and nd = NOT(B.C), 16 transistors, 13 sites | clken_x1 passes drc, lvs, lef, abutment, original, pex and logic; `python3 tools/plan_cell.py clken_c3` prints 0 |
 
 ## Second review of the plan
 

@@ -52,4 +52,5 @@ y from the VSS rail's centre, x from the cell's left side.
 | cont_pitch | 0.34 | Cont pitch in a column, Cnt.a + Cnt.b |
 | gate_to_cont | 0.255 | gate centre to a diffusion contact's centre, L/2 + Cnt.f + Cnt.a/2 |
 | gate_pitch_bare | 0.31 | gate pitch with no contact between, L + Gat.b |
+| gate_pitch_pad | 0.48 | gate pitch with no contact between, both gates contacted: gc_poly + Gat.b |
 | activ_past_cont | 0.07 | Activ beyond a contact, Cnt.c |
