@@ -4,9 +4,10 @@ Ab = NOT A (IA), nd = NOT(B.C) (NB, NC), and the output stage Y = NOT(A.(B + C) 
 1 exactly when B and C agree and A differs from them.
 NMOS: Ab -IA- VSS | k -A- Y -Ab- m -N- VSS -B- k -C- VSS -NB- g -NC- nd
 PMOS: Ab -IA- VDD | VDD -A- u -Ab- Y -N- u -B- h -C- VDD -NB- nd -NC- VDD
-The column order and the Metal1 rows are a plan of tools/plan_cell.py (`python3 tools/plan_cell.py clken16`, its
-negotiated router; the planner's two-stage forms with fewer devices found no plan that routes in six Metal1
-rows). SPACE before columns 7 and 8 gives Y access vias on two Metal2 tracks in the same 13 sites.
+The column order and the Metal1 rows are the narrowest plan of tools/plan_cell.py (`python3 tools/plan_cell.py
+clken_x1`, its negotiated router); for the 14-transistor two-stage form, s = NOT(A + B.C) and
+Y = NOT(A.(B + C) + s), it finds no plan in six Metal1 rows (`python3 tools/plan_cell.py clken_c3`). SPACE before
+columns 7 and 8 gives Y access vias on two Metal2 tracks in the same 13 sites.
 """
 WN = 0.74
 WP = 0.69
@@ -16,7 +17,7 @@ SPACE = {7: 0.15, 8: 0.05}
 COLUMNS = "Ab/Ab IA:A VSS/VDD | k/VDD A:A Y/u Ab:Ab m/Y N:nd VSS/u B:B k/h C:C VSS/VDD NB:B g/nd NC:C nd/VDD"
 
 METAL1 = {
-    #      0  1  2   3   4  5  6  7 8  9   10 11 12 13  14 15 16 17 
+    #      0  1  2   3   4  5  6  7 8  9   10 11 12 13  14 15 16 17
     "P2":  ".  .  VDD VDD .  .  u  u u  u   .  .  .  VDD .  .  .  VDD",
     "P1":  "Ab .  .   .   .  u  u  Y .  .   .  nd nd nd  nd nd nd nd",
     "H":   "Ab Ab Ab  Ab  Ab Ab Ab Y .  nd  nd nd C  C   C  C  C  nd",

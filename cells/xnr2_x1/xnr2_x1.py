@@ -15,7 +15,7 @@ WP = 1.01
 COLUMNS = "Y/VDD N:nd m/Y OA:A VSS/p OB:B m/VDD | nd/VDD NB:B n2/nd NA:A VSS/VDD"
 
 METAL1 = {
-    #      0   1  2  3  4   5  6   7   8  9  10 11 
+    #      0   1  2  3  4   5  6   7   8  9  10 11
     "P2": "VDD nd nd nd .   .  VDD VDD .  .  .  VDD",
     "P1": ".   nd Y  nd nd  nd nd  nd  nd nd nd nd",
     "H": ".   nd Y  Y  A   A  A   A   A  A  .  nd",

@@ -14,11 +14,12 @@ Widths and areas are the figures of the sign-off runs named under "Run"; a row h
 
 ## Run
 
-`signoff run signoff/ichor.toml` in `.ci/run` on a clean clone of commit 657cab3, 2026-12-19 (SIGNOFF OPEN;
-drc, lvs, lef, abutment, original, pex, logic, rebuilt, spec and faults passed for c2r_x1, c2a_x1, tap and
-fill1; docs/ci.md), figures `c2r_x1.area_um2=15.523`, `c2a_x1.area_um2=11.29`, `tap.area_um2=2.8224`,
-`fill1.area_um2=1.4112`. The widths in sites are those of build/gds/CELL.json written by `python3 -m ichor.build`
-in the same run.
+`signoff run signoff/ichor.toml` in `.ci/run` on a clean clone of commit 8772bd8, 2026-12-20 (SIGNOFF OPEN;
+drc, lvs, lef, abutment, original, pex, logic, rebuilt, spec and faults passed for c2r_x1, c2a_x1, xnr2_x1,
+clken_x1, tap and fill1; docs/ci.md), figures `c2r_x1.area_um2=15.523`, `c2a_x1.area_um2=11.29`,
+`xnr2_x1.area_um2=12.701`, `clken_x1.area_um2=18.346`, `tap.area_um2=2.8224`, `fill1.area_um2=1.4112`; the goal
+xnr2_x1.area_um2 (at most 14.51) passed. The widths in sites are those of build/gds/CELL.json written by
+`python3 -m ichor.build` in the same run.
 
 ## c2r_x1
 
@@ -119,8 +120,9 @@ its delay beside the composition comes with the Liberty (signoff/pending, part:v
 benches/function.py walks xnr2_x1 through every transition of its four input vectors (12 steps, 4 with both
 inputs changing at once) and clken_x1 through every transition of its eight (56 steps, 32 with several inputs at
 once), each input a straight 100 ps ramp, 5 fF on Y. A glitch is a pair of crossings of half the supply beyond
-what the step's change of output needs; on a single input change it fails the bench. Run: `make function` on
-the working tree of this part's last commit, 2026-12-19 (function bench: PASS, 4 cells x 2 corners, 258 steps):
+what the step's change of output needs; on a single input change it fails the bench. Run:
+`build/venv/bin/python -m benches.function` on a clean clone of commit 8772bd8, 2026-12-20 (function bench: PASS,
+4 cells x 2 corners, 258 steps):
 
 | cell | corner | glitches | farthest a held output strays from its rail |
 |---|---|---|---|
