@@ -132,5 +132,5 @@ what the step's change of output needs; on a single input change it fails the be
 | clken_x1 | slow_1p08V_125C | 0 | 15%, at ABC 011 -> 100 |
 
 The C-elements, walked through single-input changes only, give none, and their held outputs stray 1% at most.
-The bench's count is held to a planted cell whose one glitch is worked out by hand (tests/cases/function/glitch2,
-tests/test_function_bench.py).
+The bench's count is held to a planted cell whose one glitch, and the step it falls in, follow from its circuit
+as its CDL's header works out (tests/cases/function/glitch2, tests/test_function_bench.py).
