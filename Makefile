@@ -5,7 +5,7 @@
 #   make signoff     the sign-off alone (on what build/ already holds)
 #   make lef-update  copies build/lef/*.lef to the committed lef/
 #   make function    the function bench: the drawn cells' CDLs against their Verilog models, both corners
-#   make hold-report the hold bench on the C-elements and the kit's sg13g2_dlhq_1; writes docs/hold.md
+#   make hold-report the hold bench on the C-elements and the kit's sg13g2_dlhq_1; writes doc/hold.md
 #   make apt         the Debian packages the project uses (root; nothing to do when all are there)
 #   make clean       removes build/
 #

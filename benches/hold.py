@@ -5,7 +5,7 @@ after the input sequence with the most charge sharing, and after a charge inject
                                                  SIGNOFF_HEADER, SIGNOFF_VDD and SIGNOFF_DIR
     python -m benches.hold CELL --netlist F --corner NAME [--out DIR]
                                                  the same bench on any extracted netlist at a corner of the
-                                                 specification (the kit's sg13g2_dlhq_1 in docs/hold.md)
+                                                 specification (the kit's sg13g2_dlhq_1 in doc/hold.md)
 
 The cell's Verilog model (Icarus, ichor.model) gives its reachable states and hold states. Each run is one deck
 with one copy of the cell, in a folder of its own, run in parallel through ichor.spice; every run's last

@@ -1,11 +1,11 @@
-"""Writes docs/hold.md: the hold bench (benches/hold.py) on the extracted netlists of the C-elements and, as the
+"""Writes doc/hold.md: the hold bench (benches/hold.py) on the extracted netlists of the C-elements and, as the
 second simulation of the critical charge, of the kit's sg13g2_dlhq_1 (its storage node qint), at both corners of
 the specification. Not run by CI; run it again after a change to a C-element or to the bench:
 
     build/venv/bin/python -m benches.hold_report          (from the project's root; takes about a minute)
 
 It extracts the three cells with `signoff extract signoff/ichor.toml` (which serves kit cells too), runs the bench
-on each at each corner in build/bench/hold/CELL/CORNER/, and fails (exit 1, docs/hold.md untouched) when any
+on each at each corner in build/bench/hold/CELL/CORNER/, and fails (exit 1, doc/hold.md untouched) when any
 run fails.
 """
 import datetime
@@ -18,7 +18,7 @@ from benches import hold
 
 ROOT = spice.ROOT
 CELLS = ["c2r_x1", "c2a_x1", "sg13g2_dlhq_1"]
-OUT = os.path.join(ROOT, "docs", "hold.md")
+OUT = os.path.join(ROOT, "doc", "hold.md")
 FIGURES = ["held_share", "held_inject", "qcrit", "share_mv"]
 
 

@@ -7,7 +7,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 
 def test_template_doc_is_current():
-    with open(os.path.join(ROOT, "docs", "template.md")) as f:
+    with open(os.path.join(ROOT, "doc", "template.md")) as f:
         assert f.read() == template.markdown()
 
 

@@ -21,7 +21,7 @@ C-elements) or every transition between input vectors, several inputs at once in
 counts and reports glitches, and fails on one where a single input changed (pytest runs it). The hold bench,
 on the extracted netlists, is signoff's [[bench]] hold_c2r_x1 and hold_c2a_x1 with their [[spec]] rows: each
 stored value held after the input walk with the most charge sharing and after 5 fC injected at the state node,
-and the critical charge (docs/hold.md, beside the kit's sg13g2_dlhq_1).
+and the critical charge (doc/hold.md, beside the kit's sg13g2_dlhq_1).
 
 ## Set-up and test
 
@@ -35,7 +35,7 @@ SIGNOFF OPEN. CI runs `.ci/run`, which runs `make apt` and then `make test`.
 
 Other targets: `make gds`, `make lef`, `make lef-update` (copies build/lef/*.lef to the committed lef/),
 `make signoff` (the sign-off alone), `make function` (the function bench), `make hold-report` (the hold bench on
-the C-elements and the kit's latch, writing docs/hold.md; not run by CI), `make venv`, `make apt` (Debian
+the C-elements and the kit's latch, writing doc/hold.md; not run by CI), `make venv`, `make apt` (Debian
 packages, as root), `make clean`.
 `CELLS="c2r_x1 tap"` limits gds, lef and lef-update to those cells; `NPROC=N` sets the build's jobs.
 
@@ -56,7 +56,7 @@ met is listed in signoff/pending; there is no release while that file holds a ro
     tech/          the ichor7t site LEF (the OpenROAD flow platform comes with the routing part)
     lef/ lib/      generated views, committed
     benches/       cell benches that write ngspice decks and run them through ichor/spice.py:
-                   function.py, hold.py (signoff's hold benches), hold_report.py (writes docs/hold.md)
+                   function.py, hold.py (signoff's hold benches), hold_report.py (writes doc/hold.md)
     tb/            Icarus benches
     signoff/       ichor.limits.toml (locked), ichor.toml, pending
     tests/         pytest; tests/cases/ holds the project's own test inputs: planted cases (kit_drc/, cut
@@ -64,7 +64,7 @@ met is listed in signoff/pending; there is no release while that file holds a ro
                    hold bench's hand calculation; function/, two glitching cells for the function bench's
                    glitch count) and tests/cases/faults/, the planted-fault patches of
                    signoff's [[fault]] entries (c2r_x1's keeper cut, c2a_x1's A and B swapped)
-    docs/          template.md (the row template's values), cells.md (cells, areas), review.md (design review
+    doc/          template.md (the row template's values), cells.md (cells, areas), review.md (design review
                    findings and what shows each), ci.md (CI times), hold.md (the hold bench's figures);
                    datasheets later
     tools/         plan_cell.py, the search aid that found the drawn cells' column orders and Metal1 rows (not

@@ -1,7 +1,7 @@
 # ICHOR cells drawn so far
 
 Widths and areas are the figures of the sign-off runs named under "Run"; a row height is 2.94 um and a site
-0.48 um (docs/template.md).
+0.48 um (doc/template.md).
 
 | cell | function | transistors | width (sites) | width (um) | area (um2) | kit cell beside it |
 |---|---|---|---|---|---|---|
@@ -16,7 +16,7 @@ Widths and areas are the figures of the sign-off runs named under "Run"; a row h
 
 `signoff run signoff/ichor.toml` in `.ci/run` on a clean clone of commit 8772bd8, 2026-12-20 (SIGNOFF OPEN;
 drc, lvs, lef, abutment, original, pex, logic, rebuilt, spec and faults passed for c2r_x1, c2a_x1, xnr2_x1,
-clken_x1, tap and fill1; docs/ci.md), figures `c2r_x1.area_um2=15.523`, `c2a_x1.area_um2=11.29`,
+clken_x1, tap and fill1; doc/ci.md), figures `c2r_x1.area_um2=15.523`, `c2a_x1.area_um2=11.29`,
 `xnr2_x1.area_um2=12.701`, `clken_x1.area_um2=18.346`, `tap.area_um2=2.8224`, `fill1.area_um2=1.4112`; the goal
 xnr2_x1.area_um2 (at most 14.51) passed. The widths in sites are those of build/gds/CELL.json written by
 `python3 -m ichor.build` in the same run.
@@ -34,11 +34,11 @@ RESET_B = 0 pulls n up through a PMOS and cuts the pull-down foot, so Q = 0.
 | 7 x sg13_lv_pmos (mirror stacks, reset pull-up, output) | 0.69 | 0.13 |
 
 Layout: one row of 16 columns with one diffusion break; gates are contacted on rows L and H (tracks 3 and 4),
-NMOS contacts on rows N1 and N2, PMOS contacts on P1 and P2 (ICHOR template, docs/template.md). Pins on
+NMOS contacts on rows N1 and N2, PMOS contacts on P1 and P2 (ICHOR template, doc/template.md). Pins on
 Metal1: A on row H, B and Q on row L, RESET_B on row H; each pin has access vias on a Metal2 track of its own
 (build/gds/c2r_x1.json lists every access point). The column order was found with tools/plan_cell.py.
 
-The PMOS is 0.69 um wide because rows L and H sit between the NMOS and PMOS Activ (T1 in docs/review.md);
+The PMOS is 0.69 um wide because rows L and H sit between the NMOS and PMOS Activ (T1 in doc/review.md);
 the rising output is therefore slower than a kit inv_1 output stage would give. Delay, energy and leakage come
 with the Liberty (signoff/pending, part:view:liberty:c2r_x1).
 
@@ -56,7 +56,7 @@ no ratioed fight.
 
 Layout: one row of 11 columns with no diffusion break, NMOS VSS -N1- Q -N2- VSS -A- x -B- n -Q- x and PMOS
 VDD -N1- Q -N2- VDD -A- n -B- xp -Q- VDD; gates are contacted on rows L and H, NMOS contacts on rows N1 and N2,
-PMOS contacts on P1 and P2 (ICHOR template, docs/template.md). The two output fingers stand on both sides of one
+PMOS contacts on P1 and P2 (ICHOR template, doc/template.md). The two output fingers stand on both sides of one
 Q column, and n crosses over it on row P2. Pins on Metal1: A and B on row H, Q on row L and its column; A and B
 have one access point each, on Metal2 tracks of their own, and Q has five on four tracks (build/gds/c2a_x1.json
 lists them). The column order and the Metal1 rows were found with tools/plan_cell.py
@@ -69,7 +69,7 @@ Each PMOS is 0.69 um wide for the same reason as c2r_x1's; the output stage has 
 and 1.48 um of NMOS in all (the kit's sg13g2_inv_1 has 1.12 and 0.74), as the template asks of an output stage on
 rows L and H (ICHOR architecture, section 3.5). Delay, energy and leakage come with the Liberty
 (signoff/pending, part:view:liberty:c2a_x1). The hold bench's figures, beside the kit's sg13g2_dlhq_1, are in
-docs/hold.md.
+doc/hold.md.
 
 ## xnr2_x1
 

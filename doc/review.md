@@ -14,11 +14,11 @@ later part that will. "Shown" means the named test or run passes on the current 
 | D2 taps missing in small blocks | template.tapcell_distance = 19.68 um (LU.a/LU.b along the row less the tie's offset, one site spare); cell tap drawn with the first central cell, 2 sites, also meant as the end cap | tests/test_template.py (tapcell_distance computed independently); signoff drc places each row cell between taps and passes | the routed block's LU.a/LU.b are open (ichor:routed, part:flow:platform, part:demo:cells) |
 | D3 deadlocked FIFO ends Icarus with status 0 | scoreboard line and $finish required, stall and x watch | part:tb:icarus | open |
 | D4 checker exits 0 on a negative margin | integer fs, margin <= 0 a violation, non-zero exit for unlisted violations and listed rows met again | part:checker:*, part:fault:checker_margins | open |
-| D5 CI cannot fit 120 minutes on 2 cores | CI does not characterise; bounds in core-minutes | docs/ci.md records .ci/run's time on a clean clone, on 8 cores and under `taskset -c 0,1` | shown for this part |
+| D5 CI cannot fit 120 minutes on 2 cores | CI does not characterise; bounds in core-minutes | doc/ci.md records .ci/run's time on a clean clone, on 8 cores and under `taskset -c 0,1` | shown for this part |
 | D6 routed net names lost before the checker's extraction | Magic reads cell GDS, LEF and routed DEF | part:checker:ngspice_source | open |
 | D7 a UDP latch cannot be seeded | dlh_x1 and dfrq_x1 keep their state in a reg; C-elements keep UDPs | c2r_x1 uses the UDP ichor7t_udp_c2r (cells/ichor7t_udp.v); signoff logic passes for c2r_x1 at both corners; dlh_x1 is part:cell:dlh_x1 | open for dlh_x1 and dfrq_x1 |
 | D8 a sequential cell cannot fit one part | dlh_x1 and dfrq_x1 in parts of their own; make lib CELL= with a cache | the parts "dlh_x1: layout, characterisation and route" and "dfrq_x1: ..." are filed | open (no characteriser yet) |
-| D9 a cut keeper can still hold its state | hold bench with charge sharing and an injected charge, both corners: benches/hold.py surveys every walk of three input changes into a hold state on the extracted netlist, takes for each hold vector the walk that moves the state node most, then injects a double-exponential current (5 ps, 50 ps) at the state node; held = node and output back at their rails; 5 fC, below the least critical charge of the kit's sg13g2_dlhq_1 in the same bench | signoff [[bench]] hold_c2r_x1 and hold_c2a_x1 with [[spec]] rows held_share, held_inject and qcrit at both corners; [[fault]] c2r_keeper_cut (tests/cases/faults/c2r_keeper_cut.patch) is caught by spec:c2r_x1_held_inject_1 in signoff's faults check; charge sharing alone did not expose it (its worst walk moved the floating node by 42 mV), while its critical charge fell to 4.4 and 5.5 fC at typ_1p20V_25C and 4.0 and 5.1 fC at slow_1p08V_125C (benches/hold.py on the extracted netlist of a copy with that patch, run 2026-12-19, not repeated by CI); docs/hold.md gives the critical charges beside sg13g2_dlhq_1 (benches/hold_report.py); the bench's critical charge of a planted 50 fF dynamic latch lies within 0.95 to 1.2 times its hand calculation (tests/test_hold_bench.py); c2r_x1 at typ with a 2 ps instead of a 20 ps largest time step raised qcrit by 1.0% and 1.1% (run 2026-12-19, not repeated by CI) | shown; the datasheet with the critical charge is open (part:view:datasheet:c2r_x1) |
+| D9 a cut keeper can still hold its state | hold bench with charge sharing and an injected charge, both corners: benches/hold.py surveys every walk of three input changes into a hold state on the extracted netlist, takes for each hold vector the walk that moves the state node most, then injects a double-exponential current (5 ps, 50 ps) at the state node; held = node and output back at their rails; 5 fC, below the least critical charge of the kit's sg13g2_dlhq_1 in the same bench | signoff [[bench]] hold_c2r_x1 and hold_c2a_x1 with [[spec]] rows held_share, held_inject and qcrit at both corners; [[fault]] c2r_keeper_cut (tests/cases/faults/c2r_keeper_cut.patch) is caught by spec:c2r_x1_held_inject_1 in signoff's faults check; charge sharing alone did not expose it (its worst walk moved the floating node by 42 mV), while its critical charge fell to 4.4 and 5.5 fC at typ_1p20V_25C and 4.0 and 5.1 fC at slow_1p08V_125C (benches/hold.py on the extracted netlist of a copy with that patch, run 2026-12-19, not repeated by CI); doc/hold.md gives the critical charges beside sg13g2_dlhq_1 (benches/hold_report.py); the bench's critical charge of a planted 50 fF dynamic latch lies within 0.95 to 1.2 times its hand calculation (tests/test_hold_bench.py); c2r_x1 at typ with a 2 ps instead of a 20 ps largest time step raised qcrit by 1.0% and 1.1% (run 2026-12-19, not repeated by CI) | shown; the datasheet with the critical charge is open (part:view:datasheet:c2r_x1) |
 | D10 the flow deletes delay chains and spare cells; stock tracks swapped | dont_touch, spare outputs to ports, tracks as the kit's LEF | part:flow:platform, part:tb:flow_instances | open |
 | D11 en1- in the specification, en1+ in the circuit | the checker traces the edge the netlist gives | part:checker:mousetrap_hold | open |
 | D12 signoff does not see a pin touching the cell's side | signal Metal1 keeps M1.b/2 from the sides (template.m1_side); the builder refuses a source that breaks it | tests/test_pin_sides.py on every built cell, with planted copies of c2r_x1 (pin touching x = 0, 0.005 um inside the limit on either side) that it reports | shown |
@@ -26,7 +26,7 @@ later part that will. "Shown" means the named test or run passes on the current 
 ## Found while drawing the template (this part's runs)
 
 T2 to T6 came from `signoff run signoff/ichor.toml --only drc,lvs,lef,abutment,original,pex` or the kit's deck on
-a built cell, T1 from planning c2r_x1; the fixes are in ichor/template.py and docs/template.md lists the values.
+a built cell, T1 from planning c2r_x1; the fixes are in ichor/template.py and doc/template.md lists the values.
 
 | finding | fix | shown by |
 |---|---|---|
