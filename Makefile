@@ -1,44 +1,34 @@
-# ICHOR: IHP SG13G2 7-track cell library for 2-phase bundled-data pipeline controllers.
-#
-#   make             the venv, then the library's views: build/gds/CELL.gds and build/lef/CELL.lef
-#   make test        the views, pytest, then `signoff run signoff/ichor.toml`
-#   make signoff     the sign-off alone (on what build/ already holds)
-#   make lef-update  copies build/lef/*.lef to the committed lef/
-#   make function    the function bench: the drawn cells' CDLs against their Verilog models, both corners
-#   make hold-report the hold bench on the C-elements and the kit's sg13g2_dlhq_1; writes doc/hold.md
-#   make apt         the Debian packages the project uses (root; nothing to do when all are there)
-#   make clean       removes build/
-#
-# CELLS=...  limits gds, lef and lef-update to these cells (default: every cell in cells/*/).
-# NPROC=N    the build's --jobs (default: nproc).
-
+# ==================================================================================================
+#  Makefile
+#  Build, test and sign-off targets of the library
+# ==================================================================================================
 SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
 .DELETE_ON_ERROR:
 .DEFAULT_GOAL := all
 
-NPROC ?= $(shell nproc)
-CELLS ?=
+NPROC   ?= $(shell nproc)
+CELLS   ?=
 PYTHON3 ?= python3
 SIGNOFF ?= signoff
 
-VENV := build/venv
-PY := $(VENV)/bin/python
+VENV        := build/venv
+PY          := $(VENV)/bin/python
 SIGNOFF_CFG := signoff/ichor.toml
 SIGNOFF_OUT := build/signoff.out
-PENDING := signoff/pending
+PENDING     := signoff/pending
 
-# Debian packages that the Makefile and .ci/run call and that come from apt (Essential packages such as
-# coreutils, grep and sed are always there): make, and patch (tests/test_function_bench.py and signoff's faults
-# check apply the patches of tests/cases/faults/). KLayout, Magic, netgen, ngspice, OpenROAD, Yosys and Icarus
-# are the machine's own builds in /usr/local and python3 is pyenv's 3.11; none of them comes from apt.
+# Only make and patch come from apt. KLayout, Magic, netgen, ngspice, OpenROAD, Yosys and Icarus are the
+# machine's own builds in /usr/local, and python3 is pyenv's 3.11.
 APT_PACKAGES ?= make patch
 
 .PHONY: all venv gds lef lef-update function hold-report test signoff apt clean
 
 all: gds lef
 
-# ---- Python venv, made once (again when requirements.txt changes) ------------------------------------------
+# --------------------------------------------------------------------------------------------------
+#  Python venv
+# --------------------------------------------------------------------------------------------------
 venv: $(VENV)/.done
 
 $(VENV)/.done: requirements.txt
@@ -47,29 +37,34 @@ $(VENV)/.done: requirements.txt
 	$(VENV)/bin/pip install --disable-pip-version-check -q -r requirements.txt
 	touch $@
 
-# ---- views ----------------------------------------------------------------------------------------------------
+# --------------------------------------------------------------------------------------------------
+#  Views
+# --------------------------------------------------------------------------------------------------
 gds: venv
 	$(PY) -m ichor.build --jobs $(NPROC) $(CELLS)
 
 lef: gds
 	$(PY) -m ichor.lef $(CELLS)
 
-# signoff's [[rebuilt]] holds lef/*.lef equal to the rebuilt build/lef/*.lef.
+# committed LEF, held equal to build/lef by signoff's rebuilt check
 lef-update: lef
 	mkdir -p lef
 	cp $(if $(CELLS),$(CELLS:%=build/lef/%.lef),build/lef/*.lef) lef/
 
-# ---- cell benches (benches/); pytest runs the function bench too, and signoff runs the hold bench --------------------
+# --------------------------------------------------------------------------------------------------
+#  Cell benches
+# --------------------------------------------------------------------------------------------------
 function: venv
 	$(PY) -m benches.function
 
 hold-report: venv
 	$(PY) -m benches.hold_report
 
-# ---- test: pytest, then the sign-off; both always run, and either failing fails the target ---------------------
-# The sign-off step: output to the terminal and to build/signoff.out, signoff/pending printed, and a pass only
-# when signoff exits 0 and the last non-empty line it printed is SIGNOFF PASS or SIGNOFF OPEN (SIGNOFF PARTIAL, FAIL,
-# ERROR, no verdict, a crash or a missing signoff/pending fail). Sets so_ok=1 on a pass, 0 otherwise.
+# --------------------------------------------------------------------------------------------------
+#  Test and sign-off
+# --------------------------------------------------------------------------------------------------
+# The sign-off step passes (so_ok=1) only on exit 0 with a last line of SIGNOFF PASS or SIGNOFF OPEN and a
+# signoff/pending to print. PARTIAL, FAIL, ERROR, no verdict or a crash fail it.
 define signoff_step
 so_ok=0; so_rc=0; mkdir -p build; \
 if ! command -v $(SIGNOFF) >/dev/null 2>&1; then \
@@ -86,6 +81,7 @@ if [ $$verdict_ok -eq 1 ] && [ $$so_rc -eq 0 ] && [ $$pending_ok -eq 1 ]; then s
 echo "signoff: exit $$so_rc, last line: '$$verdict'$$( [ $$so_ok -eq 1 ] && echo ': accepted' || echo ': FAILED')"
 endef
 
+# pytest and the sign-off both run, and either failing fails the target
 test: lef
 	@py_rc=0; $(PY) -m pytest -q tests || py_rc=$$?; \
 	if [ $$py_rc -eq 5 ]; then echo "pytest: no test ran (exit 5)"; fi; \
@@ -97,7 +93,10 @@ signoff: venv
 	@$(signoff_step); \
 	[ $$so_ok -eq 1 ]
 
-# ---- Debian packages: apt-get only as root and only for packages that are missing -------------------------------
+# --------------------------------------------------------------------------------------------------
+#  Debian packages
+# --------------------------------------------------------------------------------------------------
+# apt-get runs only as root and only for missing packages
 apt:
 	@missing=""; \
 	for p in $(APT_PACKAGES); do \

@@ -1,7 +1,9 @@
-// ICHOR ichor7t: user-defined primitives of the C-elements (IHP SG13G2 cell library).
-// A UDP keeps the C-element's state; its output holds while the inputs differ.
+// =================================================================================================
+//  ichor7t_udp.v
+//  State-holding primitives of the C-elements
+// =================================================================================================
 
-// Muller C-element with active-low reset: Q+ = A.B + Q.(A+B); Q = 0 while RESET_B = 0.
+// Muller C-element with reset
 primitive ichor7t_udp_c2r (Q, A, B, RESET_B);
   output Q;
   reg Q;
@@ -22,7 +24,7 @@ primitive ichor7t_udp_c2r (Q, A, B, RESET_B);
   endtable
 endprimitive
 
-// Asymmetric C-element: Q+ = A.(B + Q). A = 0 clears Q, A = B = 1 sets it; B alone gates only the rise.
+// asymmetric C-element
 primitive ichor7t_udp_c2a (Q, A, B);
   output Q;
   reg Q;

@@ -1,18 +1,15 @@
-"""c2r_x1 layout source: Muller C-element with active-low reset, on the ichor7t template.
-
-State node n = NOT(A.B + (A+B).Q), Q = NOT n (the output inverter); the (A+B).Q pull-down and its PMOS
-mirror are the keeper that holds n while A and B differ. RESET_B = 0 pulls n up and cuts the pull-down foot F.
-NMOS: n -A2- y -B2- n -B1- x -A1- F | y -Q1- F -R- VSS -N- Q
-PMOS: VDD -A2- yp -B2- VDD -B1- xp -A1- n | yp -Q1- n -R- VDD -N- Q
-The column order and the Metal1 rows come from tools/plan_cell.py (a search over gate orders with a router on
-the cell-source grid); RESET_B's pin is widened along row H and column 14 moved right so that it has
-access vias on two Metal2 tracks.
-"""
+# ==================================================================================================
+#  c2r_x1.py
+#  Layout source of the Muller C-element with reset
+# ==================================================================================================
 WN = 0.74
 WP = 0.69
 
+# Column 14 moves right so that RESET_B, widened along row H, gets access vias on two Metal2 tracks.
 SPACE = {14: 0.06}
 
+# NMOS  n -A2- y -B2- n -B1- x -A1- F | y -Q1- F -R- VSS -N- Q
+# PMOS  VDD -A2- yp -B2- VDD -B1- xp -A1- n | yp -Q1- n -R- VDD -N- Q
 COLUMNS = "n/VDD A2:A y/yp B2:B n/VDD B1:B x/xp A1:A F/n | y/yp Q1:Q F/n R:RESET_B VSS/VDD N:n Q/Q"
 
 METAL1 = {

@@ -1,27 +1,23 @@
-"""clken_x1 layout source: the Click enable gate, Y = !A.B.C + A.!B.!C, as one complex gate on the ichor7t template.
-
-Ab = NOT A (IA), nd = NOT(B.C) (NB, NC), and the output stage Y = NOT(A.(B + C) + Ab.nd) (A, B, C, Ab, N): Y is
-1 exactly when B and C agree and A differs from them.
-NMOS: Ab -IA- VSS | k -A- Y -Ab- m -N- VSS -B- k -C- VSS -NB- g -NC- nd
-PMOS: Ab -IA- VDD | VDD -A- u -Ab- Y -N- u -B- h -C- VDD -NB- nd -NC- VDD
-The column order and the Metal1 rows are the narrowest plan of tools/plan_cell.py (`python3 tools/plan_cell.py
-clken_x1`, its negotiated router); for the 14-transistor two-stage form, s = NOT(A + B.C) and
-Y = NOT(A.(B + C) + s), it finds no plan in six Metal1 rows (`python3 tools/plan_cell.py clken_c3`). SPACE before
-columns 7 and 8 gives Y access vias on two Metal2 tracks in the same 13 sites.
-"""
+# ==================================================================================================
+#  clken_x1.py
+#  Layout source of the Click enable gate
+# ==================================================================================================
 WN = 0.74
 WP = 0.69
 
+# Space before columns 7 and 8 gives Y access vias on a second Metal2 track in the same 13 sites.
 SPACE = {7: 0.15, 8: 0.05}
 
+# NMOS  Ab -IA- VSS | k -A- Y -Ab- m -N- VSS -B- k -C- VSS -NB- g -NC- nd
+# PMOS  Ab -IA- VDD | VDD -A- u -Ab- Y -N- u -B- h -C- VDD -NB- nd -NC- VDD
 COLUMNS = "Ab/Ab IA:A VSS/VDD | k/VDD A:A Y/u Ab:Ab m/Y N:nd VSS/u B:B k/h C:C VSS/VDD NB:B g/nd NC:C nd/VDD"
 
 METAL1 = {
     #      0  1  2   3   4  5  6  7 8  9   10 11 12 13  14 15 16 17
-    "P2":  ".  .  VDD VDD .  .  u  u u  u   .  .  .  VDD .  .  .  VDD",
-    "P1":  "Ab .  .   .   .  u  u  Y .  .   .  nd nd nd  nd nd nd nd",
-    "H":   "Ab Ab Ab  Ab  Ab Ab Ab Y .  nd  nd nd C  C   C  C  C  nd",
-    "L":   "Ab A  A   A   A  Y  Y  Y nd nd  B  B  B  B   B  .  .  nd",
-    "N2":  "Ab .  .   k   k  Y  .  . k  k   k  k  .  .   .  .  .  nd",
-    "N1":  ".  .  VSS .   k  k  k  k k  VSS .  .  .  VSS .  .  .  .",
+    "P2": ".  .  VDD VDD .  .  u  u u  u   .  .  .  VDD .  .  .  VDD",
+    "P1": "Ab .  .   .   .  u  u  Y .  .   .  nd nd nd  nd nd nd nd",
+    "H":  "Ab Ab Ab  Ab  Ab Ab Ab Y .  nd  nd nd C  C   C  C  C  nd",
+    "L":  "Ab A  A   A   A  Y  Y  Y nd nd  B  B  B  B   B  .  .  nd",
+    "N2": "Ab .  .   k   k  Y  .  . k  k   k  k  .  .   .  .  .  nd",
+    "N1": ".  .  VSS .   k  k  k  k k  VSS .  .  .  VSS .  .  .  .",
 }

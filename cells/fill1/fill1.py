@@ -1,2 +1,5 @@
-"""fill1 layout source: one site of rails, NWell and the pSD band."""
+# ==================================================================================================
+#  fill1.py
+#  Layout source of the one-site filler
+# ==================================================================================================
 FRAME = {"sites": 1, "psd": True, "ties": False}

@@ -1,4 +1,7 @@
-// fill1: one site of rails and wells (ICHOR ichor7t, IHP SG13G2); no logic.
+// =================================================================================================
+//  fill1.v
+//  One-site filler, no logic
+// =================================================================================================
 `timescale 1ns/10ps
 `celldefine
 module fill1 ();

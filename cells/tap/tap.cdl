@@ -1,4 +1,7 @@
-* tap: NWell and substrate ties (ICHOR ichor7t, IHP SG13G2); no devices. Schematic for LVS.
+* ==================================================================================================
+*  tap.cdl
+*  NWell and substrate tie cell
+* ==================================================================================================
 .SUBCKT tap VDD VSS
 *.PININFO VDD:B VSS:B
 .ENDS tap

@@ -1,4 +1,7 @@
-// tap: NWell and substrate tie cell (ICHOR ichor7t, IHP SG13G2); no logic.
+// =================================================================================================
+//  tap.v
+//  NWell and substrate tie cell, no logic
+// =================================================================================================
 `timescale 1ns/10ps
 `celldefine
 module tap ();

@@ -4,26 +4,25 @@ ICHOR is a 7-track standard-cell library for IHP SG13G2 that carries the 2-phase
 controllers of the survey "Investigation of Asynchronous Pipeline Circuits Based on Bundled-Data Encoding"
 (micropipeline, Mousetrap, Click) into blocks that OpenROAD places and routes.
 
-Rows are 2.94 um (7 x 0.42 um, the kit's Metal1 pitch) on a 0.48 um site, `ichor7t`; VSS and VDD rails on
-Metal1 at the row edges, pins on Metal1 only, and sg13_lv_nmos and sg13_lv_pmos at 1.2 V. Logic cells carry no
-well ties: the `tap` cell does, and the flow places it in every row. Views: a CDL schematic for LVS, a KLayout
-PCell layout source, GDS, a LEF abstract written from the GDS, a Verilog model, and Liberty at typ_1p20V_25C and
-slow_1p08V_125C (ICHOR architecture, sections 3 to 6).
+## 1. Library
 
-Drawn now: `c2r_x1` (Muller C-element with active-low reset), `c2a_x1` (asymmetric C-element), `xnr2_x1`
-(two-input XNOR, the Mousetrap enable), `clken_x1` (the Click enable, Y = !A.B.C + A.!B.!C), `tap` and `fill1`.
-Planned: dlh_x1, dfrq_x1, inv_x1, inv_x4, buf_x2 and tiehl, then the FIFO demonstrators; every cell, view and
-figure not built or not met yet is a row of `signoff/pending`.
+Rows are 2.94 um (7 x 0.42 um, the kit's Metal1 pitch) on a 0.48 um site, `ichor7t`. The VSS and VDD rails run on
+Metal1 at the row edges, pins are on Metal1 only, and the devices are sg13_lv_nmos and sg13_lv_pmos at 1.2 V.
+Logic cells carry no well ties. The `tap` cell does, and the flow places it in every row. The views are a CDL
+schematic for LVS, a KLayout PCell layout source, GDS, a LEF abstract written from the GDS, a Verilog model, and
+Liberty at typ_1p20V_25C and slow_1p08V_125C (ICHOR architecture, sections 3 to 6).
 
-Cell benches (ICHOR architecture, section 8): the function bench runs each drawn cell's CDL at both corners
-against its Verilog model, through a walk that takes every single-input change from every reachable state (the
-C-elements) or every transition between input vectors, several inputs at once included (xnr2_x1, clken_x1); it
-counts and reports glitches, and fails on one where a single input changed (pytest runs it). The hold bench,
-on the extracted netlists, is signoff's [[bench]] hold_c2r_x1 and hold_c2a_x1 with their [[spec]] rows: each
-stored value held after the input walk with the most charge sharing and after 5 fC injected at the state node,
-and the critical charge (doc/hold.md, beside the kit's sg13g2_dlhq_1).
+Drawn now are `c2r_x1` (Muller C-element with active-low reset), `c2a_x1` (asymmetric C-element), `xnr2_x1`
+(two-input XNOR, the Mousetrap enable), `clken_x1` (the Click enable, Y = !A.B.C + A.!B.!C), `tap` and `fill1`
+(doc/cells.md). dlh_x1, dfrq_x1, inv_x1, inv_x4, buf_x2 and tiehl are planned, and then the FIFO demonstrators.
+Every cell, view and figure not built or not met yet is a row of `signoff/pending`.
 
-## Set-up and test
+The cell benches (ICHOR architecture, section 8) run on every landing. The function bench runs each drawn cell's
+CDL at both corners against its Verilog model and counts glitches (doc/cells.md, section 8). The hold bench runs
+on the extracted netlists of the C-elements as signoff's hold_c2r_x1 and hold_c2a_x1 with their spec rows
+(doc/hold.md, beside the kit's sg13g2_dlhq_1).
+
+## 2. Set-up and test
 
 On a fresh machine, from the repository's root:
 
@@ -33,45 +32,51 @@ On a fresh machine, from the repository's root:
 `make test` prints signoff/pending and fails on a failed test or on any sign-off verdict but SIGNOFF PASS or
 SIGNOFF OPEN. CI runs `.ci/run`, which runs `make apt` and then `make test`.
 
-Other targets: `make gds`, `make lef`, `make lef-update` (copies build/lef/*.lef to the committed lef/),
-`make signoff` (the sign-off alone), `make function` (the function bench), `make hold-report` (the hold bench on
-the C-elements and the kit's latch, writing doc/hold.md; not run by CI), `make venv`, `make apt` (Debian
-packages, as root), `make clean`.
-`CELLS="c2r_x1 tap"` limits gds, lef and lef-update to those cells; `NPROC=N` sets the build's jobs.
+The other targets are listed in the following table.
 
-## Sign-off
+| target | what it does |
+|---|---|
+| `make gds`, `make lef` | the layouts and LEF abstracts in build/ |
+| `make lef-update` | copies build/lef/*.lef to the committed lef/ |
+| `make signoff` | the sign-off alone, on what build/ holds |
+| `make function` | the function bench |
+| `make hold-report` | the hold bench on the C-elements and the kit's latch, writing doc/hold.md (not run by CI) |
+| `make venv` | the Python venv |
+| `make apt` | the Debian packages, as root |
+| `make clean` | removes build/ |
+
+`CELLS="c2r_x1 tap"` limits gds, lef and lef-update to those cells, and `NPROC=N` sets the build's jobs.
+
+## 3. Sign-off
 
 The project needs the `signoff` command, the project's sign-off tool. It is provided on the machine and is not
 part of this repository. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything not
-met is listed in signoff/pending; there is no release while that file holds a row.
+met is listed in signoff/pending, and there is no release while that file holds a row.
 
-## Folders
+## 4. Folders
 
-    ichor/         the Python package: rules.py (kit rule values), template.py (the row template),
-                   pcells/ (KLayout PCells), build.py (GDS), lef.py (LEF), kit_drc.py (runs the kit's
-                   KLayout DRC deck serially and reads its report: every rule table proven present),
-                   spice.py (the one ngspice runner: a run folder and one thread a run, the corner's
-                   models, a strictly read log), model.py (a cell's Verilog model as a state table, by Icarus)
-    cells/CELL/    CELL.cdl (schematic), CELL.py (layout source), CELL.v (model), one folder a cell
-    tech/          the ichor7t site LEF (the OpenROAD flow platform comes with the routing part)
-    lef/ lib/      generated views, committed
-    benches/       cell benches that write ngspice decks and run them through ichor/spice.py:
-                   function.py, hold.py (signoff's hold benches), hold_report.py (writes doc/hold.md)
-    tb/            Icarus benches
-    signoff/       ichor.limits.toml (locked), ichor.toml, pending
-    tests/         pytest; tests/cases/ holds the project's own test inputs: planted cases (kit_drc/, cut
-                   from real runs of the kit's DRC deck by its make_cases.py; hold/, a dynamic latch for the
-                   hold bench's hand calculation; function/, two glitching cells for the function bench's
-                   glitch count) and tests/cases/faults/, the planted-fault patches of
-                   signoff's [[fault]] entries (c2r_x1's keeper cut, c2a_x1's A and B swapped)
-    doc/          template.md (the row template's values), cells.md (cells, areas), review.md (design review
-                   findings and what shows each), ci.md (CI times), hold.md (the hold bench's figures);
-                   datasheets later
-    tools/         plan_cell.py, the search aid that found the drawn cells' column orders and Metal1 rows (not
-                   part of the build)
-    build/         everything built: venv, GDS, LEF, sign-off output; never committed
+The folders of the repository are listed in the following table.
 
-## Tools
+| folder | contents |
+|---|---|
+| ichor/ | the Python package: kit rule values (rules.py), the row template (template.py), the KLayout PCells (pcells/), the GDS builder (build.py), the LEF writer (lef.py), the kit DRC deck runner and reader (kit_drc.py), the ngspice runner (spice.py) and the Verilog model reader (model.py) |
+| cells/CELL/ | CELL.cdl (schematic), CELL.py (layout source) and CELL.v (model), one folder a cell; cells/ichor7t_udp.v holds the C-elements' primitives |
+| tech/ | the ichor7t site LEF |
+| lef/ | the generated LEF abstracts, committed |
+| benches/ | the cell benches, which write ngspice decks and run them through ichor/spice.py: function.py, hold.py and hold_report.py |
+| signoff/ | ichor.limits.toml (locked), ichor.toml and pending |
+| tests/ | pytest; tests/cases/ holds the project's own test inputs, tests/cases/faults/ the planted-fault patches of signoff's faults check |
+| doc/ | the documents: cells.md, template.md, hold.md, checks.md, ci.md and design_review.rst |
+| tools/ | plan_cell.py, the search aid that found the drawn cells' column orders and Metal1 rows (not part of the build) |
+| build/ | everything built, never committed |
+
+The plan (ICHOR architecture, section 2) adds folders that do not exist yet: lib/ (Liberty), ichor/char/ (the
+characteriser), ichor/checker/ (the FIFO timing-constraint checker), ichor/datasheet.py and doc/datasheets/,
+demo/ (the demonstrators and their kit twins), tb/ (the Icarus benches) and tests/fixtures/ (files taken from
+elsewhere). Each comes with the part that needs it, and those parts are rows of signoff/pending.
+
+## 5. Tools
 
 KLayout (and its Python module `klayout`, installed in the venv), Magic, netgen, ngspice and Icarus Verilog
-(`iverilog`, `vvp`), all from the machine; Python 3.11 (`python3`); GNU make and patch. The IHP SG13G2 kit is read from `$PDK_ROOT/ihp-sg13g2`.
+(`iverilog`, `vvp`) come from the machine, as do Python 3.11 (`python3`), GNU make and patch. The IHP SG13G2 kit
+is read from `$PDK_ROOT/ihp-sg13g2`.
