@@ -1,17 +1,20 @@
-"""Puts the repository root on sys.path so that the tests import the package ichor with a bare `pytest` too,
-and builds every cell once for the tests that read built cells."""
+# ==================================================================================================
+#  conftest.py
+#  Package path and built cells for the tests
+# ==================================================================================================
 import json
 import os
 import sys
 
 import pytest
 
+# The repository root goes on sys.path so that a bare pytest also imports ichor.
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 
 @pytest.fixture(scope="session")
 def built(tmp_path_factory):
-    """Every cell of cells/ built into a temporary folder: (folder, {cell: its JSON})."""
+    """(folder, {cell: JSON}) of every cell of cells/, built once."""
     from ichor import build
     out = str(tmp_path_factory.mktemp("gds"))
     info = {}

@@ -1,5 +1,7 @@
-"""The builder's check that every pin has an access point on a Metal2 track of its own (rule Mn.b: two Via1
-on one Metal2 track 0.42 um apart leave their Metal2 pads 0.13 um apart, under Mn.b 0.21)."""
+# ==================================================================================================
+#  test_access_tracks.py
+#  A Metal2 track of its own for every pin
+# ==================================================================================================
 import types
 
 import pytest
@@ -17,6 +19,8 @@ def pts(*xs, y=1.26):
     return [(x, y) for x in xs]
 
 
+# Two Via1 on one Metal2 track, 0.42 um apart, leave their 0.29 um tall Metal2 pads 0.13 um apart, under
+# Mn.b (0.21 um). Two pins that share their only track must therefore be refused as Mn.b.
 def test_two_pins_on_one_track_fail():
     with pytest.raises(RuleError, match="^Mn.b"):
         check({"A": pts(1.2), "B": pts(1.2, y=1.68)})
@@ -34,7 +38,7 @@ def test_three_pins_on_two_tracks_fail():
 
 
 def test_a_chain_of_swaps_is_found():
-    # C takes 2.16 only after B moves from 1.68 to 2.16 and A from 1.2 to 1.68
+    # C gets 1.2 only after A moves from 1.2 to 1.68 and B from 1.68 to 2.16
     check({"A": pts(1.2, 1.68), "B": pts(1.68, 2.16), "C": pts(1.2)})
 
 

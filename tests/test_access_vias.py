@@ -1,24 +1,7 @@
-"""Design review, D1: the kit's Via1 at every declared access point of every cell passes the kit's DRC deck.
-
-ICHOR architecture, section 3.3: each pin covers an access point (a Metal1 track y = 0.42k crossing a Metal2 track
-x = 0.24 + 0.48j) where the Via1 that the router drops (Via1_XY of the kit's technology LEF) fits against the
-cell's own metal and the rails. Here every cell with signal pins, built into a temporary folder, is placed in a
-test block of three rows (R0, MX sharing VDD with the first, R0 sharing VSS with the second), each row
-    tap | cell R0 | cell R0 | cell MY | cell R0 | tap | next cell ... | tap
-so that the cell abuts itself right side to left side, right to right and left to left, and every row starts
-and ends with the tie cell tap, as a placed row does. At every declared access point of every instance the
-kit's Via1_XY is drawn (Metal1 pad, Via1 cut, Metal2 pad), and one vertical Metal2 strip, as wide as the via's
-Metal2 pad, joins all points on one x of the block, so that Metal2 width, space and area are met as a router's
-wire meets them. The kit's deck (run_drc.py, FEOL and BEOL, --no_density) must report no error at all.
-
-The deck runs serially (--mp=1) and its report is read by ichor/kit_drc.py: every rule table that the deck
-asks for must be present in the merged results database, and a logged failure, a traceback, a missing verdict,
-report or count, or an exit status that disagrees with the counts fails (design review R3-2; the reader's own
-tests and planted cases are tests/test_kit_drc.py).
-
-A planted case, a copy of the block with one extra Via1 moved 0.04 um below track 1 (toward the VSS rail) at
-c2r_x1's first access point, must be reported under M1.b.
-"""
+# ==================================================================================================
+#  test_access_vias.py
+#  Kit DRC of the Via1 at every access point
+# ==================================================================================================
 import os
 
 import klayout.db as db
@@ -26,25 +9,23 @@ import klayout.db as db
 from ichor.kit_drc import nonzero, run_deck
 from ichor.template import T, LAYERS
 
-RAILS = ("VDD", "VSS")
-TAP = "tap"                          # the template's tie cell; every row of the block starts and ends with it
-TOP = "access_vias"
+RAILS  = ("VDD", "VSS")
+TAP    = "tap"                       # tie cell at both ends of every row
+TOP    = "access_vias"
 N_ROWS = 3                           # R0, MX (VDD shared with row 0), R0 (VSS shared with row 1)
-ORDER = ("R0", "R0", "MY", "R0")     # abutments: right to left, right to right, left to left
+ORDER  = ("R0", "R0", "MY", "R0")    # abutting right to left, right to right, left to left
 
 
 def um(v):
     return int(round(v * 1000))
 
 
-# -- the test block -----------------------------------------------------------------------------------------
-
 def test_the_tie_cell_is_built(built):
     assert TAP in built[1], f"no tie cell {TAP} among the cells"
 
 
 def signal_cells(info):
-    """Cells with signal pins; each signal pin must declare at least one access point."""
+    """Cells with signal pins, every one of which must declare an access point."""
     names = []
     for name, d in sorted(info.items()):
         signal = [p for p in d["ports"] if p not in RAILS]
@@ -62,7 +43,7 @@ def add_via(shapes_of, x, y):
 
 
 def row_plan(info, names):
-    """The instances of one row, left to right: (cell, orientation R0 or MY, x of the left side)."""
+    """One row's instances from the left, as (cell, R0 or MY, x of the left side)."""
     plan = []
     x = 0.0
     plan.append((TAP, "R0", x))
@@ -76,8 +57,14 @@ def row_plan(info, names):
     return plan
 
 
+# The block has three rows (R0, MX sharing VDD with the first, R0 sharing VSS with the second), each laid out as
+#     tap | cell R0 | cell R0 | cell MY | cell R0 | tap | next cell ... | tap
+# so that every cell abuts itself right to left, right to right and left to left, between taps as in a placed
+# row. The kit's Via1_XY is drawn at every declared access point of every instance. One Metal2 strip as wide as
+# the via's Metal2 pad joins all points on one x, so Metal2 width, space and area are met as a router's wire
+# would meet them.
 def make_block(gds_dir, info, names, path, extra=()):
-    """Writes the test block to path; returns the via points (um), the declared ones and then extra."""
+    """Writes the test block to path and returns its via points in um, the extra ones last."""
     ly = db.Layout()
     ly.dbu = 0.001
     for n in sorted(set(names) | {TAP}):
@@ -114,6 +101,7 @@ def make_block(gds_dir, info, names, path, extra=()):
     return points
 
 
+# The kit's deck runs on the whole block (FEOL and BEOL, no density) and must report no error at all.
 def test_every_access_via_in_flipped_abutted_rows_is_drc_clean(built, tmp_path):
     gds_dir, info = built
     names = signal_cells(info)
@@ -130,9 +118,9 @@ def test_every_access_via_in_flipped_abutted_rows_is_drc_clean(built, tmp_path):
 
 
 def test_a_via_moved_toward_the_vss_rail_is_caught(built, tmp_path):
-    # Deliberate test bug: one extra Via1 on a copy of the test block, 0.04 um below track 1 at c2r_x1's first
-    # declared access point in its first instance of row 0. Its Metal1 pad then ends 0.14 um above the VSS
-    # rail, under M1.b (0.18 um); the deck must say so.
+    # Deliberate test bug: one extra Via1 is drawn 0.04 um below track 1, at the x of c2r_x1's first declared
+    # access point in its first instance of row 0. Its Metal1 pad then ends 0.14 um above the VSS rail, under
+    # M1.b (0.18 um), and the deck must report it.
     gds_dir, info = built
     names = signal_cells(info)
     assert "c2r_x1" in names

@@ -1,18 +1,7 @@
-"""Tests of ichor/build.py: the cells of cells/ build into a temporary folder with the JSON that the flow reads,
-a small inverter source written here builds, and sources that each break one rule stop with that rule's name
-and write nothing; garbled sources and schematics fail.
-
-The inverter (ports A, Y, VDD, VSS) is three columns: diffusion Y/Y, gate I with net A, diffusion VSS/VDD. Its
-Metal1 rows were found by trying the builder; two of its choices follow from the ichor7t tracks:
-  - Y also runs along row N1 over the gate column, so that the gate column is a lane (Cnt.a + M1.b) away from
-    the VSS/VDD column as well as from the Y column: the columns then sit at x = 0.38, 0.72 and 1.06 in a
-    three-site cell, and the Metal2 tracks at x = 0.24 and 1.20 reach Y's and A's Metal1;
-  - with N1 ". . VSS" instead, the gate column is only a gate-to-contact step (0.255) from the VSS/VDD column,
-    the columns sit at x = 0.42, 0.76 and 1.015, A's Metal1 ends at 1.095, short of the cut of a Via1 on the
-    track at 1.20, and pin A has no access point (V1.c): the test of V1.c below uses that source.
-Limits that come from the row template (widest NMOS, the P2 contact's enclosure) are read from ichor.template.T,
-whose own values tests/test_template.py works out from the rule values.
-"""
+# ==================================================================================================
+#  test_build.py
+#  Cell builder on the library and a test inverter
+# ==================================================================================================
 import json
 import os
 
@@ -24,9 +13,9 @@ from ichor.build import Built, Source, build_one
 from ichor.pcells.common import RuleError
 from ichor.template import T, LAYERS, r5
 
-R = T.rule
+R          = T.rule
 REAL_CELLS = ("c2a_x1", "c2r_x1", "xnr2_x1", "clken_x1", "tap", "fill1")
-RAILS = ("VDD", "VSS")
+RAILS      = ("VDD", "VSS")
 
 
 def approx(v):
@@ -42,7 +31,9 @@ def cdl_ports(path, name):
     raise AssertionError(f"{path}: no .SUBCKT {name}")
 
 
-# -- the cells of cells/ ---------------------------------------------------------------------------------------
+# --------------------------------------------------------------------------------------------------
+#  Cells of the library
+# --------------------------------------------------------------------------------------------------
 
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
@@ -72,7 +63,7 @@ def test_cell_builds_with_its_json(built, name):
     # ports in the order of the CDL's .SUBCKT line
     cdl = os.path.join(build.ROOT, "cells", name, f"{name}.cdl")
     assert info["ports"] == cdl_ports(cdl, name)
-    # the PR boundary is the cell: width x row height from the origin
+    # PR boundary from the origin, cell width by row height
     pr = db.Region(ly.top_cells()[0].begin_shapes_rec(ly.layer(*LAYERS["prBoundary"])))
     assert pr.bbox() == db.Box(0, 0, round(info["width_um"] * 1000), 2940)
 
@@ -101,8 +92,14 @@ def test_template_cells_keep_their_widths(built):
     assert json.loads((built / "fill1.json").read_text())["sites"] == 1
 
 
-# -- a small inverter source, and sources that break one rule each --------------------------------------------
+# --------------------------------------------------------------------------------------------------
+#  Test inverter and rule breaks
+# --------------------------------------------------------------------------------------------------
 
+# The inverter has three columns (diffusion Y/Y, a gate on net A, diffusion VSS/VDD). Y also runs along row N1
+# over the gate column, so the gate column keeps a lane (Cnt.a + M1.b) from the VSS/VDD column as well as from
+# the Y column. The columns then sit at x = 0.38, 0.72 and 1.06 in a three-site cell, and the Metal2 tracks at
+# x = 0.24 and 1.20 reach the Metal1 of Y and A.
 CDL = """\
 * inv: test inverter for tests/test_build.py (ICHOR ichor7t, IHP SG13G2)
 .SUBCKT inv A Y VDD VSS
@@ -150,7 +147,7 @@ def write_source(tmp_path, text, cdl=CDL, name="inv"):
 
 
 def build_inv(tmp_path, cdl=CDL, **kw):
-    """Builds the inverter with the given changes into tmp_path/out; returns the Built and the folder."""
+    """Builds the changed inverter into tmp_path/out and returns the Built and the folder."""
     out = tmp_path / "out"
     b = Built(write_source(tmp_path, source_text(**kw), cdl=cdl)).build()
     b.write(str(out))
@@ -158,7 +155,7 @@ def build_inv(tmp_path, cdl=CDL, **kw):
 
 
 def refused(tmp_path, rule, cdl=CDL, **kw):
-    """The source with the given changes stops with RuleError for rule, and nothing is written."""
+    """Asserts that the changed source stops with RuleError for rule and writes nothing."""
     out = tmp_path / "out"
     out.mkdir()
     with pytest.raises(RuleError) as e:
@@ -184,8 +181,8 @@ def test_the_inverter_builds(tmp_path):
 
 
 def test_a_pin_wire_on_the_first_column_keeps_off_the_side(tmp_path):
-    # Y's Metal1 runs up the first column, which sits at least SIDE from the left side; its metal is a
-    # contact (Cnt.a) wide, so it keeps SIDE - Cnt.a/2 from the side, more than M1.b/2
+    # Y's Metal1 runs up the first column, at least SIDE from the left side. It is a contact (Cnt.a) wide, so
+    # it keeps SIDE - Cnt.a/2 from the side, more than M1.b/2.
     b, _ = build_inv(tmp_path)
     assert build.SIDE == approx(0.18 + 0.07 + 0.08)             # max(Act.b/2, pSD.c) + Cnt.c + Cnt.a/2
     assert b.xs[0] >= build.SIDE - 1e-9
@@ -201,7 +198,7 @@ def test_the_mirrored_inverter_builds(tmp_path):
     assert b.access["A"] == [(approx(0.24), approx(1.26))]
 
 
-# widest NMOS: the template's (0.74) builds, one grid step more is NW.d
+# widest NMOS
 
 def test_wn_above_the_rows_maximum_is_nw_d(tmp_path):
     assert T.wn_max == approx(0.74)
@@ -213,10 +210,10 @@ def test_wn_off_the_grid_is_grid(tmp_path):
     refused(tmp_path, "grid", wn=0.742)
 
 
-# narrowest device: Act.a. A contact on N1 needs 0.325 um of NMOS, so this source has none on the NMOS side
-# (column Y/Y keeps its NMOS without a contact, the right column is -/VDD), and Y reaches row P2 over the gate
-# column to keep the lane there.
-ACT_ROWS = {"P2": "Y  Y  VDD", "N2": ".  .  .", "N1": ".  .  ."}
+# narrowest device
+# A contact on N1 needs 0.325 um of NMOS, so this source has no NMOS contact (column Y/Y keeps its NMOS
+# uncontacted and the right column is -/VDD). Y reaches row P2 over the gate column to keep the lane there.
+ACT_ROWS    = {"P2": "Y  Y  VDD", "N2": ".  .  .", "N1": ".  .  ."}
 ACT_COLUMNS = "Y/Y I:A -/VDD"
 
 
@@ -232,7 +229,8 @@ def test_wn_at_act_a_builds(tmp_path):
     assert b.access["A"] and b.access["Y"]
 
 
-# gate contacts: on row L where the gate's net is there, else on row H
+# gate contacts
+# A gate is contacted on row L where its net runs there, else on row H.
 
 def test_a_gate_whose_net_is_on_neither_l_nor_h_is_cnt_d(tmp_path):
     msg = refused(tmp_path, "Cnt.d", columns="Y/Y I:B VSS/VDD")
@@ -249,21 +247,21 @@ def test_a_gate_whose_net_is_on_both_l_and_h_is_contacted_on_l_only(tmp_path):
 # Metal1 of two nets
 
 def test_two_nets_metal1_touching_is_m1_b(tmp_path):
-    # the tap's NWell tie Metal1 (VDD, from y = 2.32 up to the rail over x = 0.245..0.505) and a Y contact on
-    # row P2 in the first column (x = 0.30..0.46, y up to 2.62) overlap
+    # The tap's NWell tie Metal1 (VDD, from y = 2.32 up to the rail over x = 0.245..0.505) overlaps a Y
+    # contact on row P2 in the first column (x = 0.30..0.46, y up to 2.62).
     msg = refused(tmp_path, "M1.b", frame={"ties": True}, rows={"P2": "Y  .  VDD"})
     assert "VDD and Y touch" in msg
 
 
 def test_two_nets_metal1_closer_than_m1_b_is_m1_b(tmp_path):
-    # the same tie Metal1 and Y's P1 contact (top 2.23) are 0.09 apart
+    # The same tie Metal1 and Y's P1 contact (top 2.23) are 0.09 apart.
     msg = refused(tmp_path, "M1.b", frame={"ties": True})
     assert "VDD and Y closer than M1.b" in msg
 
 
 def test_two_gates_side_by_side_sit_a_pad_pitch_apart(tmp_path):
-    # two gates with no diffusion between: at the bare gate pitch (0.31) their contact pads would be 0.15 apart
-    # in Metal1 and 0.01 in GatPoly; the builder sets them the pads' width and Gat.b apart
+    # Two gates with no diffusion between them, at the bare gate pitch (0.31), would leave their contact pads
+    # 0.15 apart in Metal1 and 0.01 apart in GatPoly. The builder places them the pad width plus Gat.b apart.
     cdl = CDL.replace(".SUBCKT inv A Y", ".SUBCKT inv A B Y")
     src = write_source(tmp_path, source_text(columns="Y/Y I:A J:B VSS/VDD",
                                              rows={"P2": ". . . VDD", "P1": "Y . . .", "H": "Y . B B", "L": "Y A A .",
@@ -295,21 +293,22 @@ def test_a_break_after_a_gate_is_act_b(tmp_path):
     refused(tmp_path, "Act.b", columns="Y/Y I:A | VSS/VDD")
 
 
-# contacts on the Activ: Cnt.c. The P2 contact (VDD's) needs the PMOS Activ to reach Cnt.c below it.
+# contacts on the Activ
+# VDD's contact on P2 needs the PMOS Activ to reach Cnt.c below it.
 
 def p2_wp_min():
     return r5(T.pmos_top_max - (T.levels["P2"] - R["Cnt.a"] / 2 - R["Cnt.c"]))
 
 
 def test_a_pmos_contact_on_p2_with_wp_too_small_is_cnt_c(tmp_path):
-    # drawn right to left, VDD's column (the P2 contact) is the first the builder places
+    # drawn right to left, so VDD's column with the P2 contact is placed first
     rows, cols = mirrored(None, COLUMNS)
     msg = refused(tmp_path, "Cnt.c", columns=cols, rows=rows, wp=r5(p2_wp_min() - R["grid"]))
     assert "contact on P2" in msg
 
 
 def test_a_p2_contact_at_its_wp_limit_builds(tmp_path):
-    # the same with Y's PMOS contact (P1, which needs more) taken out, at the P2 limit and one step under
+    # Y's PMOS contact on P1 needs more Activ, so it is taken out and the P2 contact sets the limit.
     assert p2_wp_min() == approx(2.64 - (2.49 - 0.08 - 0.07)) == approx(0.30)
     rows, cols = mirrored({"P1": ".  .  ."}, COLUMNS)
     build_inv(tmp_path, columns=cols, rows=rows, wp=p2_wp_min())
@@ -322,7 +321,7 @@ def test_the_p2_contact_one_step_under_its_wp_limit_is_cnt_c(tmp_path):
 
 
 def n2_wn_min():
-    # N2 needs nmos_bot_min + WN >= N2 + Cnt.a/2 + Cnt.c
+    # N2 contact needs nmos_bot_min + WN >= N2 + Cnt.a/2 + Cnt.c
     return r5(T.levels["N2"] + R["Cnt.a"] / 2 + R["Cnt.c"] - T.nmos_bot_min)
 
 
@@ -344,13 +343,16 @@ def test_a_lone_metal1_node_is_m1_d(tmp_path):
 
 
 def test_a_gate_pad_with_no_wire_is_under_m1_d(tmp_path):
-    # the gate's Metal1 pad alone is 0.16 x 0.26 = 0.042 um2
+    # The gate's Metal1 pad alone is 0.16 x 0.26 = 0.042 um2.
     msg = refused(tmp_path, "M1.d", rows={"L": "Y  A  ."})
     assert "smaller than M1.d" in msg
 
 
 # pins
 
+# With N1 ". . VSS" the gate column is only a gate-to-contact step (0.255) from the VSS/VDD column. The columns
+# sit at x = 0.42, 0.76 and 1.015, and the Metal1 of A ends at 1.095, short of the cut of a Via1 on the track
+# at 1.20, so pin A has no access point (V1.c).
 def test_an_input_pin_off_every_metal2_track_has_no_access_point(tmp_path):
     first = tmp_path / "positions"
     first.mkdir()
@@ -366,7 +368,9 @@ def test_a_port_with_no_metal1_is_refused(tmp_path):
     refused(tmp_path, "Cnt.h", cdl=CDL.replace(".SUBCKT inv A Y", ".SUBCKT inv A Y Z"))
 
 
-# -- garbled sources and schematics --------------------------------------------------------------------------
+# --------------------------------------------------------------------------------------------------
+#  Garbled sources and schematics
+# --------------------------------------------------------------------------------------------------
 
 def garbled(tmp_path, text, cdl=CDL):
     out = tmp_path / "out"
@@ -414,11 +418,14 @@ def test_a_missing_source_fails(tmp_path):
         Source("inv", path=str(tmp_path / "nocell.py"), cdl=str(tmp_path / "inv.cdl"))
 
 
+# --------------------------------------------------------------------------------------------------
+#  Wide PMOS
+# --------------------------------------------------------------------------------------------------
 
-# -- wide PMOS: a gate contacted on row L leaves the PMOS room down to NW.c above the NWell edge ----------------
+# A gate contacted on row L leaves the PMOS room down to NW.c above the NWell edge.
 
 def test_with_every_gate_on_row_l_the_pmos_may_be_the_rows_widest(tmp_path):
-    # the inverter's gate is on L (1.26): Cnt.e and Gat.d hold below a PMOS from 2.64 - 1.01 = 1.63
+    # The inverter's gate is on row L (1.26), where Cnt.e and Gat.d hold below a PMOS from 2.64 - 1.01 = 1.63.
     b, _ = build_inv(tmp_path, wp=T.wp_max)
     act = db.Region(b.top.begin_shapes_rec(b.ly.layer(*LAYERS["Activ"]))).merged()
     assert any(p.bbox().bottom == 1630 and p.bbox().top == 2640 for p in act.each())
@@ -435,16 +442,21 @@ def test_a_pmos_one_step_past_the_rows_widest_is_nw_c(tmp_path):
     assert "1.015" in msg
 
 
-# -- a gate pad beside a strap of its own net: the notch between them is filled --------------------------------
+# --------------------------------------------------------------------------------------------------
+#  Notch fill
+# --------------------------------------------------------------------------------------------------
+
+# A gate pad beside a strap of its own net leaves a notch between them, which the builder fills.
 
 NOTCH_ROWS = {"H": "Y  .  A", "L": "Y  A  A", "N1": "Y  .  VSS"}
 
 
 def test_a_pad_beside_its_own_nets_strap_has_its_notch_filled(tmp_path):
     # A's gate pad (x 0.68..0.84, y 1.13..1.39) and A's strap up the third column (x from 0.935) are joined by
-    # the row-L wire (y 1.155..1.365): over the wire, between pad and strap, a notch 0.095 wide and 0.025 tall
+    # the row-L wire (y 1.155..1.365). Above the wire, between pad and strap, a notch 0.095 wide and 0.025 tall
+    # is left.
     b = Built(write_source(tmp_path, source_text(rows=NOTCH_ROWS)))
-    b._pins = lambda: None                # this source leaves A no access point; only the Metal1 is judged here
+    b._pins = lambda: None                # A has no access point in this source, and only Metal1 is judged
     b.build()
     assert b.xs == [approx(0.42), approx(0.76), approx(1.015)]
     fills = [bx for bx in b.m1["A"] if bx.left == approx(0.84) and bx.right == approx(0.935)]

@@ -1,4 +1,7 @@
-"""Generated documents equal a fresh run of their generator."""
+# ==================================================================================================
+#  test_docs.py
+#  Generated documents against a fresh run
+# ==================================================================================================
 import os
 
 from ichor import template

@@ -1,12 +1,7 @@
-"""Design review, D12: every signal pin's Metal1 keeps M1.b/2 from the cell's left and right sides.
-
-ICHOR architecture, section 3.3: in a row, pin metal of one cell that reaches its side would short to pin metal
-of the next cell, and the kit's deck sees the two as one shape. So the Metal1 (8/0) that a pin's label (8/25)
-stands on keeps T.m1_side (M1.b/2, SG13G2 Layout Rules, section 5.16) from x = left and x = right of the cell's
-PR boundary (189/4), read from the built GDS. Every cell of cells/ is built into a temporary folder and checked;
-planted copies of c2r_x1 with pin metal pushed toward a side must be reported, one grid step inside the limit
-must not.
-"""
+# ==================================================================================================
+#  test_pin_sides.py
+#  Signal pin Metal1 kept off the cell sides
+# ==================================================================================================
 import json
 import os
 
@@ -19,16 +14,17 @@ from ichor.template import T, LAYERS
 RAILS = ("VDD", "VSS")
 
 
+# --------------------------------------------------------------------------------------------------
+#  Side check
+# --------------------------------------------------------------------------------------------------
+
 def _region(ly, top, name):
     li = ly.find_layer(*LAYERS[name])
     return db.Region() if li is None else db.Region(top.begin_shapes_rec(li))
 
 
 def pins_near_side(gds, pins, keep=T.m1_side):
-    """[(pin, "left" or "right", distance um)] for each of pins whose Metal1 lies nearer than keep to a side.
-
-    The pin's Metal1 is every merged Metal1 shape that its labels stand on. Raises ValueError for a GDS with
-    other than one top cell, other than one PR boundary box, a pin with no label, or a label on no Metal1."""
+    """(pin, "left" or "right", distance in um) for every pin whose Metal1 is nearer than keep to a side."""
     ly = db.Layout()
     ly.read(gds)
     tops = ly.top_cells()
@@ -39,6 +35,7 @@ def pins_near_side(gds, pins, keep=T.m1_side):
     if pr.count() != 1 or not pr.is_box():
         raise ValueError(f"{gds}: {pr.count()} PR boundary shapes (189/4), expected one box")
     side = pr.bbox()
+
     m1 = _region(ly, top, "Metal1").merged()
     labels = {}
     li = ly.find_layer(*LAYERS["Metal1.text"])
@@ -50,6 +47,7 @@ def pins_near_side(gds, pins, keep=T.m1_side):
                 t = s.text.transformed(it.trans())
                 labels.setdefault(t.string, []).append(db.Point(t.x, t.y))
             it.next()
+
     k = int(round(keep / ly.dbu))
     out = []
     for p in pins:
@@ -61,6 +59,7 @@ def pins_near_side(gds, pins, keep=T.m1_side):
             if got.is_empty():
                 raise ValueError(f"{gds}: label {p} at {pt} is on no Metal1")
             metal += got
+
         bb = metal.bbox()
         left, right = bb.left - side.left, side.right - bb.right
         if left < k:
@@ -74,6 +73,12 @@ def signal_pins(d):
     return [p for p in d["ports"] if p not in RAILS]
 
 
+# --------------------------------------------------------------------------------------------------
+#  Cells of the library
+# --------------------------------------------------------------------------------------------------
+
+# Pin metal that reaches a cell's side would short to the next cell's pin metal in a row, and the kit's deck
+# sees the two as one shape. Every signal pin's Metal1 must therefore keep M1.b/2 from both sides.
 @pytest.mark.parametrize("name", build.all_cells())
 def test_signal_pins_keep_half_m1b_from_the_sides(built, name):
     gds_dir, info = built
@@ -85,10 +90,12 @@ def test_some_cell_has_signal_pins(built):
     assert any(signal_pins(d) for d in built[1].values())
 
 
-# -- planted copies of c2r_x1 ---------------------------------------------------------------------------------
+# --------------------------------------------------------------------------------------------------
+#  Planted copies of c2r_x1
+# --------------------------------------------------------------------------------------------------
 
 def _copy(built, tmp_path, edit):
-    """A copy of c2r_x1's built GDS, changed by edit(layout, top cell); its path."""
+    """Path of a copy of c2r_x1's built GDS, changed by edit(layout, top cell)."""
     gds_dir, _ = built
     ly = db.Layout()
     ly.read(os.path.join(gds_dir, "c2r_x1.gds"))
@@ -107,7 +114,7 @@ def _label(ly, top, pin):
 
 
 def _reach(pin, x_to):
-    """An edit that adds a 0.16 um tall Metal1 bar from the pin's label to x = x_to."""
+    """Edit that adds a 0.16 um tall Metal1 bar from the pin's label to x = x_to."""
     def edit(ly, top):
         x, y = _label(ly, top, pin)
         top.shapes(ly.layer(*LAYERS["Metal1"])).insert(
@@ -131,7 +138,7 @@ def _check(built, path):
 
 
 def test_planted_pin_touching_the_left_side(built, tmp_path):
-    # Deliberate test bug: pin A's Metal1 extended to x = 0, touching the cell's left side.
+    # Deliberate test bug: pin A's Metal1 is drawn out to x = 0, the cell's left side.
     assert _check(built, _copy(built, tmp_path, _reach("A", 0.0))) == [("A", "left", 0.0)]
 
 
@@ -157,7 +164,8 @@ def test_pin_exactly_at_the_right_limit_passes(built, tmp_path):
 
 @pytest.mark.parametrize("a_left,q_right", [(0.0, T.m1_side - 0.005), (T.m1_side - 0.005, 0.0)])
 def test_planted_pins_at_both_sides_both_reported(built, tmp_path, a_left, q_right):
-    # Deliberate test bug: A pushed toward the left side and Q toward the right, by unequal amounts in both orders.
+    # Deliberate test bug: A is pushed toward the left side and Q toward the right, by unequal amounts in
+    # both orders.
     w = _width(built)
     path = _copy(built, tmp_path, _both(_reach("A", a_left), _reach("Q", w - q_right)))
     assert _check(built, path) == [("A", "left", round(a_left, 6)), ("Q", "right", round(q_right, 6))]
@@ -168,7 +176,9 @@ def test_planted_pin_past_the_side_reports_a_negative_distance(built, tmp_path):
     assert _check(built, _copy(built, tmp_path, _reach("A", -0.1))) == [("A", "left", -0.1)]
 
 
-# -- inputs that must raise -----------------------------------------------------------------------------------
+# --------------------------------------------------------------------------------------------------
+#  Inputs that must raise
+# --------------------------------------------------------------------------------------------------
 
 def _drop_label(pin):
     def edit(ly, top):
@@ -190,7 +200,7 @@ def _move_label_off_metal(pin):
         sh = top.shapes(ly.layer(*LAYERS["Metal1.text"]))
         for s in list(sh.each()):
             if s.is_text() and s.text.string == pin:
-                # at the label's x, 0.02 um above the VSS rail, where c2r_x1 has no Metal1 under A's label
+                # 0.02 um above the VSS rail at the label's x, where c2r_x1 has no Metal1 under A's label
                 s.text = db.Text(pin, db.Trans(s.text.x, int(round((T.rail_w / 2 + 0.02) / ly.dbu))))
     return edit
 

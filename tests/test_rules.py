@@ -1,5 +1,7 @@
-"""Tests of ichor/rules.py: every quoted rule value against the kit DRC deck's default rule-value table, and
-the section of "SG13G2 Layout Rules" that each rule names."""
+# ==================================================================================================
+#  test_rules.py
+#  Quoted rule values against the kit's DRC deck
+# ==================================================================================================
 import copy
 import json
 import os
@@ -9,11 +11,11 @@ import pytest
 
 from ichor import rules
 
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+PDK_ROOT   = os.environ.get("PDK_ROOT", "/opt/pdk")
 DECK_TABLE = os.path.join(PDK_ROOT, "ihp-sg13g2", "libs.tech", "klayout", "tech", "drc", "rule_decks",
                           "sg13g2_tech_default.json")
 
-# Section headings "N.N Title" of "SG13G2 Layout Rules" (IHP, Rev. 0.4), copied from its table of contents.
+# section headings of SG13G2 Layout Rules (IHP, Rev. 0.4), from its table of contents
 LAYOUT_RULES_SECTIONS = [
     "1.1 Scope", "1.2 List of Abbreviations", "1.3 Reference Documents",
     "3.1 Grid Rules", "3.2 Forbidden Layers",
@@ -32,7 +34,7 @@ LAYOUT_RULES_SECTIONS = [
 
 
 def load_table(path):
-    """The deck's rule-value table (deck key -> value). A missing or garbled file raises."""
+    """The deck's rule values by deck key, raising on a missing or garbled file."""
     with open(path) as f:
         table = json.load(f)["drc_rules"]
     if not isinstance(table, dict):
@@ -41,7 +43,7 @@ def load_table(path):
 
 
 def differences(quoted, table):
-    """Every quoted rule (name -> Rule) whose value differs from the table or whose key the table lacks."""
+    """Quoted rules whose value differs from the table or whose key it lacks."""
     out = []
     for name, r in quoted.items():
         if r.deck_key not in table:
@@ -52,7 +54,7 @@ def differences(quoted, table):
 
 
 def section_problems(quoted):
-    """Every quoted rule whose section is not an "N.N Title" heading of SG13G2 Layout Rules."""
+    """Quoted rules whose section is no "N.N Title" heading of SG13G2 Layout Rules."""
     return [f"{name}: section {r.section!r}" for name, r in quoted.items()
             if not re.match(r"\d+\.\d+ \S", r.section) or r.section not in LAYOUT_RULES_SECTIONS]
 
@@ -116,6 +118,7 @@ def test_a_wrong_section_fails(section):
     assert section_problems({"M1.b": r}) == [f"M1.b: section {section!r}"]
 
 
+# the deck's key is the rule's name with underscores for dots
 def test_deck_key():
     assert rules.RULES["M1.e_w"].deck_key == "M1_e_w"
     assert rules.RULES["grid"].deck_key == "grid"

@@ -1,8 +1,7 @@
-"""Tests of ichor/template.py: each derived value of the row template against a calculation written out here,
-what moves when a rule value or the technology LEF changes in a copy, and inputs that must fail.
-
-Numbers: rule values of "SG13G2 Layout Rules" as named in the comments; Metal1 pitch 0.42, Metal2 pitch 0.48 and
-the Via1_XY Metal1 pad 0.29 x 0.21 of the kit's technology LEF."""
+# ==================================================================================================
+#  test_template.py
+#  Row template values against hand calculations
+# ==================================================================================================
 import pytest
 
 from ichor import rules, template
@@ -21,10 +20,15 @@ def rule_copy(changed=None):
     return r
 
 
-# -- the derived template, value by value -----------------------------------------------------------------
+# --------------------------------------------------------------------------------------------------
+#  Derived template values
+# --------------------------------------------------------------------------------------------------
+
+# The hand calculations use the rule values named beside them and, from the kit's technology LEF, the Metal1
+# pitch 0.42, the Metal2 pitch 0.48 and the Via1_XY Metal1 pad of 0.29 x 0.21.
 
 def test_row():
-    assert T.site_w == approx(0.48)                      # Metal2 pitch
+    assert T.site_w == approx(0.48)                       # Metal2 pitch
     assert T.row_h == approx(7 * 0.42) == approx(2.94)    # 7 Metal1 pitches
     assert T.m1_tracks == [approx(k * 0.42) for k in range(1, 7)]
     assert T.m2_offset == approx(0.48 / 2)
@@ -40,9 +44,9 @@ def test_rail_design_review_d1():
 
 
 def test_poly_and_devices():
-    assert T.gate_l == approx(0.13)                       # Gat.a1
-    assert T.poly_end == approx(0.18 / 2)                 # Gat.b/2
-    assert T.nmos_bot_min == approx(0.09 + 0.18)          # poly_end + Gat.c
+    assert T.gate_l == approx(0.13)                             # Gat.a1
+    assert T.poly_end == approx(0.18 / 2)                       # Gat.b/2
+    assert T.nmos_bot_min == approx(0.09 + 0.18)                # poly_end + Gat.c
     assert T.wn_max == approx(0.74)
     assert T.nmos_top == approx(0.27 + 0.74) == approx(1.01)
     assert T.nwell_bot == approx(1.01 + 0.31) == approx(1.32)   # NW.d
@@ -53,8 +57,8 @@ def test_poly_and_devices():
     assert T.psd_top == approx(2.94)
     assert T.pmos_top_max == approx(min(2.94 - 0.09 - 0.18, 2.94 - 0.30)) == approx(2.64)
     assert T.wp_max == approx(2.64 - 1.63) == approx(1.01)
-    assert T.gc_poly == approx(0.16 + 2 * 0.07)           # Cnt.a + 2 Cnt.d
-    assert T.cont_m1 == approx(0.16 + 2 * 0.05)           # Cnt.a + 2 M1.c1
+    assert T.gc_poly == approx(0.16 + 2 * 0.07)                 # Cnt.a + 2 Cnt.d
+    assert T.cont_m1 == approx(0.16 + 2 * 0.05)                 # Cnt.a + 2 M1.c1
 
 
 def test_metal1_levels():
@@ -96,7 +100,7 @@ def test_wells_and_implants():
 def test_side_keepouts():
     assert T.activ_side == approx(max(0.21 / 2, 0.18))    # Act.b/2, pSD.c
     assert T.poly_side == approx(0.18 / 2)                # Gat.b/2
-    assert T.m1_side == approx(0.18 / 2)                  # M1.b/2, design review, D12
+    assert T.m1_side == approx(0.18 / 2)                  # M1.b/2
     assert T.cont_side == approx(0.18 / 2)                # Cnt.b/2
 
 
@@ -110,23 +114,25 @@ def test_diffusion_columns():
 def test_ties():
     tie_h = 0.16 + 2 * 0.07                                        # Cnt.a + 2 Cnt.c = 0.30
     assert T.tap_sites == 2
-    # NWell tie: its top pSD.a + pSD.d1 below the top edge (2.94 - 0.31 - 0.03 = 2.60), tie_h tall; NW.e inside
-    # the NWell, which reaches nwell_side past the left side (0.24 - 0.13 = 0.11); Act.d in area:
-    # 0.122 / 0.30 = 0.4067 -> 0.41 on the grid, wider than tie_h
+    # The NWell tie's top sits pSD.a + pSD.d1 below the top edge (2.94 - 0.31 - 0.03 = 2.60), and the tie is
+    # tie_h tall. It starts NW.e inside the NWell, which reaches nwell_side past the left side
+    # (0.24 - 0.13 = 0.11). Its width comes from Act.d in area, 0.122 / 0.30 = 0.4067 -> 0.41 on the grid,
+    # which is wider than tie_h.
     assert T.ntie_activ == (approx(2.60 - tie_h), approx(2.94 - 0.31 - 0.03)) == (approx(2.30), approx(2.60))
     assert T.ntie_x == (approx(0.24 - 0.13), approx(0.11 + 0.41)) == (approx(0.11), approx(0.52))
     assert 0.405 * tie_h < 0.122 <= 0.41 * tie_h
-    # pSD hole around it, pSD.d1 beyond the tie's right and top edges; the strip right of it is
-    # 0.96 - 0.55 = 0.41 wide, at least pSD.a
+    # The pSD hole around it reaches pSD.d1 beyond the tie's right and top edges. The pSD strip right of the
+    # hole is 0.96 - 0.55 = 0.41 wide, at least pSD.a.
     assert T.psd_hole == (approx(0.52 + 0.03), approx(2.60 + 0.03)) == (approx(0.55), approx(2.63))
     assert 2 * 0.48 - 0.55 >= 0.31
-    # substrate tie: its pSD starts at the greatest of pSD.b/2 (0.155), pSD.j - NMOS bottom (0.30 - 0.27 =
-    # 0.03) and pSD.d - NMOS bottom (0.18 - 0.27 = -0.09); the Activ pSD.c1 above that, tie_h tall
+    # The substrate tie's pSD starts at the greatest of pSD.b/2 (0.155), pSD.j - NMOS bottom
+    # (0.30 - 0.27 = 0.03) and pSD.d - NMOS bottom (0.18 - 0.27 = -0.09). Its Activ starts pSD.c1 above that
+    # and is tie_h tall.
     assert T.tie_x_inset == approx(0.24)                           # NW.e
     assert T.tie_psd_x_inset == approx(0.31 / 2)                   # pSD.b/2, 0.155 is on the 0.005 grid
     assert T.ptie_activ == (approx(0.155 + 0.03), approx(0.185 + tie_h)) == (approx(0.185), approx(0.485))
-    # its pSD reaches up to the greater of pSD.c1 above the Activ (0.515) and what pSD.k needs over a width of
-    # 0.96 - 2 x 0.155 = 0.65: 0.155 + 0.25 / 0.65 = 0.5396 -> 0.54
+    # Its pSD reaches up to the greater of pSD.c1 above the Activ (0.515) and what pSD.k needs over a width of
+    # 0.96 - 2 x 0.155 = 0.65, which is 0.155 + 0.25 / 0.65 = 0.5396 -> 0.54.
     psd_w = 2 * 0.48 - 2 * 0.155
     assert 0.155 + 0.25 / psd_w > 0.485 + 0.03
     assert T.ptie_psd == (approx(0.155), approx(0.54))
@@ -134,8 +140,8 @@ def test_ties():
 
 
 def lu_distance(lu, dy, tie_w, site):
-    """The largest multiple of a site for tapcell -distance d such that an Activ d - tie_w/2 + one site from the
-    tie along the row and dy beside it lies within lu of the tie."""
+    """Largest tapcell -distance, in whole sites, that keeps the farthest Activ within lu of a tie."""
+    # an Activ d - tie_w/2 + one site from the tie along the row and dy beside it
     k = 0
     while ((k + 1) * site - tie_w / 2 + site) ** 2 + dy ** 2 <= lu ** 2:
         k += 1
@@ -144,18 +150,20 @@ def lu_distance(lu, dy, tie_w, site):
 
 def test_tapcell_distance_design_review_d2():
     # Inner-row taps come at twice -distance, so an Activ midway lies -distance from a tap's origin and
-    # -distance - tie_w/2 from its tie; one site more for tapcell's snapping. tie_w: the narrower tie, the
-    # NWell tie (0.41; the substrate tie is 2 x 0.48 - 2 x 0.24 = 0.48). dy: PMOS Activ bottom to the NWell
-    # tie bottom.
+    # -distance - tie_w/2 from its tie, plus one site for the snapping of tapcell. The narrower tie counts,
+    # which is the NWell tie at 0.41 (the substrate tie is 2 x 0.48 - 2 x 0.24 = 0.48). The offset dy runs
+    # from the PMOS Activ bottom to the NWell tie bottom.
     tie_w = min(2 * 0.48 - 2 * 0.24, 0.41)     # 0.41
     dy = 2.30 - 1.63                           # 0.67
     assert lu_distance(20.0, dy, tie_w, 0.48) == approx(41 * 0.48)
-    assert (19.68 - 0.205 + 0.48) ** 2 + 0.67 ** 2 <= 20.0 ** 2      # 398.6
-    assert (20.16 - 0.205 + 0.48) ** 2 > 20.0 ** 2                    # 417.6
+    assert (19.68 - 0.205 + 0.48) ** 2 + 0.67 ** 2 <= 20.0 ** 2     # 398.6
+    assert (20.16 - 0.205 + 0.48) ** 2 > 20.0 ** 2                  # 417.6
     assert T.tapcell_distance == approx(19.68)
 
 
-# -- a rule value changed in a copy moves what depends on it ------------------------------------------------
+# --------------------------------------------------------------------------------------------------
+#  Rule values changed in a copy
+# --------------------------------------------------------------------------------------------------
 
 def test_m1b_moves_rail_and_m1_side():
     t = template.derive(rule_copy({"M1.b": 0.20}))
@@ -170,7 +178,7 @@ def test_rail_is_snapped_down_to_the_grid():
 
 
 def test_rail_limits():
-    assert template.derive(rule_copy({"M1.b": 0.235})).rail_w == approx(0.16)    # = M1.a: still allowed
+    assert template.derive(rule_copy({"M1.b": 0.235})).rail_w == approx(0.16)   # equal to M1.a, allowed
     with pytest.raises(AssertionError, match="M1.a"):
         template.derive(rule_copy({"M1.b": 0.24}))                              # 0.15 < M1.a
     assert template.derive(rule_copy({"M1.b": 0.17})).rail_w == approx(0.29)
@@ -231,8 +239,9 @@ def test_p2_takes_the_lower_limit_in_either_order():
 
 
 def test_n1_snaps_up_and_p2_snaps_down():
-    # M1.b 0.183: rail 0.26, edge 0.13 + 0.183 + 0.05 + 0.08 = 0.443 -> N1 0.445; P2 2.94 - 0.443 = 2.497 ->
-    # 2.495 (pSD.i 0.25 so that the mirror of N1 is the lower limit of P2)
+    # With M1.b 0.183 the rail is 0.26 and the N1 edge is 0.13 + 0.183 + 0.05 + 0.08 = 0.443, snapped up to
+    # 0.445. P2 is 2.94 - 0.443 = 2.497, snapped down to 2.495. pSD.i is set to 0.25 so that the mirror of N1
+    # is the lower limit of P2.
     t = template.derive(rule_copy({"M1.b": 0.183, "pSD.i": 0.25}))
     assert t.rail_w == approx(0.26)
     assert t.levels["N1"] == approx(0.445)
@@ -286,15 +295,15 @@ def test_substrate_tie_psd_top_takes_the_greater_term():
 
 def test_nwell_tie_width_takes_the_greater_term():
     assert T.ntie_x[1] - T.ntie_x[0] == approx(0.41)                           # Act.d's term
-    # Act.d 0.08: 0.08 / 0.30 = 0.267 < tie_h, 0.30; the narrower tie moves tapcell -distance:
-    # sqrt(20^2 - 0.67^2) + 0.15 - 0.48 = 19.659 -> 40 sites
+    # With Act.d 0.08 the area needs only 0.08 / 0.30 = 0.267, less than tie_h (0.30). The narrower tie moves
+    # tapcell -distance to sqrt(20^2 - 0.67^2) + 0.15 - 0.48 = 19.659 -> 40 sites.
     t = template.derive(rule_copy({"Act.d": 0.08}))
     assert t.ntie_x == (approx(0.11), approx(0.41))
     assert t.tapcell_distance == approx(lu_distance(20.0, 0.67, 0.30, 0.48)) == approx(40 * 0.48)
 
 
 def test_activ_side_takes_the_greater_of_act_b_half_and_psd_c():
-    assert T.activ_side == approx(0.18)                                       # pSD.c > Act.b/2
+    assert T.activ_side == approx(0.18)                                                 # pSD.c > Act.b/2
     assert template.derive(rule_copy({"pSD.c": 0.10})).activ_side == approx(0.21 / 2)   # Act.b/2 > pSD.c
 
 
@@ -337,7 +346,11 @@ def test_pitches_move_row_and_site():
     assert t.rail_w == approx(2 * (0.40 - 0.105 - 0.18))
 
 
-# -- rule sets the template refuses: one grid step inside each limit derives, one step past raises ------------
+# --------------------------------------------------------------------------------------------------
+#  Limits of the template
+# --------------------------------------------------------------------------------------------------
+
+# The last value on the grid that fits each limit derives, and one grid step past it raises.
 
 @pytest.mark.parametrize("name,inside,past,why", [
     # gate-contact row at the NWell edge: min(NW.d, NW.c) - Cnt.a/2 = 0.31 - 0.08 = 0.23
@@ -361,7 +374,9 @@ def test_a_limit_of_the_template(name, inside, past, why):
     assert why in str(e.value)
 
 
-# -- inputs that must fail ------------------------------------------------------------------------------------
+# --------------------------------------------------------------------------------------------------
+#  Inputs that must fail
+# --------------------------------------------------------------------------------------------------
 
 @pytest.mark.parametrize("name", ["M1.b", "grid", "NW.d", "LU.b", "Gat.c"])
 def test_a_missing_rule_raises(name):
