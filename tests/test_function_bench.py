@@ -1,8 +1,7 @@
-"""benches/function.py: the judge and the glitch count at their limits, the walk through every transition, the
-bench on the drawn cells' CDLs at both corners, the planted fault tests/cases/faults/c2a_ab_swap.patch applied to
-a copy of the cells, which it must fail, and the planted cells of tests/cases/function/ (glitch2: exactly one
-glitch, in the step AB 00 -> 11, worked out in its CDL's header; pulse1: a glitch on a single input change, which
-fails)."""
+# ==================================================================================================
+#  test_function_bench.py
+#  Tests of the function bench and its glitch count
+# ==================================================================================================
 import os
 import shutil
 import subprocess
@@ -12,8 +11,12 @@ import pytest
 from benches import function
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-VDD = 1.08
+VDD  = 1.08
 
+
+# --------------------------------------------------------------------------------------------------
+#  Judge and drawn cells
+# --------------------------------------------------------------------------------------------------
 
 def test_just_inside_and_just_past_the_share_of_the_rail():
     e = 1e-6
@@ -41,6 +44,7 @@ def copy_cells(tmp_path):
     return root
 
 
+# planted A/B swap fault on a copy of the cells
 def test_the_a_b_swap_fails(tmp_path, capsys):
     root = copy_cells(tmp_path)
     patch = os.path.join(ROOT, "tests", "cases", "faults", "c2a_ab_swap.patch")
@@ -68,7 +72,9 @@ def test_a_cdl_without_the_models_port_fails(tmp_path, capsys):
     assert "not on the CDL's .SUBCKT line" in capsys.readouterr().out
 
 
-# -- the walk through every transition -------------------------------------------------------------------------
+# --------------------------------------------------------------------------------------------------
+#  Walk through every transition
+# --------------------------------------------------------------------------------------------------
 
 @pytest.mark.parametrize("n", [1, 2, 3])
 def test_all_transitions_takes_every_ordered_pair_once(n):
@@ -79,7 +85,9 @@ def test_all_transitions_takes_every_ordered_pair_once(n):
     assert sorted(pairs) == sorted((a, b) for a in vs for b in vs if a != b)
 
 
-# -- the glitch count ---------------------------------------------------------------------------------------------
+# --------------------------------------------------------------------------------------------------
+#  Glitch count
+# --------------------------------------------------------------------------------------------------
 
 def wave(points):
     """(times, volts) from (time in steps, volts) pairs."""
@@ -138,7 +146,9 @@ def test_a_missing_waveform_file_fails(tmp_path):
         function.read_wave(str(tmp_path / "none.txt"))
 
 
-# -- the planted cells of tests/cases/function/ -------------------------------------------------------------------
+# --------------------------------------------------------------------------------------------------
+#  Planted glitch cells
+# --------------------------------------------------------------------------------------------------
 
 def planted_root(tmp_path):
     root = tmp_path / "planted"
@@ -147,6 +157,8 @@ def planted_root(tmp_path):
     return root
 
 
+# The four input vectors give 12 ordered steps, 4 of them changing both inputs. glitch2's Y follows A at once and
+# falls only when its slow copy of NOT B does, so exactly one glitch is expected, in step AB 00 -> 11.
 def test_the_planted_glitch_is_counted_once_in_its_step(tmp_path, capsys):
     root = planted_root(tmp_path)
     assert function.main(["glitch2", "--root", str(root), "--out", str(tmp_path / "out")]) == 0
@@ -156,10 +168,10 @@ def test_the_planted_glitch_is_counted_once_in_its_step(tmp_path, capsys):
         assert len(line) == 1
         assert line[0].startswith(f"function bench: glitches glitch2 {corner}: 1 on Y in 12 steps (4 with several "
                                   f"inputs changing at once); AB 00 -> 11: 1; held output strays at most ")
-        # the glitch is Y = A for the chain's delay: a pulse from rail to rail, in the same step
+        # the glitch is Y = A for the chain's delay, a pulse from rail to rail in the same step
         assert line[0].endswith("% of the supply, at AB 00 -> 11")
         share = int(line[0].split("strays at most ")[1].split("%")[0])
-        assert 90 <= share <= 110          # a little over 100: the pulse overshoots the rail
+        assert 90 <= share <= 110          # over 100 when the pulse overshoots the rail
 
 
 def test_a_glitch_on_a_single_input_change_fails(tmp_path, capsys):
@@ -170,10 +182,12 @@ def test_a_glitch_on_a_single_input_change_fails(tmp_path, capsys):
     assert "function bench: FAIL pulse1 slow_1p08V_125C step 1: A 0 -> 1, one input changed" in out
 
 
-# -- how far a held output strays ----------------------------------------------------------------------------------
+# --------------------------------------------------------------------------------------------------
+#  Held output excursion
+# --------------------------------------------------------------------------------------------------
 
 def test_a_held_outputs_excursion_is_its_distance_from_the_rail():
-    # step 1 holds 1 and dips to 0.7 VDD; step 2 changes (not judged); step 3 holds 0 and rises to 0.2 VDD
+    # held steps 1 and 3 stray to 0.7 VDD and 0.2 VDD, and step 2 is a change, which is not judged
     t, v = wave([(0, VDD), (1.2, VDD), (1.3, 0.7 * VDD), (1.4, VDD), (2.1, VDD), (2.2, 0.0), (3.2, 0.0),
                  (3.3, 0.2 * VDD), (3.4, 0.0), (4, 0.0)])
     held = function.excursions(t, v, ["1", "1", "0", "0"], VDD)

@@ -1,6 +1,7 @@
-"""benches/hold.py: the rail and flip limits, the choice of the worst walk and of the critical charge's bracket
-(unequal values in both orders), the probe netlist, missing or garbled inputs, and the critical charge of a
-planted dynamic latch (tests/cases/hold/) against its hand calculation."""
+# ==================================================================================================
+#  test_hold_bench.py
+#  Tests of the hold bench and its critical charge
+# ==================================================================================================
 import os
 
 import pytest
@@ -9,11 +10,15 @@ from benches import hold
 from benches.hold import BenchError
 from ichor import spice
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+ROOT  = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases", "hold")
-VDD = 1.2
-E = 1e-6
+VDD   = 1.2
+E     = 1e-6
 
+
+# --------------------------------------------------------------------------------------------------
+#  Limits and choices
+# --------------------------------------------------------------------------------------------------
 
 def test_rail_just_inside_and_just_past_its_share():
     lo, hi = hold.SHARE * VDD, (1 - hold.SHARE) * VDD
@@ -47,6 +52,10 @@ def test_an_undecided_round_fails(pts, flips):
     with pytest.raises(BenchError):
         hold.bracket(pts, flips)
 
+
+# --------------------------------------------------------------------------------------------------
+#  Probe netlist and command line
+# --------------------------------------------------------------------------------------------------
 
 NETLIST = """* x
 .subckt cell A Q VDD VSS
@@ -84,11 +93,15 @@ def test_main_on_an_unknown_cell_or_a_missing_netlist_fails(tmp_path, capsys):
     assert capsys.readouterr().err.count("hold bench: FAIL") == 2
 
 
+# --------------------------------------------------------------------------------------------------
+#  Planted dynamic latch
+# --------------------------------------------------------------------------------------------------
+
 def test_critical_charge_of_a_dynamic_latch_against_its_hand_calculation(tmp_path):
-    # The planted cell's storage node carries 50 fF and no keeper; Q flips once the node crosses the first
-    # inverter's threshold, about VDD/2. Hand calculation: 50 fF x 0.6 V = 30 fC either way. The node's gate and
-    # junction capacitance (a few fF) only add, so the bench must find between 0.95 and 1.2 times that: a
-    # factor of 2, a unit slip or a charge in the wrong sense (which never flips, and fails) falls outside.
+    # The storage node carries 50 fF and no keeper, and Q flips once the node crosses the first inverter's
+    # threshold near VDD/2. The hand calculation gives 50 fF x 0.6 V = 30 fC in either direction. The node's own
+    # gate and junction capacitance adds a few fF, so the bench must find 0.95 to 1.2 times that. A factor of 2, a
+    # unit slip or a charge of the wrong sense (which never flips, and fails) falls outside.
     b = hold.Bench("dynl", open(os.path.join(CASES, "dynl.spice")).read(), spice.header("typ_1p20V_25C"), VDD,
                    str(tmp_path), [os.path.join(CASES, "dynl.v")], "sn")
     f = b.run()
@@ -98,6 +111,10 @@ def test_critical_charge_of_a_dynamic_latch_against_its_hand_calculation(tmp_pat
     assert f["held_inject_0"] == 1 and f["held_inject_1"] == 1
     assert b.level == {"0": "0", "1": "1"}
 
+
+# --------------------------------------------------------------------------------------------------
+#  Specification rows
+# --------------------------------------------------------------------------------------------------
 
 def test_the_specification_rows_and_docs_hold_md_agree_with_the_bench():
     import re
@@ -121,6 +138,10 @@ def test_the_specification_rows_and_docs_hold_md_agree_with_the_bench():
                                         doc, re.M)]
     assert len(kit) == 4 and min(kit) > hold.QREF
 
+
+# --------------------------------------------------------------------------------------------------
+#  Charge tolerance and netlist variants
+# --------------------------------------------------------------------------------------------------
 
 def test_delivered_charge_just_inside_and_just_past_its_tolerance():
     b = hold.Bench.__new__(hold.Bench)
@@ -152,7 +173,7 @@ def dynl_copy(tmp_path, d="D", supplies=("VDD", "VSS")):
 
 
 def test_a_port_named_like_a_bench_node_and_lower_case_supplies(tmp_path):
-    # a port S and supplies vdd/vss: the bench's own nodes and the ports must not meet
+    # a port S and supplies vdd and vss must not meet the bench's own node names
     net, v = dynl_copy(tmp_path, d="S", supplies=("vdd", "vss"))
     b = hold.Bench("dynl", net, spice.header("typ_1p20V_25C"), VDD, str(tmp_path / "w"), v, "sn")
     f = b.survey()
@@ -160,7 +181,7 @@ def test_a_port_named_like_a_bench_node_and_lower_case_supplies(tmp_path):
 
 
 def test_a_state_node_at_one_rail_for_both_values_fails(tmp_path):
-    # gb is GATE inverted: high in every hold state, whatever is stored
+    # gb is GATE inverted, so it is high in every hold state whatever is stored
     net, v = dynl_copy(tmp_path)
     b = hold.Bench("dynl", net, spice.header("typ_1p20V_25C"), VDD, str(tmp_path / "w"), v, "gb")
     with pytest.raises(BenchError, match="both rails|same rail"):

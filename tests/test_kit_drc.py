@@ -1,10 +1,7 @@
-"""ichor/kit_drc.py: the kit DRC deck's table list and the reader of one run (design review R3-2).
-
-Three groups: the table list read from the kit's own deck, cross-checked with run_drc.py's own list; the reader on
-made-up reports of a small made-up deck (one case each side of every limit, garbled and missing inputs); and the
-planted cases of tests/cases/kit_drc/, cut from real runs of the kit's run_drc.py in parallel mode (--mp=2), the
-clean deck and a copy whose pSD table crashes (tests/cases/kit_drc/make_cases.py wrote them).
-"""
+# ==================================================================================================
+#  test_kit_drc.py
+#  Kit DRC deck tables and report reader
+# ==================================================================================================
 import importlib.util
 import os
 import re
@@ -18,10 +15,12 @@ from ichor.kit_drc import DeckError, attribute, deck_tables, nonzero, read_log, 
 CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases", "kit_drc")
 
 
-# -- the kit's deck ---------------------------------------------------------------------------------------------
+# --------------------------------------------------------------------------------------------------
+#  Kit deck tables
+# --------------------------------------------------------------------------------------------------
 
 def kit_run_drc():
-    """The kit's run_drc.py as a module (its functions only; nothing runs on import)."""
+    """The kit's run_drc.py loaded as a module, which runs nothing on import."""
     spec = importlib.util.spec_from_file_location("kit_run_drc", os.path.join(kit_drc.KIT_DRC_DIR, kit_drc.RUN_DRC))
     m = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(m)
@@ -29,8 +28,7 @@ def kit_run_drc():
 
 
 def test_kit_tables_are_run_drc_pys_own_list():
-    # The second source: run_drc.py's get_list_of_tables, which parallel mode runs one process each, with every
-    # group switched on (the access-via test's arguments), and the maximal rule set that both modes run.
+    # run_drc.py's own list with every group switched on, plus the maximal rule set
     tables = deck_tables()
     sw = {k: "false" for k in ("no_feol", "no_beol", "no_forbidden", "no_offgrid", "no_angle", "no_pin")}
     theirs = kit_run_drc().get_list_of_tables(kit_drc.KIT_DRC_DIR, sw)
@@ -38,7 +36,7 @@ def test_kit_tables_are_run_drc_pys_own_list():
 
 
 def test_kit_tables_hold_the_template_rules():
-    # The tables whose loss R3-2 names (pSD, NWell, GatPoly, Cont, latch-up) and the rules of design review D1.
+    # tables a crashed run could lose, and the rules the cell template is drawn to
     tables = deck_tables()
     for t in ("psd", "nwell", "gatpoly", "cont", "latchup", "metal1", "via1", "sg13g2_maximal"):
         assert tables[t], t
@@ -51,10 +49,12 @@ def test_kit_tables_without_the_maximal_set():
     assert kit_drc.MAXIMAL_TABLE not in deck_tables(maximal=False)
 
 
-# -- a made-up deck -------------------------------------------------------------------------------------------
+# --------------------------------------------------------------------------------------------------
+#  Made-up deck
+# --------------------------------------------------------------------------------------------------
 
 TABLES = {
-    "feol/5_10_psd.drc": "x.output('pSD.c1', 'text')\n",
+    "feol/5_10_psd.drc":    "x.output('pSD.c1', 'text')\n",
     "beol/5_16_metal1.drc": "x.output('M1.a', 'a')\ny.output(\n  'M1.b', \"b #{v}\")\n",
     "beol/5_17_metaln.drc": "[2, 3].each do |met_no|\n  x.output(\"M#{met_no}.b\", 'b')\nend\n",
 }
@@ -94,9 +94,9 @@ def test_deck_without_includes_fails(tmp_path):
 
 
 @pytest.mark.parametrize("kw", [
-    {"extra_includes": ["rule_decks/feol/5_99_nokit.drc"]},                          # an included table missing
-    {"maximal": None},                                                                # no maximal rule set
-    {"tables": dict(TABLES, **{"feol/5_10_psd.drc": "x = 1\n"})},                     # a table without output
+    {"extra_includes": ["rule_decks/feol/5_99_nokit.drc"]},                            # an included table missing
+    {"maximal": None},                                                                 # no maximal rule set
+    {"tables": dict(TABLES, **{"feol/5_10_psd.drc": "x = 1\n"})},                      # a table without output
     {"tables": dict(TABLES, **{"feol/5_10_psd.drc": "x.output('pSD.c1', 't')\nx.output(rule_name, 't')\n"})},
     {"tables": dict(TABLES, **{"beol/5_99_psd.drc": "x.output('V9.a', 't')\n"})},      # two tables named psd
 ], ids=["missing_table", "no_maximal", "no_output", "unread_name", "two_psd"])
@@ -111,7 +111,9 @@ def test_rule_written_by_two_tables_fails(tmp_path):
         attribute({"M1.a"}, t)
 
 
-# -- attribution ------------------------------------------------------------------------------------------------
+# --------------------------------------------------------------------------------------------------
+#  Rule attribution
+# --------------------------------------------------------------------------------------------------
 
 def test_literal_name_belongs_to_its_table_not_to_a_pattern(tmp_path):
     own, stray = attribute({"M1.b", "M2.b"}, deck_tables(make_deck(tmp_path)))
@@ -130,9 +132,11 @@ def test_category_that_no_table_writes_is_stray(tmp_path):
     assert stray == ["X9.z"]
 
 
-# -- the reader on made-up reports --------------------------------------------------------------------------------
+# --------------------------------------------------------------------------------------------------
+#  Reader on made-up reports
+# --------------------------------------------------------------------------------------------------
 
-TOP = "blk"
+TOP   = "blk"
 NAMES = ("pSD.c1", "M1.a", "M1.b", "M2.b", "M3.b", "LU.a", "M2.d")
 LYRDB = """<?xml version="1.0" encoding="utf-8"?>
 <report-database>
@@ -145,7 +149,7 @@ LYRDB = """<?xml version="1.0" encoding="utf-8"?>
  </items>
 </report-database>
 """
-LOG = "19-Dec-2026 21:18:49 | {level:<7} | {msg}\n"
+LOG    = "19-Dec-2026 21:18:49 | {level:<7} | {msg}\n"
 PASSED = LOG.format(level="INFO",
                     msg="✅ --- KLayout DRC Check Passed: No DRC violations detected in the layout. --- ✅")
 FAILED = (LOG.format(level="ERROR", msg="=" * 40)
@@ -153,8 +157,8 @@ FAILED = (LOG.format(level="ERROR", msg="=" * 40)
                        msg="❌ --- KLayout DRC Check Failed: Violations were detected in the layout. --- ❌")
           + LOG.format(level="ERROR", msg="=" * 40)
           + LOG.format(level="ERROR", msg="Violated rules are : {'M1.b'}\n"))
-RULES = "Rule LU.a: 0 error(s)\nRule M2.d: 0 error(s)\nNumber of DRC errors for maximum rule set: 0\n"
-GOOD = RULES + PASSED
+RULES  = "Rule LU.a: 0 error(s)\nRule M2.d: 0 error(s)\nNumber of DRC errors for maximum rule set: 0\n"
+GOOD   = RULES + PASSED
 
 
 @pytest.fixture
@@ -187,14 +191,14 @@ def test_report_counts_maximal_set_errors(tmp_path, tables):
 
 
 @pytest.mark.parametrize("text", [
-    "",                                                             # nothing printed (a crash)
-    "Number of DRC errors for maximum rule set: 0\n" + PASSED,      # no rule line
-    "Rule M2.d: 0 error(s)\n" + PASSED,                             # no closing line
-    "Rule M2.d: 1 error(s)\nNumber of DRC errors for maximum rule set: 0\n" + PASSED,   # lines disagree
-    "Rule M2.d: 0 error(s)\nNumber of DRC errors for maximum rule set: 1\n" + PASSED,   # lines disagree
-    RULES + RULES + PASSED,                                         # two runs in one output
-    RULES,                                                          # no verdict (the script stopped)
-    GOOD + PASSED,                                                  # two verdicts
+    "",                                                                                # nothing printed (a crash)
+    "Number of DRC errors for maximum rule set: 0\n" + PASSED,                         # no rule line
+    "Rule M2.d: 0 error(s)\n" + PASSED,                                                # no closing line
+    "Rule M2.d: 1 error(s)\nNumber of DRC errors for maximum rule set: 0\n" + PASSED,  # lines disagree
+    "Rule M2.d: 0 error(s)\nNumber of DRC errors for maximum rule set: 1\n" + PASSED,  # lines disagree
+    RULES + RULES + PASSED,                                                            # two runs in one output
+    RULES,                                                                             # no verdict (the script stopped)
+    GOOD + PASSED,                                                                     # two verdicts
 ])
 def test_report_garbled_output_fails(tmp_path, tables, text):
     with pytest.raises(DeckError):
@@ -243,7 +247,7 @@ def test_report_without_one_table_fails(tmp_path, tables, table, names):
 
 
 def test_report_with_one_rule_of_each_table_passes(tmp_path, tables):
-    # just inside the limit: one category a table (metaln by a name only its pattern gives)
+    # just inside the limit, one category for each table (metaln through its pattern only)
     e = read_report(0, GOOD, [lyrdb(tmp_path, names=("pSD.c1", "M1.a", "M3.b", "M2.d"))], tables)
     assert nonzero(e) == {}
 
@@ -266,14 +270,17 @@ def test_report_verdict_disagreeing_with_counts_fails(tmp_path, tables, rc, item
         read_report(rc, RULES + verdict, [lyrdb(tmp_path, items=items)], tables)
 
 
-# -- the log: a failure logged beside a complete database and exit status 0 ---------------------------------------
+# --------------------------------------------------------------------------------------------------
+#  Failures in the log
+# --------------------------------------------------------------------------------------------------
 
+# Each of these lines fails a run, even beside a complete database and exit status 0.
 FAILURE_LINES = {
     "logged table": LOG.format(level="ERROR", msg="psd generated an exception: Command 'klayout -b' returned "
                                                   "non-zero exit status 1."),
-    "critical": LOG.format(level="CRITICAL", msg="something else"),
-    "traceback": "Traceback (most recent call last):\n  File \"run_drc.py\", line 1\nValueError: x\n",
-    "klayout": "ERROR: In ihp-sg13g2.drc: undefined method\n",
+    "critical":     LOG.format(level="CRITICAL", msg="something else"),
+    "traceback":    "Traceback (most recent call last):\n  File \"run_drc.py\", line 1\nValueError: x\n",
+    "klayout":      "ERROR: In ihp-sg13g2.drc: undefined method\n",
 }
 
 
@@ -292,8 +299,12 @@ def test_log_warning_is_not_a_failure():
     assert read_log(LOG.format(level="WARNING", msg="a note") + PASSED) == "passed"
 
 
-# -- planted cases: real runs of the kit's run_drc.py --------------------------------------------------------------
+# --------------------------------------------------------------------------------------------------
+#  Planted run_drc.py cases
+# --------------------------------------------------------------------------------------------------
 
+# The cases are cut by tests/cases/kit_drc/make_cases.py from real runs of the kit's run_drc.py in parallel
+# mode (--mp=2), on the clean deck and on a copy whose pSD table crashes.
 def case(name, db_of=None):
     """(exit status, output, [results database]) of one case folder."""
     text = open(os.path.join(CASES, name, "deck.out")).read()
@@ -316,7 +327,7 @@ def test_case_crashed_psd_table_with_exit_status_0_fails():
 
 
 def test_case_crashed_psd_table_fails_on_its_log_alone():
-    # the same output beside the clean run's complete database: the log alone must fail it
+    # The clean run's complete database is given, so only the log can fail the run.
     rc, text, _ = case("psd_crash_mp2")
     _, _, dbs = case("clean_mp2")
     with pytest.raises(DeckError):
@@ -330,7 +341,9 @@ def test_case_psd_table_missing_fails():
         read_report(rc, text, dbs, deck_tables())
 
 
-# -- the run --------------------------------------------------------------------------------------------------------
+# --------------------------------------------------------------------------------------------------
+#  Running the deck
+# --------------------------------------------------------------------------------------------------
 
 def test_command_runs_the_deck_serially():
     cmd = kit_drc.command("x.gds", "run", TOP)

@@ -1,5 +1,7 @@
-"""ichor/model.py: the Verilog model's state table through Icarus, the walk through every edge, and the walks the
-hold bench surveys."""
+# ==================================================================================================
+#  test_model.py
+#  Verilog model state tables, tours and walks
+# ==================================================================================================
 import os
 
 import pytest
@@ -33,7 +35,7 @@ def test_ports_in_the_port_lists_order():
 
 
 @pytest.mark.parametrize("text", [
-    "module m (A, Q);\n input A;\nendmodule\n",                      # Q has no direction
+    "module m (A, Q);\n input A;\nendmodule\n",                       # Q has no direction
     "module m (A, Q, R);\n input A;\n output Q, R;\nendmodule\n",     # two outputs
     "module n (A, Q);\n input A;\n output Q;\nendmodule\n",           # no module m
     "module m (A, Q);\n input [1:0] A;\n output Q;\nendmodule\n",     # a bus it does not read
@@ -54,7 +56,7 @@ def test_c2r_x1_table(c2r):
 
 
 def test_c2a_x1_table(c2a):
-    # Q+ = A.(B + Q): only A = 1, B = 0 holds
+    # Q+ = A.(B + Q), which holds only at A = 1, B = 0
     g = c2a.graph()
     assert sorted(g.holds()) == [("10", "0"), ("10", "1")]
     assert c2a.outputs(["11", "10", "00", "10", "01"]) == ["1", "1", "0", "0", "0"]
@@ -76,7 +78,7 @@ def test_the_tour_takes_every_edge(cell, request):
 def test_walks_of_three_changes(c2a):
     g = c2a.graph()
     ws = walks(g, 3)
-    assert len(ws) == len(g.edges) * 2 ** 3        # two inputs: two changes from every state
+    assert len(ws) == len(g.edges) * 2 ** 3        # either input changes at each step
     for w in ws:
         assert len(w) == 4 and all(t in g.edges[s].values() for s, t in zip(w, w[1:]))
 

@@ -1,5 +1,7 @@
-"""ichor/spice.py, the project's ngspice runner: the log reader, the corner header, the CDL conversion, and real
-runs of ngspice (a divider compared with its hand calculation, a broken deck that must fail)."""
+# ==================================================================================================
+#  test_spice.py
+#  Tests of the ngspice runner and CDL conversion
+# ==================================================================================================
 import os
 
 import pytest
@@ -8,7 +10,7 @@ from ichor import spice
 from ichor.spice import SpiceError
 
 
-# ---- the log reader ------------------------------------------------------------------------------------------
+# log reader
 def test_figures_are_read_with_and_without_a_place():
     log = ("No. of Data Rows : 10\nv1                  =  1.234e-09\nsmax = 1.2 at=  1.21e-08\nnote: x\n"
            "qi                  =  4.95e-15 from=  1.2e-08 to=  2.2e-08\n")
@@ -17,7 +19,7 @@ def test_figures_are_read_with_and_without_a_place():
 
 @pytest.mark.parametrize("line", [
     "Error: measure  tq  (WHEN) : out of interval",
-     " meas tran tq when v(q)=5 rise=1 failed!",
+    " meas tran tq when v(q)=5 rise=1 failed!",
     "doAnalyses: TRAN:  Timestep too small; time = 1e-09",
     "Error on line 12 : xdut a b c2r_x1",
     "tran simulation(s) aborted",
@@ -43,7 +45,7 @@ def test_a_figure_that_was_not_printed_fails():
         r["b"]
 
 
-# ---- header, corners, CDL --------------------------------------------------------------------------------------
+# corner header and CDL
 def test_header_of_each_corner_of_the_specification():
     c = spice.corners()
     assert list(c) == ["typ_1p20V_25C", "slow_1p08V_125C"]
@@ -59,9 +61,9 @@ def test_an_unknown_corner_fails():
 
 
 @pytest.mark.parametrize("text", [
-    '[[corner]]\nname = "a"\nvdd = 1.2\ntemp = 25\n',                      # no process
-    'kind = "cells"\n',                                                    # no corner
-    '[[corner]]\nname = "a"\nprocess = "xx"\nvdd = 1.2\ntemp = 25\n',     # not a process of the kit
+    '[[corner]]\nname = "a"\nvdd = 1.2\ntemp = 25\n',                    # no process
+    'kind = "cells"\n',                                                  # no corner
+    '[[corner]]\nname = "a"\nprocess = "xx"\nvdd = 1.2\ntemp = 25\n',   # not a process of the kit
 ])
 def test_a_garbled_limits_file_fails(tmp_path, text):
     p = tmp_path / "limits.toml"
@@ -86,7 +88,7 @@ def test_cdl_devices_become_subcircuit_calls():
     assert out[2] == "*.PININFO A:I" and out[1].startswith(".SUBCKT")
 
 
-# ---- real runs --------------------------------------------------------------------------------------------------
+# real ngspice runs
 DIVIDER = """* divider
 {header}
 v1 a 0 {{vdd}}

@@ -1,5 +1,7 @@
-// dynl: the planted dynamic latch of tests/cases/hold/dynl.spice (a test cell, not a library cell).
-// Q follows D while GATE = 1 and keeps its value while GATE = 0.
+// =================================================================================================
+//  dynl.v
+//  Model of the planted dynamic latch
+// =================================================================================================
 `timescale 1ns/10ps
 module dynl (D, GATE, Q);
   input D, GATE;

@@ -1,28 +1,7 @@
-"""Writes the planted cases of the kit DRC deck's report reader (ichor/kit_drc.py) in this folder.
-
-Not run by CI or pytest; run it from the repository's root (it needs the kit under $PDK_ROOT, KLayout and the
-venv, and takes about two minutes):
-
-    build/venv/bin/python tests/cases/kit_drc/make_cases.py
-
-It builds the cell tap (a clean layout on its own), copies the kit's DRC folder (libs.tech/klayout/tech/drc) to a
-temporary folder beside a link to the kit's libs.tech/klayout/python, so that run_drc.py finds the kit's rule
-values as it does in place, and runs the copy's run_drc.py twice with the arguments of ichor.kit_drc.command()
-but --mp=2 (parallel mode):
-
-- clean_mp2/: the copy as the kit has it.
-- psd_crash_mp2/: the copy with one line added to its pSD table (rule_decks/feol/5_10_psd.drc), a Ruby raise
-  right after the table's first log line, as a deliberate test crash. run_drc.py logs the table's failure and
-  exits 0 (design review R3-2): an exit status of 0 beside a logged table failure, and no pSD rule in the merged
-  results database.
-- psd_missing/: psd_crash_mp2's output with every line of the failure taken out (KLayout's ERROR lines with
-  their backtrace, run_drc.py's ERROR line and the Python tracebacks); it uses psd_crash_mp2's results
-  database. Only the missing table shows.
-
-What is kept of each run: the deck's output (stdout and stderr as run_deck() takes them) without the KLayout
-processes' progress lines (those with "Memory Usage ("), behind a header that gives the exit status; and the
-merged results database with each category's name only (descriptions dropped), its cells and items as written.
-"""
+# ==================================================================================================
+#  make_cases.py
+#  Writes the planted kit DRC report cases
+# ==================================================================================================
 import os
 import re
 import shutil
@@ -37,24 +16,28 @@ sys.path.insert(0, ROOT)
 
 from ichor import build, kit_drc  # noqa: E402
 
-CELL = "tap"
-GENERATOR = "tests/cases/kit_drc/make_cases.py"
-PSD_TABLE = os.path.join("rule_decks", "feol", "5_10_psd.drc")
+CELL          = "tap"
+GENERATOR     = "tests/cases/kit_drc/make_cases.py"
+PSD_TABLE     = os.path.join("rule_decks", "feol", "5_10_psd.drc")
 PSD_FIRST_LOG = "logger.info('Starting 5.10 pSD table')"
-CRASH = "raise 'deliberate test crash of the pSD table (tests/cases/kit_drc/make_cases.py)'"
-PROGRESS = "Memory Usage ("
-# Lines of a failure in the output: KLayout's ERROR lines and their indented backtrace, run_drc.py's ERROR log
-# lines, Python tracebacks and the lines between their parts.
+CRASH         = "raise 'deliberate test crash of the pSD table (tests/cases/kit_drc/make_cases.py)'"
+PROGRESS      = "Memory Usage ("
+
+# failure lines: KLayout ERROR lines and backtraces, run_drc.py ERROR log lines, Python tracebacks
 FAILURE = re.compile(r"^(ERROR:|\s|Traceback |concurrent\.futures\.|subprocess\.|\"\"\"|The above exception)"
                      r"|^\S.* \| ERROR\s+\||^$")
 
 
+# The copy sits beside a link to the kit's python folder, so that run_drc.py finds the kit's rule values as it
+# does in place.
 def kit_copy(tmp, crash):
     kl = os.path.join(tmp, "klayout")
     drc = os.path.join(kl, "tech", "drc")
     shutil.copytree(kit_drc.KIT_DRC_DIR, drc)
     os.symlink(os.path.join(os.path.dirname(os.path.dirname(kit_drc.KIT_DRC_DIR)), "python"),
                os.path.join(kl, "python"))
+
+    # Ruby raise after the pSD table's first log line
     if crash:
         p = os.path.join(drc, PSD_TABLE)
         text = open(p).read()
@@ -64,6 +47,7 @@ def kit_copy(tmp, crash):
     return drc
 
 
+# run_drc.py in parallel mode, which only logs a crashed table and still exits 0
 def run(drc, gds, run_dir):
     cmd = kit_drc.command(gds, run_dir, CELL, drc_dir=drc)
     cmd[cmd.index("--mp=1")] = "--mp=2"
@@ -84,6 +68,7 @@ def write_out(folder, rc, lines, what):
         f.writelines(l + "\n" for l in lines)
 
 
+# merged results database with category names only
 def write_db(folder, src, what):
     root = ET.parse(src).getroot()
     for c in root.find("categories").iter("category"):
@@ -102,6 +87,8 @@ def write_db(folder, src, what):
         f.write(ET.tostring(root, encoding="unicode"))
 
 
+# The cases are written by hand (build/venv/bin/python tests/cases/kit_drc/make_cases.py), not by CI or pytest.
+# The run needs the kit under $PDK_ROOT and KLayout, and takes about two minutes.
 def main():
     with tempfile.TemporaryDirectory() as tmp:
         build.build_one(CELL, out_dir=tmp)
@@ -119,6 +106,8 @@ def main():
             write_out(os.path.join(HERE, name), rc, lines, what)
             write_db(os.path.join(HERE, name), db, what)
             print(f"{name}: exit status {rc}, {len(lines)} lines kept")
+
+            # psd_missing is the crashed run's output without its failure lines, so only the missing table shows
             if crash:
                 kept = [l for l in lines if not FAILURE.search(l)]
                 kit_drc.read_log("\n".join(kept) + "\n")   # no failure line may be left

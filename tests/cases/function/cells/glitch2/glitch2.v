@@ -1,4 +1,7 @@
-// glitch2: a planted test cell for benches/function.py (tests/test_function_bench.py), not a library cell.
+// =================================================================================================
+//  glitch2.v
+//  Model of the planted glitch test cell
+// =================================================================================================
 `timescale 1ns/10ps
 module glitch2 (A, B, Y);
   input A, B;

@@ -1,4 +1,7 @@
-// pulse1: a planted test cell for benches/function.py (tests/test_function_bench.py), not a library cell.
+// =================================================================================================
+//  pulse1.v
+//  Model of the planted single-input glitch test cell
+// =================================================================================================
 `timescale 1ns/10ps
 module pulse1 (A, Y);
   input A;
