@@ -1,22 +1,8 @@
-"""Cell source -> build/gds/CELL.gds (and build/gds/CELL.json: width, pins, access points).
-
-A cell source (cells/CELL/CELL.py) is plain Python that sets:
-
-    WN, WP      NMOS and PMOS widths of its transistors (um)
-    COLUMNS     the columns left to right: a diffusion column "NNET/PNET" (nets on the NMOS and PMOS Activ, "-"
-                for none), a gate column "NAME:NET" (transistor column NAME, gate net NET), "|" a diffusion break
-    METAL1      the Metal1 of each row (P2 P1 H L N2 N1), one token per column: a net, or "." for none
-    FRAME       optional Frame parameters (sites, psd, ties) for the template's own cells
-    SPACE       optional {column: um} of space added before that column (for a pin's access via)
-
-Where a diffusion column's own net stands on one of its contact rows it gets a contact (VSS on N1 and VDD on
-P2 also a strap to the rail); where a gate column's net stands on row L it gets its gate contact there, else
-where it stands on row H (its Metal1 on H over a gate contacted on L is a wire over the poly). A gate contacted on
-L leaves the PMOS room to be the row's widest (1.01 um, from NW.c above the NWell edge); one on H, 0.69 um.
-Equal neighbouring tokens are joined by Metal1 along a row and up a column. Port names come from the
-.SUBCKT line of cells/CELL/CELL.cdl. A source that breaks a rule that the PCells or this builder know stops
-with the rule's name, and nothing is written.
-"""
+# ==================================================================================================
+#  build.py
+#  Cell source to GDS and access-point JSON
+# ==================================================================================================
+"""Cell source -> build/gds/CELL.gds (and build/gds/CELL.json: width, pins, access points)."""
 import argparse
 import json
 import math
@@ -34,14 +20,18 @@ from .pcells import register, LIB_NAME
 from .pcells.common import RuleError, require
 from .pcells import column as pc_column, contacts as pc_contacts, frame as pc_frame
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-ROWS = ["N1", "N2", "L", "H", "P1", "P2"]          # bottom to top
+ROOT  = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+ROWS  = ["N1", "N2", "L", "H", "P1", "P2"]                 # bottom to top
 RAILS = ("VSS", "VDD")
-R = T.rule
-HALF = R["Cnt.a"] / 2                              # half width of a Metal1 node (a contact wide)
-LANE = r5(R["Cnt.a"] + R["M1.b"])                  # column pitch where both columns carry other nets' Metal1
-SIDE = r5(T.activ_side + R["Cnt.c"] + R["Cnt.a"] / 2)  # end diffusion column to the cell side
+R     = T.rule
+HALF  = R["Cnt.a"] / 2                                     # half width of a Metal1 node
+LANE  = r5(R["Cnt.a"] + R["M1.b"])                         # column pitch with two nets side by side
+SIDE  = r5(T.activ_side + R["Cnt.c"] + R["Cnt.a"] / 2)     # end diffusion column to the cell side
 
+
+# --------------------------------------------------------------------------------------------------
+#  Cell source
+# --------------------------------------------------------------------------------------------------
 
 def ports_of(cdl_path, name):
     try:
@@ -63,7 +53,7 @@ class Source:
         self.ports = ports_of(cdl, name)
         cols = g.get("COLUMNS", "").split()
         self.cols = []          # ("D", nnet, pnet) or ("G", name, net)
-        self.breaks = set()     # index of the column before a break
+        self.breaks = set()     # column index before a break
         for tok in cols:
             if tok == "|":
                 require(self.cols and self.cols[-1][0] == "D", "Act.b", "a break must follow a diffusion column")
@@ -76,6 +66,8 @@ class Source:
                 self.cols.append(("D", None if nn == "-" else nn, None if pn == "-" else pn))
             else:
                 raise ValueError(f"{name}: column token {tok!r} is neither NNET/PNET, NAME:NET nor |")
+
+        # Metal1 grid by (column, row)
         self.grid = {}
         m1 = g.get("METAL1", {})
         for row, text in m1.items():
@@ -90,25 +82,31 @@ class Source:
         self._check_tokens()
 
     def _check_tokens(self):
-        # a run of Activ starts and ends with a diffusion column, so that Act.c holds beyond its end gates
+        # Activ runs end on diffusion
         for c, col in enumerate(self.cols):
             if col[0] == "G":
                 require(0 < c < len(self.cols) - 1, "Act.c", f"{self.name}: gate {col[1]} ends a run of Activ")
+
+        # gate or break between diffusions
         for c, col in enumerate(self.cols):
             if col[0] == "D" and c not in self.breaks and c + 1 < len(self.cols):
                 require(self.cols[c + 1][0] == "G", "Act.b", f"{self.name}: two diffusion columns {c}, {c+1} with no gate or break")
+
+        # rail nets on rail contacts only
         for (c, r), net in self.grid.items():
             if net in RAILS:
                 col = self.cols[c]
                 ok = col[0] == "D" and ((net == "VSS" and r == 0 and col[1] == "VSS") or (net == "VDD" and r == 5 and col[2] == "VDD"))
                 require(ok, "M1.b", f"{self.name}: {net} at column {c} row {ROWS[r]} is not a rail contact (VSS on N1, VDD on P2)")
+
+        # gate nets on row L or H
         for c, col in enumerate(self.cols):
             if col[0] == "G":
                 rows = [r for r in (2, 3) if self.grid.get((c, r)) == col[2]]
                 require(rows, "Cnt.d", f"{self.name}: gate {col[1]} needs its net {col[2]} on row L or H")
 
     def pad_row(self, c):
-        """The gate contact's row: L where the gate's net stands on L, else H."""
+        """Gate contact row, L where the gate's net is on L, else H."""
         return ROWS[[r for r in (2, 3) if self.grid.get((c, r)) == self.cols[c][2]][0]]
 
     def positions(self):
@@ -121,7 +119,7 @@ class Source:
             if (c - 1) in self.breaks:
                 d = 2 * (R["Cnt.a"] / 2 + R["Cnt.c"]) + R["Act.b"]
             elif a[0] == "G" and b[0] == "G":
-                d = T.gate_pitch_pad          # every gate has its contact pad, and two pads keep Gat.b
+                d = T.gate_pitch_pad          # both gates carry a contact pad
             else:
                 clash = any(self.grid.get((c - 1, r)) and self.grid.get((c, r)) and self.grid[(c - 1, r)] != self.grid[(c, r)]
                             for r in range(len(ROWS)))
@@ -135,8 +133,12 @@ def _dbox(x0, y0, x1, y1):
     return db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
 
 
+# --------------------------------------------------------------------------------------------------
+#  Cell layout
+# --------------------------------------------------------------------------------------------------
+
 class Built:
-    """Layout of one cell, with its Metal1 by net, before it is written."""
+    """Layout of one cell with its Metal1 by net."""
 
     def __init__(self, src):
         self.src = src
@@ -160,6 +162,8 @@ class Built:
 
     def build(self):
         s = self.src
+
+        # columns centred in whole sites
         xs = s.positions()
         if s.cols:
             content = xs[-1] + 2 * SIDE
@@ -169,6 +173,8 @@ class Built:
             xs = [r5(x + shift) for x in xs]
         else:
             sites = int(s.frame.get("sites", 1))
+
+        # frame and rails
         fr = {"sites": sites, "psd": bool(s.frame.get("psd", True)), "ties": bool(s.frame.get("ties", False))}
         pc_frame.check(fr["sites"], fr["ties"])
         self.width = r5(sites * T.site_w)
@@ -178,8 +184,9 @@ class Built:
         self.m1.setdefault("VSS", []).append(_dbox(0, -T.rail_w / 2, self.width, T.rail_w / 2))
         self.m1.setdefault("VDD", []).append(_dbox(0, T.row_h - T.rail_w / 2, self.width, T.row_h + T.rail_w / 2))
         if fr["ties"]:
-            # the ties' Metal1 joins the rails; LEF and the checks see it as rail metal
             self._tie_m1()
+
+        # gate and diffusion columns
         for c, col in enumerate(s.cols):
             x = xs[c]
             if col[0] == "G":
@@ -208,6 +215,8 @@ class Built:
                 for side, net in (("n", nn), ("p", pn)):
                     for b in boxes[side]:
                         self.m1.setdefault(net, []).append(_dbox(x + b[0], b[1], x + b[2], b[3]))
+
+        # wiring, checks and pins
         self._wires()
         self._fill_notches()
         self._flatten()
@@ -216,16 +225,18 @@ class Built:
         return self
 
     def _tie_m1(self):
-        # the ties' Metal1, as Frame draws it, so that the builder's own checks know cell tap's rail metal
+        # tie Metal1 of cell tap, checked as rail metal
         for net, b in pc_frame.tie_m1(self.width).items():
             self.m1[net].append(_dbox(*b))
 
     def _wires(self):
         s, xs = self.src, self.xs
+
+        # row wires
         for r in range(len(ROWS)):
             y = T.levels[ROWS[r]]
-            # wires on the gate-contact rows are as tall as the Metal1 pad of the access Via1, so that a via
-            # dropped on them makes no notch
+            # Wires on rows L and H are as tall as the access Via1's Metal1 pad, so that a via dropped on them
+            # leaves no notch.
             hh = (T.via_m1[3] - T.via_m1[1]) / 2 if ROWS[r] in ("L", "H") else HALF
             c = 0
             while c < len(s.cols):
@@ -239,6 +250,8 @@ class Built:
                 if e > c:
                     self.add_m1(net, _dbox(xs[c] - HALF, y - hh, xs[e] + HALF, y + hh))
                 c = e + 1
+
+        # column wires
         for c in range(len(s.cols)):
             r = 0
             while r < len(ROWS):
@@ -252,7 +265,8 @@ class Built:
                 if e > r:
                     self.add_m1(net, _dbox(xs[c] - HALF, T.levels[ROWS[r]] - HALF, xs[c] + HALF, T.levels[ROWS[e]] + HALF))
                 r = e + 1
-        # a node that is neither a contact, a pad nor part of a wire would be loose metal
+
+        # no loose Metal1 nodes
         for (c, r), net in s.grid.items():
             col = s.cols[c]
             own = (col[0] == "G" and r in (2, 3) and col[2] == net) or \
@@ -261,8 +275,9 @@ class Built:
             require(own or joined, "M1.d", f"{s.name}: lone Metal1 of {net} at column {c} row {ROWS[r]}")
 
     def _fill_notches(self):
-        """Fills each net's own Metal1 notches narrower than M1.b (a gate pad's Metal1 stands 0.025 um above and
-        below a row wire, so a pad beside a strap of its own net leaves one), as the kit's deck would flag them."""
+        """Fill each net's own Metal1 notches narrower than M1.b."""
+        # A gate pad's Metal1 stands 0.025 um above and below a row wire, so a pad beside a strap of its own
+        # net leaves a notch that the kit's deck flags.
         um = lambda v: int(round(v * 1000))
         for net in sorted(self.m1):
             for _ in range(4):
@@ -271,13 +286,13 @@ class Built:
                 if not pairs:
                     break
                 for ep in pairs:
-                    # the space between the two facing edges, over the stretch where both run
+                    # fill between the facing edges
                     e1, e2 = ep.first, ep.second
-                    if e1.x1 == e1.x2 and e2.x1 == e2.x2:            # vertical edges: fill across in x
+                    if e1.x1 == e1.x2 and e2.x1 == e2.x2:            # vertical edges, fill in x
                         lo = max(min(e1.y1, e1.y2), min(e2.y1, e2.y2))
                         hi = min(max(e1.y1, e1.y2), max(e2.y1, e2.y2))
                         box = (min(e1.x1, e2.x1), lo, max(e1.x1, e2.x1), hi)
-                    elif e1.y1 == e1.y2 and e2.y1 == e2.y2:          # horizontal edges: fill across in y
+                    elif e1.y1 == e1.y2 and e2.y1 == e2.y2:          # horizontal edges, fill in y
                         lo = max(min(e1.x1, e1.x2), min(e2.x1, e2.x2))
                         hi = min(max(e1.x1, e1.x2), max(e2.x1, e2.x2))
                         box = (lo, min(e1.y1, e2.y1), hi, max(e1.y1, e2.y1))
@@ -307,6 +322,8 @@ class Built:
 
     def _check(self):
         um = lambda v: int(round(v * 1000))
+
+        # Metal1 between nets
         nets = {n: self._net_region(n) for n in self.m1}
         names = sorted(nets)
         for i, a in enumerate(names):
@@ -315,6 +332,8 @@ class Built:
                     raise RuleError("M1.b", f"{self.src.name}: Metal1 of {a} and {b} touch")
                 if nets[a].separation_check(nets[b], um(R["M1.b"])).count():
                     raise RuleError("M1.b", f"{self.src.name}: Metal1 of {a} and {b} closer than M1.b")
+
+        # width, space and area
         allm1 = self._region("Metal1").merged()
         if allm1.width_check(um(R["M1.a"])).count():
             raise RuleError("M1.a", f"{self.src.name}: Metal1 narrower than M1.a")
@@ -330,7 +349,8 @@ class Built:
             raise RuleError("Act.b", f"{self.src.name}: Activ closer than Act.b")
         if self._region("Cont").space_check(um(R["Cnt.b"])).count():
             raise RuleError("Cnt.b", f"{self.src.name}: Cont closer than Cnt.b")
-        # design review D12: signal Metal1 keeps M1.b/2 from the left and right sides
+
+        # signal Metal1 off the cell sides
         side = db.Region(db.Box(um(T.m1_side), um(-1), um(self.width - T.m1_side), um(T.row_h + 1)))
         for n, reg in nets.items():
             if n in RAILS:
@@ -349,6 +369,8 @@ class Built:
         txt_l = self.ly.layer(*LAYERS["Metal1.text"])
         vm1 = T.via_m1
         vc = T.via_cut
+
+        # access points and labels
         for p in signal:
             reg = nets[p]
             self.top.shapes(pin_l).insert(reg)
@@ -356,6 +378,8 @@ class Built:
             for n, r in nets.items():
                 if n != p:
                     others += r
+
+            # track crossings where the access Via1 fits
             pts = []
             nj = int(round(self.width / T.site_w))
             for j in range(nj):
@@ -377,14 +401,16 @@ class Built:
                     pts.append((r5(x), r5(y)))
             require(pts, "V1.c", f"{s.name}: pin {p} has no access point where the kit's {T.via_m1} Via1 pad fits")
             self.access[p] = pts
-            # label on the pin's metal, at the node of its first access point's row nearest to it
+
+            # label at the first access point
             lx, ly_ = self._label_point(p, reg, pts[0])
             self.top.shapes(txt_l).insert(db.DText(p, db.DTrans(lx, ly_)))
         self._distinct_tracks()
 
     def _distinct_tracks(self):
-        """Every pin gets an access point on a Metal2 track of its own (a bipartite matching): two Via1 on one
-        Metal2 track 0.42 um apart leave their Metal2 pads closer than Mn.b, so a router can use only one."""
+        """Match every pin to an access point on a Metal2 track of its own."""
+        # Two Via1 on one Metal2 track 0.42 um apart leave their Metal2 pads closer than Mn.b, so a router can
+        # use only one of them.
         match = {}
 
         def augment(p, seen):
@@ -406,7 +432,7 @@ class Built:
         for poly in reg.each():
             if poly.inside(db.Point(um(x), um(y))):
                 return x, y
-        # the nearest point of the pin's metal on the access point's row
+        # else the nearest point of the pin's metal
         best = None
         for b in self.m1[net]:
             cx = min(max(x, b.left + 0.01), b.right - 0.01)
@@ -430,6 +456,10 @@ class Built:
         return gds
 
 
+# --------------------------------------------------------------------------------------------------
+#  Command line
+# --------------------------------------------------------------------------------------------------
+
 def all_cells():
     d = os.path.join(ROOT, "cells")
     return sorted(n for n in os.listdir(d) if os.path.isfile(os.path.join(d, n, n + ".py")))
@@ -444,7 +474,7 @@ def build_one(name, out_dir=None):
 def _job(name):
     try:
         return name, build_one(name), None
-    except Exception as e:            # reported below; a failed cell fails the build
+    except Exception as e:            # reported by main(), fails the build
         return name, None, f"{type(e).__name__}: {e}"
 
 

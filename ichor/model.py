@@ -1,16 +1,7 @@
-"""A cell's Verilog model as a state table, simulated by Icarus: what the function and hold benches compare with.
-
-    Model(cell, verilog_files)      compiles a bench around the cell's module once (iverilog)
-    model.outputs(vectors)          the output after each input vector of a sequence (vvp), '0' '1' 'x' or 'z'
-    model.graph()                   the reachable state graph: states (vector, Q) from the first vector that
-                                    sets Q, each single-input change an edge
-    tour(graph, start)              one walk from start through every edge of the graph
-    walks(graph, length)            every walk of `length` edges, with the path that reaches its first state
-
-A vector is a string of '0'/'1', one character an input, in the module's port order. Only cells with one output
-are read (the C-elements and latches that the benches hold). A model that leaves Q at x or z in a reached
-state, a port list that can't be read, or a failed compile or run raises ModelError.
-"""
+# ==================================================================================================
+#  model.py
+#  Verilog model state table through Icarus
+# ==================================================================================================
 import collections
 import os
 import re
@@ -18,18 +9,24 @@ import subprocess
 import tempfile
 
 IVERILOG = os.environ.get("IVERILOG", "iverilog")
-VVP = os.environ.get("VVP", "vvp")
+VVP      = os.environ.get("VVP", "vvp")
 
 
 class ModelError(RuntimeError):
     pass
 
 
+# --------------------------------------------------------------------------------------------------
+#  Verilog ports
+# --------------------------------------------------------------------------------------------------
+
 def module_ports(text, cell):
     """(inputs, outputs) of module `cell`, in the order of its port list."""
     m = re.search(r"\bmodule\s+%s\s*\(([^)]*)\)\s*;(.*?)\bendmodule\b" % re.escape(cell), text, re.S)
     if not m:
         raise ModelError(f"no module {cell}")
+
+    # port directions, comments removed
     order = [p.strip() for p in m.group(1).split(",") if p.strip()]
     body = re.sub(r"/\*.*?\*/", " ", re.sub(r"//[^\n]*", "", m.group(2)), flags=re.S)
     dirs = {}
@@ -39,6 +36,8 @@ def module_ports(text, cell):
             if not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", n):
                 raise ModelError(f"module {cell}: can't read port declaration {n!r}")
             dirs[n] = kind
+
+    # every port directed, one output
     for p in order:
         if p not in dirs:
             raise ModelError(f"module {cell}: port {p} has no direction")
@@ -49,8 +48,12 @@ def module_ports(text, cell):
     return ins, outs
 
 
+# --------------------------------------------------------------------------------------------------
+#  Icarus model
+# --------------------------------------------------------------------------------------------------
+
 class Model:
-    STEP_NS = 10
+    STEP_NS = 10        # vector period of the bench
 
     def __init__(self, cell, verilog_files, workdir=None):
         self.cell = cell
@@ -91,6 +94,8 @@ endmodule
 """
         with open(os.path.join(self.dir, "bench.v"), "w") as f:
             f.write(bench)
+
+        # compile once
         cmd = [IVERILOG, "-g2012", "-o", "bench.vvp", "bench.v"] + self.files
         p = subprocess.run(cmd, cwd=self.dir, capture_output=True, text=True)
         if p.returncode != 0:
@@ -106,12 +111,16 @@ endmodule
         for v in vectors:
             if len(v) != len(self.inputs) or set(v) - {"0", "1"}:
                 raise ModelError(f"{self.cell}: vector {v!r} is not {len(self.inputs)} binary digits")
+
+        # run the bench on the sequence
         with open(os.path.join(self.dir, "seq.txt"), "w") as f:
             f.write("\n".join(vectors) + "\n")
         p = subprocess.run([VVP, "-n", "bench.vvp", f"+count={len(vectors)}"], cwd=self.dir,
                            capture_output=True, text=True)
         if p.returncode != 0:
             raise ModelError(f"vvp on {self.cell}: exit {p.returncode}: {(p.stdout + p.stderr).strip()}")
+
+        # one step line a vector, in order
         got = []
         for line in p.stdout.splitlines():
             m = re.fullmatch(r"step (\d+) ([01]+) ([01xzXZ])", line.strip())
@@ -125,9 +134,10 @@ endmodule
         return got
 
     def graph(self):
-        """Reachable states (vector, q) and edges state -> {toggled input index: next state}, explored from the
-        first vector (in counting order) that sets Q from power-up; with the path that reaches each state."""
+        """Reachable states (vector, Q) and their single-input edges, from the first vector that sets Q."""
         n = len(self.inputs)
+
+        # first vector, in counting order, that sets Q from power-up
         start = None
         for k in range(2 ** n):
             v = format(k, f"0{n}b")
@@ -137,6 +147,8 @@ endmodule
                 break
         if start is None:
             raise ModelError(f"{self.cell}: no input vector sets Q from power-up")
+
+        # breadth-first over single-input changes
         path = {start: [start[0]]}
         edges = collections.OrderedDict()
         queue = collections.deque([start])
@@ -157,6 +169,10 @@ endmodule
         return Graph(self.inputs, start, edges, path)
 
 
+# --------------------------------------------------------------------------------------------------
+#  State graph
+# --------------------------------------------------------------------------------------------------
+
 class Graph:
     def __init__(self, inputs, start, edges, path):
         self.inputs = inputs
@@ -165,8 +181,7 @@ class Graph:
         self.path = path
 
     def holds(self):
-        """States in which Q keeps a value that the inputs alone do not set: the same vector is reached with
-        both values of Q."""
+        """States whose vector is reached with both values of Q."""
         byvec = collections.defaultdict(set)
         for v, q in self.edges:
             byvec[v].add(q)
@@ -174,13 +189,13 @@ class Graph:
 
 
 def tour(graph):
-    """A walk from graph.start that takes every edge at least once: from each state, the lowest-numbered
-    untaken edge; when a state has none left, the shortest way to the nearest state that has."""
+    """Walk from graph.start that takes every edge at least once."""
     untaken = {s: set(e) for s, e in graph.edges.items()}
     left = sum(len(e) for e in untaken.values())
     s = graph.start
     walk = [s]
     while left:
+        # lowest-numbered untaken edge
         if untaken[s]:
             i = min(untaken[s])
             untaken[s].discard(i)
@@ -214,7 +229,7 @@ def tour(graph):
 
 
 def walks(graph, length):
-    """Every walk of `length` edges that starts in a reachable state: a list of states, length + 1 long."""
+    """Every walk of `length` edges from a reachable state, as a list of states."""
     out = []
 
     def rec(w):

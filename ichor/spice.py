@@ -1,19 +1,7 @@
-"""The project's one ngspice runner (ICHOR architecture, section 2): a run folder a run, one thread a run, the
-corner's models, and a log that is read strictly.
-
-    run(deck, folder)            writes folder/deck.sp and folder/.spiceinit, runs `ngspice -b`, returns Run
-    run_many(jobs, workers)      each (deck, folder) in its own folder, `workers` at a time
-    header(corner)               the corner's model, temperature and supply lines (signoff/ichor.limits.toml)
-    subckt_ports(text, cell)     the port list of a .SUBCKT line (the one reader of it: build.py uses it too)
-    cdl_to_spice(text)           a hand-written CDL made simulable: M devices become subcircuit calls (the kit's
-                                 sg13_lv_nmos and sg13_lv_pmos are subcircuits in its ngspice models)
-
-A deck prints its figures as "name = number" lines (echo or print in its .control section). A run fails with
-SpiceError on a non-zero exit, any error line in the log (ngspice's "Error", "error:", a failed measure, a
-too-small time step, an aborted simulation), a figure printed twice or printed as something that is not a
-finite number. Nothing is retried and nothing is bounded by seconds: a deck bounds its own work by the number
-of its transients.
-"""
+# ==================================================================================================
+#  spice.py
+#  ngspice runner and strict log reader
+# ==================================================================================================
 import math
 import os
 import re
@@ -21,11 +9,12 @@ import subprocess
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-LIMITS = os.path.join(ROOT, "signoff", "ichor.limits.toml")
+ROOT    = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+LIMITS  = os.path.join(ROOT, "signoff", "ichor.limits.toml")
 NGSPICE = os.environ.get("NGSPICE", "ngspice")
-OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+OSDI    = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
+# figure lines and error lines of a log
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)(?:\s+(?:at|from|to)=\s*\S+)*\s*$")
 ERROR = re.compile(r"(^\s*error\b|\berror:|\berror\s+on\s+line|^\s*meas\w*\s.*\bfailed\b|"
                    r"timestep too small|simulation\(s\) aborted|singular matrix|no such vector|"
@@ -47,7 +36,7 @@ def kit_root():
 
 
 def corners(limits=LIMITS):
-    """The specification's corners, in its order: name -> {process, vdd, temp}."""
+    """Corners of the limits file in order, name -> {process, vdd, temp}."""
     with open(limits, "rb") as f:
         data = tomllib.load(f)
     out = {}
@@ -62,7 +51,7 @@ def corners(limits=LIMITS):
 
 
 def header(corner, limits=LIMITS):
-    """Model, temperature and supply lines of one corner of the specification."""
+    """Model, temperature and supply lines of one corner."""
     table = corners(limits)
     if corner not in table:
         raise SpiceError(f"no corner {corner!r} in {limits} (there are: {', '.join(table)})")
@@ -91,8 +80,7 @@ def spiceinit():
 
 
 def subckt_ports(text, cell):
-    """Port list of .SUBCKT cell in a netlist (CDL or SPICE), + continuation lines joined, parameters left out;
-    ValueError when the netlist has no such subcircuit."""
+    """Port list of a .SUBCKT line, continuations joined and parameters left out."""
     joined = re.sub(r"\n\+", " ", text)
     m = re.search(r"^\.subckt\s+%s\s+([^\n]*)$" % re.escape(cell), joined, re.M | re.I)
     if not m:
@@ -101,8 +89,8 @@ def subckt_ports(text, cell):
 
 
 def cdl_to_spice(text):
-    """A CDL as ngspice reads it with the kit's models: each M device becomes a subcircuit call (XM...),
-    *.PININFO and other comments stay comments."""
+    # The kit's sg13_lv_nmos and sg13_lv_pmos are subcircuits in its ngspice models, so every M device of
+    # the CDL becomes an X call.
     out = []
     for line in text.splitlines():
         if re.match(r"^\s*[Mm]\S*\s", line):
@@ -124,7 +112,7 @@ class Run:
 
 
 def read_log(text, where="ngspice"):
-    """Figures of a log; SpiceError on an error line, a doubled figure or a value that is no finite number."""
+    """Figures printed in an ngspice log."""
     figures = {}
     for i, line in enumerate(text.splitlines(), 1):
         if ERROR.search(line):
@@ -146,7 +134,7 @@ def read_log(text, where="ngspice"):
 
 
 def run(deck, folder):
-    """Run one deck in its own folder with one thread; returns its figures."""
+    """Run one deck in its own folder with one thread."""
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, "deck.sp"), "w") as f:
         f.write(deck)
@@ -160,19 +148,19 @@ def run(deck, folder):
     log = p.stdout + p.stderr
     with open(os.path.join(folder, "run.log"), "w") as f:
         f.write(log)
-    figures = read_log(log, os.path.join(folder, "run.log"))      # an error line is reported first
+    figures = read_log(log, os.path.join(folder, "run.log"))      # error lines before the exit status
     if p.returncode != 0:
         raise SpiceError(f"{folder}: ngspice exited {p.returncode}")
     return Run(folder, log, figures)
 
 
 def run_many(jobs, workers=None):
-    """Runs (deck, folder) pairs, each in its own folder, `workers` at a time (default: the cores this process may
-    use, which taskset narrows);
-    results in the order of the jobs. The first failure is raised after all have ended."""
+    """Run (deck, folder) pairs, `workers` at a time, and return the results in job order."""
     workers = max(1, workers or len(os.sched_getaffinity(0)))
     with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = [pool.submit(run, deck, folder) for deck, folder in jobs]
+
+    # first failure raised once every run has ended
     results, first = [], None
     for fu in futures:
         try:

@@ -1,10 +1,7 @@
-"""The ICHOR PCell library: Column (a transistor column), Contacts (a contact row on diffusion) and Frame
-(rails, wells, implant, boundary, ties), drawn with klayout.db on the ichor7t template.
-
-register() makes the library "ICHOR" known to KLayout; build.py places its cells. Each PCell has a check()
-function that names the rule a parameter set would break; build.py calls it before placing, and produce()
-calls it again, so a bad source stops with the rule's name.
-"""
+# ==================================================================================================
+#  __init__.py
+#  ICHOR PCell library and its registration
+# ==================================================================================================
 import klayout.db as db
 
 from .column import Column

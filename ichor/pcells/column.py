@@ -1,5 +1,7 @@
-"""Column: one vertical GatPoly line across the NMOS and/or PMOS Activ (Wn, Wp; 0 = no device), with its
-gate contact on row L, H or M (the middle row at the NWell edge), and the Activ of its channel."""
+# ==================================================================================================
+#  column.py
+#  Transistor column PCell with its gate contact
+# ==================================================================================================
 import klayout.db as db
 
 from .common import T, R, RuleError, layer, box, on_grid, require
@@ -36,8 +38,7 @@ def check(wn, wp, pad, ext_l, ext_r):
 
 
 def m1_boxes(pad):
-    """Metal1 of the column (x0, y0, x1, y1 from the gate's centre): over the gate contact, Cont wide, with
-    M1.c1 endcaps above and below (two opposite sides at M1.c)."""
+    """Gate contact Metal1 (x0, y0, x1, y1) relative to the gate centre."""
     if not pad:
         return []
     y = pad_y(pad)

@@ -1,4 +1,7 @@
-"""Shared helpers of the ICHOR PCells."""
+# ==================================================================================================
+#  common.py
+#  Helpers shared by the ICHOR PCells
+# ==================================================================================================
 import klayout.db as db
 
 from ..template import T, LAYERS
@@ -7,7 +10,7 @@ R = T.rule
 
 
 class RuleError(ValueError):
-    """A parameter set that breaks a kit rule; the message starts with the rule's name."""
+    """Parameter set that breaks a kit rule, named first in the message."""
 
     def __init__(self, rule, text):
         super().__init__(f"{rule}: {text}")

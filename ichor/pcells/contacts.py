@@ -1,5 +1,7 @@
-"""Contacts: a column of Cont on NMOS and/or PMOS Activ between gates, each with its Metal1, optionally
-strapped to the VSS or VDD rail. Contacts sit on the cell source's rows N1, N2 (NMOS) and P1, P2 (PMOS)."""
+# ==================================================================================================
+#  contacts.py
+#  Diffusion contact column PCell
+# ==================================================================================================
 import klayout.db as db
 
 from .common import T, R, layer, box, require
@@ -34,8 +36,7 @@ def check(n_rows, p_rows, wn, wp, n_rail, p_rail):
 
 
 def m1_boxes(n_rows, p_rows, n_rail, p_rail):
-    """Metal1 of the column (x0, y0, x1, y1 from its centre), as {"n": [...], "p": [...]}: over each contact,
-    Cont wide with M1.c1 endcaps above and below, joined when there are two, and to the rail when strapped."""
+    """Contact Metal1 boxes relative to the column centre, as {"n": [...], "p": [...]}."""
     half = R["Cnt.a"] / 2
     ends = R["M1.c1"]
     out = {}

@@ -1,5 +1,7 @@
-"""Frame: the rails (Metal1, pin and label), NWell, the pSD band, the PR boundary, the cell's width in
-sites, and for cell tap the NWell tie (N+ Activ under VDD) and substrate tie (P+ Activ in pSD under VSS)."""
+# ==================================================================================================
+#  frame.py
+#  Rails, wells, implant, boundary and tie PCell
+# ==================================================================================================
 import math
 
 import klayout.db as db
@@ -15,8 +17,7 @@ def check(sites, ties):
 
 
 def tie_layout(x0, x1, y0, y1, rail_y):
-    """Contacts and Metal1 of a tie whose Activ is [x0,x1]x[y0,y1]: a centred row of Cont (their x and y) and
-    the Metal1 from them to the rail at rail_y (x0, y0, x1, y1)."""
+    """Contact x list, contact y and the Metal1 box to the rail of one tie."""
     half = R["Cnt.a"] / 2
     pitch = R["Cnt.a"] + R["Cnt.b"]
     n = int(math.floor(round((x1 - x0 - 2 * R["Cnt.c"] - R["Cnt.a"]) / pitch, 6))) + 1
@@ -29,14 +30,13 @@ def tie_layout(x0, x1, y0, y1, rail_y):
 
 
 def tie_m1(width):
-    """Metal1 of cell tap's ties, {"VSS": box, "VDD": box}, for a tap of this width."""
+    """Tie Metal1 of cell tap by rail net."""
     _, _, vss = tie_layout(T.tie_x_inset, width - T.tie_x_inset, T.ptie_activ[0], T.ptie_activ[1], 0.0)
     _, _, vdd = tie_layout(T.ntie_x[0], T.ntie_x[1], T.ntie_activ[0], T.ntie_activ[1], T.row_h)
     return {"VSS": vss, "VDD": vdd}
 
 
 def _tie(ly, cell, x0, x1, y0, y1, rail_y):
-    """Activ [x0,x1]x[y0,y1] with its contacts and Metal1 to the rail."""
     box(cell.shapes(layer(ly, "Activ")), x0, y0, x1, y1)
     half = R["Cnt.a"] / 2
     xs, yc, m1 = tie_layout(x0, x1, y0, y1, rail_y)
@@ -70,7 +70,7 @@ class Frame(db.PCellDeclarationHelper):
         if self.psd and not self.ties:
             box(c.shapes(layer(ly, "pSD")), 0, T.psd_bot, w, T.psd_top)
         elif self.psd:
-            # the band less the NWell tie's hole, which opens to the left side
+            # pSD band around the NWell tie hole
             hx, hy = T.psd_hole
             box(c.shapes(layer(ly, "pSD")), hx, T.psd_bot, w, T.psd_top)
             box(c.shapes(layer(ly, "pSD")), 0, hy, hx, T.psd_top)

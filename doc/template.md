@@ -2,22 +2,33 @@
      do not edit. tests/test_docs.py holds it equal to a fresh run. -->
 # ichor7t row template
 
-Every value below is derived by ichor/template.py from the kit rules quoted in ichor/rules.py (each with
-its name and its section of "SG13G2 Layout Rules") and from the kit's technology LEF. Lengths in um,
-y from the VSS rail's centre, x from the cell's left side.
+## 1. Row and site
+
+The ichor7t row is 7 Metal1 pitches tall, and a site is one Metal2 pitch wide. The VSS rail is centred
+on the row's bottom edge and the VDD rail on its top edge. The NMOS is placed below the middle gate-contact
+row, which is also the NWell edge, and the PMOS and NWell above it. The widest NMOS is the one dimension
+that no rule fixes. It is the NMOS width of the kit's sg13g2_inv_1, and it places the gate-contact row.
+Every other value is derived by ichor/template.py from the kit rules quoted in ichor/rules.py (each with
+its name and its section of "SG13G2 Layout Rules") and from the kit's technology LEF.
+
+Lengths are in um. The y coordinate is measured from the VSS rail's centre and x from the cell's left side.
+
+The row's size, routing tracks and rails are derived as follows.
 
 | value | um | derivation |
 |---|---|---|
-| m1_pitch | 0.42 | Metal1 pitch of the kit's technology LEF |
-| m2_pitch | 0.48 | Metal2 pitch of the kit's technology LEF |
-| via_m1 | -0.145, -0.105, 0.145, 0.105 | Metal1 pad of the access Via1 (Via1_XY of the kit's technology LEF) |
-| via_cut | -0.095, -0.095, 0.095, 0.095 | Via1 cut of the access Via1 |
-| via_m2 | -0.1, -0.145, 0.1, 0.145 | Metal2 pad of the access Via1 |
 | site_w | 0.48 | site width = Metal2 pitch of the kit's technology LEF |
 | row_h | 2.94 | row height = 7 x Metal1 pitch |
 | m1_tracks | 0.42, 0.84, 1.26, 1.68, 2.1, 2.52 | Metal1 tracks in a row, y = 0.42 k |
 | m2_offset | 0.24 | x of the first Metal2 track (half a pitch) |
 | rail_w | 0.27 | rail width: 2 (track 1 - Via1 Metal1 pad half height - M1.b) (design review D1) |
+
+## 2. Transistors and gate contacts
+
+The gates, the Activ edges and the Metal1 rows of a cell source are placed as follows.
+
+| value | um | derivation |
+|---|---|---|
 | gate_l | 0.13 | gate length, Gat.a1 = Gat.a2 |
 | poly_end | 0.09 | poly end from the row edge, Gat.b/2 |
 | nmos_bot_min | 0.27 | lowest NMOS Activ edge, poly end + Gat.c |
@@ -31,6 +42,25 @@ y from the VSS rail's centre, x from the cell's left side.
 | pmos_bot_2row | 1.95 | lowest PMOS Activ edge when gates are contacted on rows L and H (Cnt.e, Gat.d, Cnt.c) |
 | gc_poly | 0.3 | GatPoly pad around a gate contact, Cnt.a + 2 Cnt.d |
 | cont_m1 | 0.26 | Metal1 over a contact with M1.c1 endcaps, Cnt.a + 2 M1.c1 |
+
+## 3. Diffusion columns
+
+Contacts and gates along a run of Activ are spaced as follows.
+
+| value | um | derivation |
+|---|---|---|
+| cont_pitch | 0.34 | Cont pitch in a column, Cnt.a + Cnt.b |
+| gate_to_cont | 0.255 | gate centre to a diffusion contact's centre, L/2 + Cnt.f + Cnt.a/2 |
+| gate_pitch_bare | 0.31 | gate pitch with no contact between, L + Gat.b |
+| gate_pitch_pad | 0.48 | gate pitch with no contact between, both gates contacted: gc_poly + Gat.b |
+| activ_past_cont | 0.07 | Activ beyond a contact, Cnt.c |
+
+## 4. Wells, implant and cell sides
+
+The NWell, the pSD band and the keep-outs from the cell's left and right sides are as follows.
+
+| value | um | derivation |
+|---|---|---|
 | nwell_bot | 1.32 | NWell lower edge |
 | nwell_top | 2.95 | NWell upper edge: NW.c above the tallest PMOS, NW.e above the NWell tie |
 | nwell_side | 0.13 | NWell past the left and right sides: (NW.a - site)/2, and NW.c less activ_side |
@@ -40,6 +70,13 @@ y from the VSS rail's centre, x from the cell's left side.
 | poly_side | 0.09 | GatPoly from the cell's sides, Gat.b/2 |
 | m1_side | 0.09 | signal Metal1 from the cell's sides, M1.b/2 (design review D12) |
 | cont_side | 0.09 | Cont from the cell's sides, Cnt.b/2 |
+
+## 5. Cell tap
+
+Cell tap holds the NWell and substrate ties of the row, which are placed as follows.
+
+| value | um | derivation |
+|---|---|---|
 | ptie_activ | 0.185, 0.485 | substrate tie Activ (y0, y1) in cell tap |
 | ptie_psd | 0.155, 0.54 | substrate tie pSD (y0, y1): pSD.b/2 and pSD.j inside the row, pSD.k in area |
 | ntie_activ | 2.3, 2.6 | NWell tie Activ (y0, y1) in cell tap: pSD.a + pSD.d1 below the top edge |
@@ -49,8 +86,15 @@ y from the VSS rail's centre, x from the cell's left side.
 | tie_psd_x_inset | 0.155 | substrate tie pSD from the tap's sides, pSD.b/2 |
 | tap_sites | 2 | width of cell tap in sites |
 | tapcell_distance | 19.68 | OpenROAD tapcell -distance: LU.a/LU.b along the row less the tie offset, one site spare (design review D2) |
-| cont_pitch | 0.34 | Cont pitch in a column, Cnt.a + Cnt.b |
-| gate_to_cont | 0.255 | gate centre to a diffusion contact's centre, L/2 + Cnt.f + Cnt.a/2 |
-| gate_pitch_bare | 0.31 | gate pitch with no contact between, L + Gat.b |
-| gate_pitch_pad | 0.48 | gate pitch with no contact between, both gates contacted: gc_poly + Gat.b |
-| activ_past_cont | 0.07 | Activ beyond a contact, Cnt.c |
+
+## 6. Kit inputs
+
+The following values are read from the kit's technology LEF.
+
+| value | um | derivation |
+|---|---|---|
+| m1_pitch | 0.42 | Metal1 pitch of the kit's technology LEF |
+| m2_pitch | 0.48 | Metal2 pitch of the kit's technology LEF |
+| via_m1 | -0.145, -0.105, 0.145, 0.105 | Metal1 pad of the access Via1 (Via1_XY of the kit's technology LEF) |
+| via_cut | -0.095, -0.095, 0.095, 0.095 | Via1 cut of the access Via1 |
+| via_m2 | -0.1, -0.145, 0.1, 0.145 | Metal2 pad of the access Via1 |
