@@ -1,21 +1,7 @@
-"""Function bench (ICHOR architecture, section 8.1): each central cell's hand-written CDL, at every corner of the
-specification, through one walk of its Verilog model's input vectors, against the model's output after each step.
-A cell with state (the C-elements) walks every single-input change from every reachable state (so every hold
-state); a combinational cell walks every transition between its input vectors, one input or several changing at
-once (all 56 of clken_x1's eight vectors).
-
-    python -m benches.function [CELL ...]      default: c2r_x1 c2a_x1 xnr2_x1 clken_x1
-
-The expected outputs come from Icarus on cells/CELL/CELL.v and cells/ichor7t_udp.v (ichor.model); the decks run
-through ichor.spice, one run folder a cell and corner under build/bench/function/, one thread a run. An output
-must end each step within 10% of the rail the model gives (signoff's logic check uses the same share); a step
-where it does not, a model state that is neither 0 nor 1, a run that fails or a figure that is missing fails
-the bench, which then exits 1. Glitches are counted from the output's waveform: every crossing of half the
-supply within a step beyond the one its change needs (a pair of them a glitch). A glitch where a single input
-changed is a miss; where several changed at once it is counted and reported, one "function bench: glitches ..."
-line a cell and corner, with the farthest that an output which holds its value strays from its rail in any
-step. Prints "function bench: PASS ..." or one "function bench: FAIL ..." line a miss.
-"""
+# ==================================================================================================
+#  function.py
+#  Function bench of the cells against their Verilog models
+# ==================================================================================================
 import argparse
 import os
 import sys
@@ -25,16 +11,22 @@ from ichor.spice import subckt_ports
 from ichor.model import Model, ModelError, tour
 from benches.stim import net, pwl
 
-ROOT = spice.ROOT
+ROOT  = spice.ROOT
 CELLS = ["c2r_x1", "c2a_x1", "xnr2_x1", "clken_x1"]
-STEP = 5e-9        # each input vector holds 5 ns: the cells settle within 0.5 ns at the slow corner
-EDGE = 100e-12     # input ramps
-LOAD = 5e-15       # on the output
-SAMPLE = 0.2e-9    # the output is read this long before the next step
-SHARE = 0.10       # of the rail
-TMAX = 20e-12      # largest time step, so that a glitch a few time steps wide shows in the waveform
-WAVE = "out.txt"   # the output's waveform, written by the deck in its run folder
 
+# the cells settle within 0.5 ns at the slow corner, well inside STEP
+STEP   = 5e-9        # input vector hold time
+EDGE   = 100e-12     # input ramp
+LOAD   = 5e-15       # output load
+SAMPLE = 0.2e-9      # output read before the next step
+SHARE  = 0.10        # of the rail
+TMAX   = 20e-12      # largest time step, fine enough to show a short glitch
+WAVE   = "out.txt"   # output waveform in the run folder
+
+
+# --------------------------------------------------------------------------------------------------
+#  Deck and judgement
+# --------------------------------------------------------------------------------------------------
 
 def verilog_files(cell, root=ROOT):
     return [os.path.join(root, "cells", cell, cell + ".v"), os.path.join(root, "cells", "ichor7t_udp.v")]
@@ -46,6 +38,7 @@ def deck(cell, cdl_text, inputs, output, vectors, corner):
         if p not in ports:
             raise ValueError(f"{cell}: the model's port {p} is not on the CDL's .SUBCKT line {' '.join(ports)}")
     conn = " ".join(net(p) for p in ports)
+
     lines = [f"* function bench: {cell} at {corner} (written by benches/function.py)", spice.header(corner),
              spice.cdl_to_spice(cdl_text), f"xdut {conn} {cell}", "vvdd vdd 0 {vdd}", f"cload {net(output)} 0 {LOAD:g}"]
     for i, p in enumerate(inputs):
@@ -53,13 +46,13 @@ def deck(cell, cdl_text, inputs, output, vectors, corner):
     tstop = len(vectors) * STEP
     lines += [".control", f"tran {TMAX:g} {tstop:g} 0 {TMAX:g}"]
     for k in range(len(vectors)):
-        lines.append(f"meas tran m_q{k} find v({net(output)}) at={(k + 1) * STEP - SAMPLE:g}")   # prints m_q<k> = V
+        lines.append(f"meas tran m_q{k} find v({net(output)}) at={(k + 1) * STEP - SAMPLE:g}")
     lines += [f"wrdata {WAVE} v({net(output)})", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
 def judge(expected, measured, vdd):
-    """Misses as (step, expected, measured volts); expected is '0' or '1' a step."""
+    """Misses as (step, expected, measured volts), with expected '0' or '1' a step."""
     misses = []
     if len(measured) != len(expected):
         raise ValueError(f"{len(measured)} outputs measured for {len(expected)} steps")
@@ -75,9 +68,12 @@ def judge(expected, measured, vdd):
     return misses
 
 
+# --------------------------------------------------------------------------------------------------
+#  Walks
+# --------------------------------------------------------------------------------------------------
+
 def all_transitions(vectors):
-    """A walk through every ordered pair of distinct vectors (an Euler circuit of the complete directed graph,
-    Hierholzer's, taking the lowest unused successor first), from vectors[0]; len(vectors)**2 - len + 1 long."""
+    """Euler circuit through every ordered pair of distinct vectors, from vectors[0]."""
     out = {v: [w for w in vectors if w != v] for v in vectors}
     stack, walk = [vectors[0]], []
     while stack:
@@ -96,9 +92,11 @@ def plan(cell, workdir, root=ROOT):
     n = len(model.inputs)
     every = [format(k, f"0{n}b") for k in range(2 ** n)]
     if not graph.holds() and sorted({s[0] for s in graph.edges}) == every:
+        # combinational, every transition
         vectors = all_transitions([graph.start[0]] + [v for v in every if v != graph.start[0]])
         expected = model.outputs(vectors)
     else:
+        # with state, a tour of the state graph
         walk = tour(graph)
         vectors = [s[0] for s in walk]
         expected = model.outputs(vectors)
@@ -107,8 +105,12 @@ def plan(cell, workdir, root=ROOT):
     return model, vectors, expected
 
 
+# --------------------------------------------------------------------------------------------------
+#  Waveform checks
+# --------------------------------------------------------------------------------------------------
+
 def read_wave(path):
-    """(times, volts) of a wrdata file of one vector; ValueError when it is missing, empty or garbled."""
+    """(times, volts) of a one-vector wrdata file."""
     if not os.path.isfile(path):
         raise ValueError(f"{path}: no waveform")
     ts, vs = [], []
@@ -130,11 +132,10 @@ def read_wave(path):
 
 
 def glitches(times, volts, expected, vdd, step=STEP):
-    """For each step k >= 1 of the walk: the crossings of vdd/2 in [k*step, (k+1)*step) beyond the one that its
-    change of output needs. Returns [(k, extra crossings)] for the steps with any; ValueError when a step has
-    fewer crossings than its change needs or the waveform does not cover the walk."""
+    """Crossings of vdd/2 a step beyond those its output change needs, as [(step, extra)]."""
     if times[-1] < len(expected) * step - step / 2:
         raise ValueError(f"the waveform ends at {times[-1]:g} s, before the walk's last step")
+
     half = vdd / 2
     counts = [0] * len(expected)
     for (t0, v0), (t1, v1) in zip(zip(times, volts), zip(times[1:], volts[1:])):
@@ -142,6 +143,7 @@ def glitches(times, volts, expected, vdd, step=STEP):
             k = int(t1 // step)
             if 0 <= k < len(expected):
                 counts[k] += 1
+
     out = []
     for k in range(1, len(expected)):
         need = 1 if expected[k] != expected[k - 1] else 0
@@ -153,8 +155,7 @@ def glitches(times, volts, expected, vdd, step=STEP):
 
 
 def excursions(times, volts, expected, vdd, step=STEP):
-    """For each step k >= 1 whose output holds its value: how far the output strays from that rail within the
-    step, as a share of the supply (0 for a flat output, over 0.5 for a glitch). [(k, share)] in step order."""
+    """Farthest stray from the rail in each held step, as [(step, share of the supply)]."""
     worst = {}
     for t, v in zip(times, volts):
         k = int(t // step)
@@ -165,8 +166,7 @@ def excursions(times, volts, expected, vdd, step=STEP):
 
 
 def farthest(held):
-    """The (step, share) of excursions() that strays most; the earlier step of two that stray equally; None for
-    none."""
+    """The excursion that strays most, the earlier of equals."""
     return max(held, key=lambda kv: (kv[1], -kv[0])) if held else None
 
 
@@ -174,13 +174,19 @@ def changed(a, b):
     return sum(x != y for x, y in zip(a, b))
 
 
+# --------------------------------------------------------------------------------------------------
+#  Command line
+# --------------------------------------------------------------------------------------------------
+
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap = argparse.ArgumentParser(description="Function bench of the cells against their Verilog models")
     ap.add_argument("cells", nargs="*", default=CELLS)
     ap.add_argument("--out", default=os.path.join(ROOT, "build", "bench", "function"))
     ap.add_argument("--workers", type=int, default=None)
     ap.add_argument("--root", default=ROOT, help="the project folder whose cells/ are read (default: this one)")
     a = ap.parse_args(argv)
+
+    # decks of every cell and corner
     corners = spice.corners()
     jobs, keys = [], []
     try:
@@ -195,6 +201,8 @@ def main(argv=None):
     except (OSError, ValueError, ModelError, spice.SpiceError) as e:
         print(f"function bench: FAIL: {e}")
         return 1
+
+    # judge each run
     failed = 0
     steps = 0
     for (cell, corner, model, vectors, expected), r in zip(keys, runs):
@@ -210,17 +218,23 @@ def main(argv=None):
             failed += 1
             continue
         steps += len(vectors)
+
+        # wrong levels
         names = "".join(model.inputs) if all(len(p) == 1 for p in model.inputs) else ",".join(model.inputs)
         for k, e, v in misses:
             print(f"function bench: FAIL {cell} {corner} step {k}: {names}={vectors[k]} after "
                   f"{' '.join(vectors[max(0, k - 3):k])}: {model.output} = {v:.3f} V, the model gives {e}")
             failed += 1
+
+        # glitches, a miss only on a single input change
         multi = [(k, c) for k, c in extra if changed(vectors[k - 1], vectors[k]) > 1]
         for k, c in extra:
             if changed(vectors[k - 1], vectors[k]) == 1:
                 print(f"function bench: FAIL {cell} {corner} step {k}: {names} {vectors[k - 1]} -> {vectors[k]}, "
                       f"one input changed: {model.output} crosses half the supply {c} times more than its change needs")
                 failed += 1
+
+        # glitch report, a glitch being a pair of extra crossings
         n_multi = sum(1 for k in range(1, len(vectors)) if changed(vectors[k - 1], vectors[k]) > 1)
         far = farthest(held)
         print(f"function bench: glitches {cell} {corner}: {sum((c + 1) // 2 for _, c in multi)} on {model.output} "
@@ -228,6 +242,7 @@ def main(argv=None):
               + "".join(f"; {names} {vectors[k - 1]} -> {vectors[k]}: {(c + 1) // 2}" for k, c in multi)
               + (f"; held output strays at most {100 * far[1]:.0f}% of the supply, at {names} "
                  f"{vectors[far[0] - 1]} -> {vectors[far[0]]}" if far else ""))
+
     if failed:
         print(f"function bench: {failed} misses")
         return 1

@@ -1,34 +1,7 @@
-"""Hold bench (ICHOR architecture, section 8.2; design review D9): does a state-holding cell keep each stored value
-after the input sequence with the most charge sharing, and after a charge injected at its state node?
-
-    python -m benches.hold CELL                  as signoff's [[bench]] command: reads SIGNOFF_NETLIST,
-                                                 SIGNOFF_HEADER, SIGNOFF_VDD and SIGNOFF_DIR
-    python -m benches.hold CELL --netlist F --corner NAME [--out DIR]
-                                                 the same bench on any extracted netlist at a corner of the
-                                                 specification (the kit's sg13g2_dlhq_1 in doc/hold.md)
-
-The cell's Verilog model (Icarus, ichor.model) gives its reachable states and hold states. Each run is one deck
-with one copy of the cell, in a folder of its own, run in parallel through ichor.spice; every run's last
-input change falls at the same time. V below is a stored value, 0 or 1; a target is a stored value in one of
-the hold vectors (input vectors in which the cell keeps either value).
-1. Survey: every walk of three single-input changes that ends in a hold state, each reached from power-up by
-   the model's shortest path. For each target, the walk whose last change moves the state node furthest from
-   its settled level (to 0.1 mV; the first of equals) is its sequence with the most charge sharing.
-   held_share_V is 1 when every walk into V leaves the state node and the output back within 10% of their
-   rails at the end; share_mv_V is the largest such move, in mV.
-2. Injection on each target's worst walk: a double-exponential current (rise 5 ps, fall 50 ps, the model of
-   the radiation-hardened mutex paper, Section 2.1) at the state node from the end of the last input ramp,
-   out of it to VSS where the node is high and into it from VDD where it is low; every run measures the charge
-   its source delivered, which must be the charge asked within 2%. held_inject_V: after QREF fC, the node and
-   the output are back within 10% of their rails at the end, in every target of V. qcrit_V_fC: the critical
-   charge, the largest charge of the search that leaves the output on its side of VDD/2 at the end (the next
-   point up flips it), the least over the targets of V; three rounds of 16 charges, each round within the
-   bracket the last found (0 to QMAX fC first), give a resolution of QMAX / 15^3.
-A failed run, a missing figure, a state node that does not settle at a rail before the last change or sits at
-one rail for both values, a charge not delivered, no flip at QMAX, or flips that do not rise with the charge
-fail the bench (exit 1); nothing is printed as a zero in their place. Figures are printed as "name = number";
-lines starting with # give each target's walk and last bracket.
-"""
+# ==================================================================================================
+#  hold.py
+#  Hold bench of state-holding cells on extracted netlists
+# ==================================================================================================
 import argparse
 import os
 import re
@@ -39,10 +12,16 @@ from ichor.spice import subckt_ports
 from ichor.model import Model, ModelError, walks
 from benches.stim import net, pwl
 
-ROOT = spice.ROOT
+ROOT        = spice.ROOT
 KIT_VERILOG = os.path.join("{pdk}", "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "verilog")
 
-# The cells the bench holds: state node (a net of the schematic, so of the extracted netlist) and Verilog model.
+
+# --------------------------------------------------------------------------------------------------
+#  Cells and limits
+# --------------------------------------------------------------------------------------------------
+
+# state node and Verilog model of each cell
+# The state node must be a net of the schematic, so that it keeps its name in the extracted netlist.
 CELLS = {
     "c2r_x1": {"state": "n", "verilog": ["cells/c2r_x1/c2r_x1.v", "cells/ichor7t_udp.v"]},
     "c2a_x1": {"state": "n", "verilog": ["cells/c2a_x1/c2a_x1.v", "cells/ichor7t_udp.v"]},
@@ -50,30 +29,35 @@ CELLS = {
                                                    os.path.join(KIT_VERILOG, "sg13g2_udp.v")]},
 }
 
-WALK = 3             # input changes in a surveyed walk
-STEP = 2e-9          # each input vector holds 2 ns
-EDGE = 100e-12       # input ramps
-LOAD = 5e-15         # on the output
-SETTLE = 0.1e-9      # the state node's settled level is read this long before the last change
-WINDOW = 10e-9       # from the last change to the end, where held and flipped are read
-SHARE = 0.10         # a rail's share within which a node counts as at that rail
-TAU_R = 5e-12        # injected current: rise and fall time constants
-TAU_F = 50e-12
-TSTEP = 20e-12       # the transient's print step (also its largest time step); the sources' breakpoints
-                     # and ngspice's truncation-error control set the steps at edges and at the injection
-QREF = 5.0           # fC injected for held_inject
-QMAX = 200.0         # fC, the top of the first round of the critical-charge search
-POINTS = 16          # charges a round
-ROUNDS = 3
-CHARGE_TOL = 0.02    # the charge a run delivers (the 0 V source's current, integrated) against the charge asked
+# TSTEP is only the largest time step. The sources' breakpoints and ngspice's truncation-error control
+# take finer steps at the input edges and at the injection.
+WALK       = 3          # input changes in a surveyed walk
+STEP       = 2e-9       # input vector hold time
+EDGE       = 100e-12    # input ramp
+LOAD       = 5e-15      # output load
+SETTLE     = 0.1e-9     # settled level read before the last change
+WINDOW     = 10e-9      # last change to the end, where held and flipped are read
+SHARE      = 0.10       # of the supply, counted as at a rail
+TAU_R      = 5e-12      # injected current rise
+TAU_F      = 50e-12     # injected current fall
+TSTEP      = 20e-12     # print step and largest time step
+QREF       = 5.0        # fC injected for held_inject
+QMAX       = 200.0      # fC, top of the first search round
+POINTS     = 16         # charges a round
+ROUNDS     = 3          # search rounds
+CHARGE_TOL = 0.02       # delivered against asked charge
 
 
 class BenchError(RuntimeError):
     pass
 
 
+# --------------------------------------------------------------------------------------------------
+#  Netlist and search steps
+# --------------------------------------------------------------------------------------------------
+
 def probe_netlist(text, cell, state):
-    """The netlist with the cell's subcircuit renamed CELL_probe and its state node added as a last port."""
+    """The netlist with the cell renamed CELL_probe and its state node added as a last port."""
     ports = subckt_ports(text, cell)
     lines = re.sub(r"\n\+", " ", text).splitlines()
     out, inside, found = [], False, False
@@ -89,7 +73,8 @@ def probe_netlist(text, cell, state):
             continue
         if inside and not line.strip().startswith("*") and state in line.split()[1:]:
             found = True
-        out.append(line)                   # the rest of the netlist (other subcircuits, parameters) stays
+        out.append(line)                   # other subcircuits and parameters stay
+
     if not found:
         raise BenchError(f"{cell}: state node {state} is on no device or capacitor of the netlist")
     if state in ports:
@@ -107,7 +92,7 @@ def rail(v, vdd):
 
 
 def worst(moves):
-    """The (move, walk) with the largest move; the first of equals. moves: [(volts, walk)]."""
+    """The (volts, walk) with the largest move, the first of equals."""
     if not moves:
         raise BenchError("no walk to choose from")
     best = moves[0]
@@ -118,9 +103,7 @@ def worst(moves):
 
 
 def bracket(points, flips):
-    """The next bracket (lo, hi) of the critical charge from one round: points in rising order, flips[i] whether
-    points[i] flipped the output. hi is the least point that flips, lo the one below it. None when no point
-    flips; BenchError when a flip is followed by a hold (flips that do not rise with the charge)."""
+    """Next (lo, hi) of the critical charge, hi being the least point that flips and lo the one below."""
     if len(points) != len(flips) or any(b <= a for a, b in zip(points, points[1:])):
         raise BenchError("charges of a round must rise")
     if True not in flips:
@@ -133,6 +116,10 @@ def bracket(points, flips):
     return (points[first - 1], points[first])
 
 
+# --------------------------------------------------------------------------------------------------
+#  Bench
+# --------------------------------------------------------------------------------------------------
+
 class Bench:
     def __init__(self, cell, netlist_text, header, vdd, workdir, verilog, state, workers=None):
         self.cell = cell
@@ -142,6 +129,8 @@ class Bench:
         self.dir = workdir
         self.workers = workers
         self.netlist, self.ports = probe_netlist(netlist_text, cell, state)
+
+        # model and its ports
         self.model = Model(cell, verilog, workdir=os.path.join(workdir, "model"))
         self.graph = self.model.graph()
         for p in self.model.inputs + [self.model.output]:
@@ -150,7 +139,8 @@ class Bench:
         holds = set(self.graph.holds())
         if not holds:
             raise BenchError(f"{cell}: the model has no hold state")
-        # candidates: every walk of WALK changes into a hold state, by (stored value, hold vector)
+
+        # walks into each hold state, by (stored value, hold vector)
         self.candidates = {}
         for w in walks(self.graph, WALK):
             if w[-1] in holds:
@@ -160,20 +150,21 @@ class Bench:
             if not any(k[0] == v for k in self.candidates):
                 raise BenchError(f"{cell}: no walk ends holding {v}")
         self.targets = sorted(self.candidates)
+
+        # timing of the padded walks
         self.length = max(len(s) for c in self.candidates.values() for s in c)
         self.t_last = (self.length - 1) * STEP
         self.t_inj = self.t_last + EDGE
         self.t_end = self.t_last + WINDOW
-        self.level = {}       # stored value -> the state node's rail, from the survey
-        self.walk = {}        # (stored value, hold vector) -> the walk into it with the most charge sharing
-        self.brackets = {}    # (stored value, hold vector) -> the critical charge's last bracket (fC)
 
-    # ---- decks --------------------------------------------------------------------------------------------
+        # results, by stored value or by (stored value, hold vector)
+        self.level    = {}    # state node's rail, from the survey
+        self.walk     = {}    # walk with the most charge sharing
+        self.brackets = {}    # last critical-charge bracket (fC)
+
+    # decks and readings
     def deck(self, title, seq, charge, level, measures):
-        """One copy of the cell on walk `seq` (padded at its start so that its last change falls at t_last),
-        its output loaded, with `charge` fC injected at the state node (towards the rail other than `level`)
-        from the end of the last input ramp, or none. Node names: the ports' p_<port> (stim.net), the state
-        node's h_state; measures are named m_..."""
+        """One cell copy on walk seq, padded at its start so that its last change falls at t_last."""
         seq = [seq[0]] * (self.length - len(seq)) + seq
         out = net(self.model.output)
         lines = [f"* hold bench: {self.cell}, {title} (written by benches/hold.py)", self.header, self.netlist,
@@ -181,10 +172,12 @@ class Bench:
                  f"cload {out} 0 {LOAD:g}"]
         for i, p in enumerate(self.model.inputs):
             lines.append(f"v_{net(p)} {net(p)} 0 " + pwl([int(v[i]) for v in seq], STEP, EDGE))
+
+        # injection towards the other rail
         if charge:
             amp = charge * 1e-15 / (TAU_F - TAU_R)
             a, b = ("h_state", "0") if level == "1" else ("vdd", "h_state")
-            # the current runs through a 0 V source so that the charge delivered can be measured
+            # Run the current through a 0 V source, so that the charge delivered can be measured.
             lines.append(f"iinj {a} h_inj exp(0 {amp:.6g} {self.t_inj:.6g} {TAU_R:g} {self.t_inj:.6g} {TAU_F:g})")
             lines.append(f"vinj h_inj {b} 0")
             measures = measures + [f"meas tran m_qinj integ i(vinj) from={self.t_inj:g} to={self.t_end:g}"]
@@ -194,19 +187,18 @@ class Bench:
         return "\n".join(lines)
 
     def held(self, r, stored):
-        """1 when the state node and the output end at their rails for `stored`."""
+        """1 when the state node and the output end at their rails for stored."""
         return 1 if rail(r["m_se"], self.vdd) == self.level[stored] and rail(r["m_qe"], self.vdd) == stored else 0
 
     def flipped(self, r, stored):
         return r["m_qe"] < self.vdd / 2 if stored == "1" else r["m_qe"] > self.vdd / 2
 
     def delivered(self, r, charge, where):
-        """The charge the run's source delivered must be the charge asked for, within CHARGE_TOL."""
         got = abs(r["m_qinj"]) * 1e15
         if abs(got - charge) > CHARGE_TOL * charge:
             raise BenchError(f"{self.cell}: {where}: {got:.4g} fC delivered for {charge:.4g} fC asked")
 
-    # ---- steps --------------------------------------------------------------------------------------------
+    # survey and charge search
     def survey(self):
         jobs, index = [], []
         for key in self.targets:
@@ -218,6 +210,8 @@ class Bench:
                              os.path.join(self.dir, "survey", str(len(index)))))
                 index.append((key, seq))
         runs = spice.run_many(jobs, self.workers)
+
+        # state node levels and moves
         moves = {k: [] for k in self.targets}
         held = {"0": 1, "1": 1}
         for (key, seq), r in zip(index, runs):
@@ -229,21 +223,23 @@ class Bench:
             if self.level.setdefault(stored, level) != level:
                 raise BenchError(f"{self.cell}: the state node holds {stored} at both rails")
             move = r["m_smax"] - r["m_s0"] if level == "0" else r["m_s0"] - r["m_smin"]
-            moves[key].append((round(move, 4), seq))       # to 0.1 mV, so that noise does not pick the walk
+            # Round the move to 0.1 mV, so that solver noise does not pick the walk.
+            moves[key].append((round(move, 4), seq))
             held[stored] = min(held[stored], self.held(r, stored))
         if self.level["0"] == self.level["1"]:
             raise BenchError(f"{self.cell}: the state node {self.state} sits at the same rail for 0 and 1")
+
         figures = {}
         for key in self.targets:
             self.walk[key] = worst(moves[key])[1]
         for v in "01":
             figures[f"held_share_{v}"] = held[v]
             move = max(m for k in self.targets if k[0] == v for m, _ in moves[k])
-            figures[f"share_mv_{v}"] = round(move * 1e3, 1) + 0.0          # + 0.0: no "-0"
+            figures[f"share_mv_{v}"] = round(move * 1e3, 1) + 0.0          # adding 0.0 turns -0.0 into 0
         return figures
 
     def inject(self, tag, charges):
-        """Runs on each target's worst walk, one a charge: {target: [run, ...]} in the charges' order."""
+        """Runs on each target's worst walk, one a charge, as {target: [run, ...]}."""
         jobs, index = [], []
         for key, qs in charges.items():
             for q in qs:
@@ -251,6 +247,7 @@ class Bench:
                                        self.level[key[0]], []), os.path.join(self.dir, tag, str(len(index)))))
                 index.append((key, q))
         runs = spice.run_many(jobs, self.workers)
+
         out = {k: [] for k in charges}
         for (key, q), r in zip(index, runs):
             if q:
@@ -262,6 +259,8 @@ class Bench:
         held = {"0": 1, "1": 1}
         lo = {k: 0.0 for k in self.targets}
         hi = {k: QMAX for k in self.targets}
+
+        # each round narrows every target's bracket
         for rnd in range(1, ROUNDS + 1):
             live = [k for k in self.targets if lo[k] != hi[k]]
             if not live:
@@ -286,11 +285,12 @@ class Bench:
                 if b[0] == b[1] and rnd > 1:
                     raise BenchError(f"{self.cell}: stored {v} at {k[1]}, round {rnd}: the bracket's low end flips")
                 lo[k], hi[k] = b
+
         self.brackets = {k: (lo[k], hi[k]) for k in self.targets}
         figures = {}
         for v in "01":
             figures[f"held_inject_{v}"] = held[v]
-            # the largest charge that still held: the critical charge to within the last bracket, from below
+            # critical charge from below, within the last bracket
             figures[f"qcrit_{v}_fC"] = round(min(lo[k] for k in self.targets if k[0] == v), 3)
         return figures
 
@@ -300,14 +300,20 @@ class Bench:
         return figures
 
 
+# --------------------------------------------------------------------------------------------------
+#  Command line
+# --------------------------------------------------------------------------------------------------
+
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap = argparse.ArgumentParser(description="Hold bench of state-holding cells on extracted netlists")
     ap.add_argument("cell")
     ap.add_argument("--netlist", help="extracted netlist (default: $SIGNOFF_NETLIST)")
     ap.add_argument("--corner", help="a corner of the specification (default: $SIGNOFF_HEADER and $SIGNOFF_VDD)")
     ap.add_argument("--out", help="run folder (default: $SIGNOFF_DIR, else build/bench/hold/CELL/CORNER)")
     a = ap.parse_args(argv)
+
     try:
+        # a corner of the specification, or signoff's variables
         if a.corner:
             header = spice.header(a.corner)
             vdd = spice.corners()[a.corner]["vdd"]
@@ -321,6 +327,7 @@ def main(argv=None):
             vdd = float(os.environ["SIGNOFF_VDD"])
             netlist = a.netlist or os.environ.get("SIGNOFF_NETLIST")
             out = a.out or os.environ["SIGNOFF_DIR"]
+
         if not netlist:
             raise BenchError("no netlist: give --netlist or set SIGNOFF_NETLIST")
         pdk = os.environ.get("PDK_ROOT", "")
@@ -328,12 +335,15 @@ def main(argv=None):
             raise BenchError("PDK_ROOT is not set")
         if a.cell not in CELLS:
             raise BenchError(f"{a.cell}: not a cell the hold bench knows ({', '.join(CELLS)})")
+
         verilog = [os.path.join(ROOT, f.format(pdk=pdk)) for f in CELLS[a.cell]["verilog"]]
         bench = Bench(a.cell, open(netlist).read(), header, vdd, out, verilog, CELLS[a.cell]["state"])
         figures = bench.run()
     except (OSError, ValueError, ModelError, spice.SpiceError, BenchError) as e:
         print(f"hold bench: FAIL: {e}", file=sys.stderr)
         return 1
+
+    # walk lines, then figures
     names = " ".join(bench.model.inputs)
     for key in bench.targets:
         lo, hi = bench.brackets[key]

@@ -1,9 +1,11 @@
-"""Stimulus and deck pieces shared by the cell benches."""
+# ==================================================================================================
+#  stim.py
+#  Stimulus pieces shared by the cell benches
+# ==================================================================================================
 
 
 def pwl(values, step, edge, vdd_name="vdd", t0=0.0):
-    """A PWL source's values for a level sequence: values[k] (0 or 1) holds from t0 + k*step, each change a
-    straight ramp of `edge` seconds that starts at the step's start. Levels are {vdd} or 0."""
+    """PWL source of a 0/1 level sequence, one level a step from t0, each change a ramp of edge seconds."""
     pts = [(0.0, values[0])]
     for k in range(1, len(values)):
         if values[k] != values[k - 1]:
@@ -15,8 +17,7 @@ def pwl(values, step, edge, vdd_name="vdd", t0=0.0):
 
 
 def net(port):
-    """The bench's node for a cell port: the supplies by name in any case (VDD to the supply source, VSS to
-    ground), every other port as p_<port>, a name space of its own apart from the bench's other nodes."""
+    """Bench node of a cell port, p_<port> apart from the supplies (vdd and 0, in any case)."""
     if port.upper() == "VDD":
         return "vdd"
     if port.upper() == "VSS":

@@ -1,21 +1,7 @@
-"""Search aid for a cell source: gate orders and Metal1 rows on the cell-source grid.
-
-Used to find the column order and Metal1 rows of c2r_x1, c2a_x1, xnr2_x1 and clken_x1 (cells/CELL/CELL.py was
-then written out from a printed plan, with pins widened in the source where the builder asked for it). For the
-cell named, it enumerates the gate orders whose NMOS and PMOS diffusion paths need at most one break each (a break
-cuts both Activ rows; a net that runs on across it is split and joined in Metal1), over the series orders of the
-cell's stacks given in CELLS below. It routes each net on the rows N1 N2 L H P1 P2, one net at a time with a
-shortest-path router in a few net orders, or, for the cells marked "negotiated", all nets at once by negotiated
-congestion; it keeps the plans whose pins have room for an access via and prints how many it kept and the
-narrowest. A "wide" cell contacts every gate on row L, so that its PMOS may be 1.01 um wide. It is an exploration
-aid, not part of the build: the builder checks whatever source it is given, and a printed plan may still need a
-pin widened (M1.d) or space added for an access via.
-
-    python3 tools/plan_cell.py c2r_x1
-    python3 tools/plan_cell.py c2a_x1
-    python3 tools/plan_cell.py xnr2_x1
-    python3 tools/plan_cell.py clken_x1      (some minutes)
-"""
+# ==================================================================================================
+#  plan_cell.py
+#  Gate order and Metal1 row search for a cell
+# ==================================================================================================
 import collections
 import heapq
 import itertools
@@ -23,11 +9,15 @@ import random
 import sys
 
 LEVELS = ["N1", "N2", "L", "H", "P1", "P2"]
-NL = len(LEVELS)
+NL     = len(LEVELS)
+
+
+# --------------------------------------------------------------------------------------------------
+#  Diffusion rows
+# --------------------------------------------------------------------------------------------------
 
 def euler_rows(order, devs, side):
-    """devs: gate -> (netA, netB) for this side. Return list of possible diffusion sequences:
-    list of (left,right) per gate oriented, and break positions, minimal breaks."""
+    """Least break count of one side and every (left, right, break) sequence of gates with it."""
     best = None
     results = []
     n = len(order)
@@ -50,15 +40,17 @@ def euler_rows(order, devs, side):
     rec(0, None, [], 0)
     return best, results
 
+
 def columns(order, nseq, pseq):
-    """Build slot list: ('D', nnet, pnet) and ('G', gate). Breaks need both sides to break."""
+    """Slots ('D', nnet, pnet), ('G', gate) and ('B',) of one gate order."""
     slots = []
     for i, g in enumerate(order):
         nl, nr, nb = nseq[i]; pl, pr, pb = pseq[i]
         if i == 0:
             slots.append(('D', nl, pl))
         else:
-            if nb or pb:    # a break cuts both Activ rows; the side that runs on is split (its net joined in Metal1)
+            # A break cuts both Activ rows. The side that runs on is split there and its net joined in Metal1.
+            if nb or pb:
                 slots.append(('D', nseq[i-1][1], pseq[i-1][1]))
                 slots.append(('B',))
                 slots.append(('D', nl, pl))
@@ -66,12 +58,15 @@ def columns(order, nseq, pseq):
                 slots.append(('D', nl, pl))
         slots.append(('G', g))
     slots.append(('D', nseq[-1][1], pseq[-1][1]))
-    # merge: when not break, previous right == current left already ensured
     out = []
     for s in slots:
         out.append(s)
-    # remove duplicate D created when no break: we appended D for left of gate i which equals right of gate i-1
     return out
+
+
+# --------------------------------------------------------------------------------------------------
+#  Metal1 routers
+# --------------------------------------------------------------------------------------------------
 
 def route(slots, gatenet, rails=("VSS", "VDD"), internal=(), order_nets=None, gate_rows=(2, 3)):
     cols = [s for s in slots if s[0] != 'B']
@@ -82,7 +77,9 @@ def route(slots, gatenet, rails=("VSS", "VDD"), internal=(), order_nets=None, ga
             return False
         occ[(c, l)] = net
         return True
-    terms = collections.defaultdict(list)   # net -> list of terminal option sets
+
+    # terminal options of each net, rails fixed
+    terms = collections.defaultdict(list)
     for c, s in enumerate(cols):
         if s[0] == 'D':
             _, nn, pn = s
@@ -97,25 +94,25 @@ def route(slots, gatenet, rails=("VSS", "VDD"), internal=(), order_nets=None, ga
         else:
             terms[gatenet[s[1]]].append({(c, l) for l in gate_rows})
     nets = [n for n in terms if len(terms[n]) >= 1 and n not in rails]
-    # single-terminal nets (pins) still need a pad/contact: reserve later
+
     def span(n):
         cs = [c for t in terms[n] for (c, l) in t]
         return max(cs) - min(cs)
     if order_nets is None:
         order_nets = sorted(nets, key=span)
+
+    # one net at a time, shortest span first
     paths = {}
     for net in order_nets:
         if net not in terms or net in rails: continue
         ts = terms[net]
-        # connect terminals one at a time (Steiner by BFS from the tree)
         tree = set()
-        # first terminal: pick option later: start with multi-source BFS from all options of t0
         first = ts[0]
         done_terms = [0]
         tree_nodes = None
         remaining = list(range(1, len(ts)))
         if not remaining:
-            # single terminal: pick any free option
+            # a lone terminal takes any free option
             opt = [n for n in first if occ.get(n, net) == net]
             if not opt: return None
             occ[opt[0]] = net; paths[net] = {opt[0]}; continue
@@ -123,7 +120,7 @@ def route(slots, gatenet, rails=("VSS", "VDD"), internal=(), order_nets=None, ga
         tree_nodes = None
         cur = set()
         while remaining:
-            # BFS from cur (or sources) to any option of any remaining terminal
+            # shortest path from the tree to the nearest remaining terminal
             starts = cur if cur else set(sources)
             targets = {}
             for ti in remaining:
@@ -143,7 +140,6 @@ def route(slots, gatenet, rails=("VSS", "VDD"), internal=(), order_nets=None, ga
                     vc, vl = v
                     if not (0 <= vc < K and 0 <= vl < NL): continue
                     if occ.get(v, net) != net: continue
-                    # a diff column's contact node of another net is occupied; pads too
                     nd = d + w
                     if nd < dist.get(v, 1e9):
                         dist[v] = nd; prev[v] = u; heapq.heappush(pq, (nd, v))
@@ -159,12 +155,9 @@ def route(slots, gatenet, rails=("VSS", "VDD"), internal=(), order_nets=None, ga
         paths[net] = cur
     return occ, paths
 
+
 def route_negotiated(slots, gatenet, internal=(), gate_rows=(2, 3), rounds=40, poly=False, seed=None, growth=1.6):
-    """Routes every net at once by negotiated congestion (rip up and reroute each net each round, with a node's
-    cost growing with its present and past sharing), for cells where the one-net-at-a-time route() finds no
-    order. Returns (occ, paths) as route() does, or None when nodes are still shared after `rounds` rounds.
-    poly: treat gates of one net with no other gate between them as joined in GatPoly, so that one of them needs a
-    pad; the builder draws no such join, so this only asks whether one would help (clken_c3)."""
+    """Every net at once by negotiated congestion, or None when nodes are still shared after all rounds."""
     cols = [s for s in slots if s[0] != 'B']
     K = len(cols)
     fixed = {}
@@ -182,16 +175,21 @@ def route_negotiated(slots, gatenet, internal=(), gate_rows=(2, 3), rounds=40, p
                 terms[pn].append({(c, 4), (c, 5)})
         else:
             net = gatenet[s[1]]
+            # With poly, a gate joins the gate before it when they share a net, so the pair needs one pad. The
+            # builder draws no such join, so this only asks whether one would help (clken_c3).
             prev = [k for k in range(c - 1, -1, -1) if cols[k][0] == 'G']
             if poly and prev and gatenet[cols[prev[0]][1]] == net:
-                terms[net][-1] |= {(c, l) for l in gate_rows}    # joined to the gate before it in poly
+                terms[net][-1] |= {(c, l) for l in gate_rows}
             else:
                 terms[net].append({(c, l) for l in gate_rows})
+
     nets = sorted(n for n in terms if n not in ("VSS", "VDD"))
     if seed is not None:
         random.Random(seed).shuffle(nets)
     history = collections.Counter()
     paths = {n: set() for n in nets}
+
+    # rip up and reroute every net each round, node cost rising with present and past sharing
     for rnd in range(rounds):
         pres = 0.5 * (growth ** rnd)
         for net in nets:
@@ -248,6 +246,8 @@ def route_negotiated(slots, gatenet, internal=(), gate_rows=(2, 3), rounds=40, p
                     node = prev[node]
                 todo = [ti for ti in todo if not (ts[ti] & tree)]
             paths[net] = tree
+
+        # done when no node is shared
         use = collections.Counter()
         for p2 in paths.values():
             for node in p2:
@@ -263,6 +263,11 @@ def route_negotiated(slots, gatenet, internal=(), gate_rows=(2, 3), rounds=40, p
             history[n] += 1
     return None
 
+
+# --------------------------------------------------------------------------------------------------
+#  Plan checks and display
+# --------------------------------------------------------------------------------------------------
+
 def show(slots, occ, levels=LEVELS):
     cols = [s for s in slots if s[0] != 'B']
     lines = []
@@ -274,9 +279,10 @@ def show(slots, occ, levels=LEVELS):
     hdr = '    ' + ''.join(((s[1] if s[0]=='G' else (str(s[1])[:2]+'/'+str(s[2])[:2]))[:4]).ljust(5) for s in cols)
     return hdr + '\n' + '\n'.join(lines)
 
+
 def compact_width(slots, occ, side_margin=0.33, gg=0.48):
     cols = [s for s in slots if s[0] != 'B']
-    # positions of breaks between col indices
+    # breaks by column index
     brk = set(); k = 0
     for s in slots:
         if s[0] == 'B': brk.add(k - 1)
@@ -294,9 +300,9 @@ def compact_width(slots, occ, side_margin=0.33, gg=0.48):
         xs.append(round(xs[-1] + d, 3))
     return xs, xs[-1] + side_margin
 
+
 def pads_ok(slots, occ, gatenet, gate_rows, poly=False):
-    """Each gate column has its own net on one of its pad rows at least (the builder contacts it on L where it is
-    on both); with poly joins, a run of gates of one net with no other gate between needs it on one of them only."""
+    """Every gate column, or run of poly-joined gates, has its own net on a pad row."""
     cols = [s for s in slots if s[0] != 'B']
     gates = [(c, gatenet[s[1]]) for c, s in enumerate(cols) if s[0] == 'G']
     groups = []
@@ -311,6 +317,7 @@ def pads_ok(slots, occ, gatenet, gate_rows, poly=False):
             return False
     return True
 
+
 def pin_access_ok(slots, occ, pins):
     cols = [s for s in slots if s[0] != 'B']
     ok = {}
@@ -323,21 +330,29 @@ def pin_access_ok(slots, occ, pins):
             while occ.get((left-1, l)) == p: left -= 1
             while occ.get((right+1, l)) == p: right += 1
             if right > left: good = True; break
-            # single node: neighbours at same level must be free
+            # a lone node needs free neighbours on its row
             if not occ.get((c-1, l)) and not occ.get((c+1, l)): good = True; break
         ok[p] = good
     return ok
 
 
-# ---- the cells: gate columns, their gate nets, and the series orders of each stack ----------------------------
-#
-# A cell is described by its gate columns (one NMOS and one PMOS on one poly line, named as in the cell source's
-# COLUMNS), each column's gate net, and the diffusion nets of each column's NMOS and PMOS in every series order
-# of the cell's stacks that the search may take (nvariants, pvariants). nets: the nets routed, in the order that
-# the random net orders shuffle; internal: the nets that need no Metal1 where they sit in one diffusion column
-# only; pins: the signal ports that need room for an access via; twins: pairs of interchangeable gate columns,
-# searched in one order only.
+# --------------------------------------------------------------------------------------------------
+#  Cells
+# --------------------------------------------------------------------------------------------------
 
+# A gate column is one NMOS and one PMOS on one poly line, named as in the cell source's COLUMNS.
+#   gates                 gate columns
+#   gn                    gate net of each column
+#   nvariants, pvariants  diffusion nets of each column in every series order of the stacks
+#   nets                  nets routed, in the order that the random net orders shuffle
+#   internal              nets that need no Metal1 where they sit in one diffusion column only
+#   pins                  signal ports that need room for an access via
+#   twins                 interchangeable gate columns, searched in one order only
+#   wide                  gates contacted on row L only, so the PMOS may be 1.01 um wide
+#   negotiated            routed by route_negotiated
+#   poly                  gates of one net may join in poly (a question only, never drawn)
+
+# c2r_x1 stacks
 def c2r_nvariants():
     for s1 in (0, 1):
         for s2 in (0, 1):
@@ -347,6 +362,8 @@ def c2r_nvariants():
             if s2 == 0: d["Q1"] = ("n", "y"); d["A2"] = ("y", "F"); d["B2"] = ("y", "F")
             else:       d["Q1"] = ("y", "F"); d["A2"] = ("n", "y"); d["B2"] = ("n", "y")
             yield d
+
+
 def c2r_pvariants():
     for s1 in (0, 1):
         for s2 in (0, 1):
@@ -357,15 +374,17 @@ def c2r_pvariants():
             else:       d["Q1"] = ("yp", "VDD"); d["A2"] = ("n", "yp"); d["B2"] = ("n", "yp")
             yield d
 
-# c2a_x1: n = NOT(A.(B + Q)), Q = NOT n with two output fingers N1, N2.
-# NMOS: A in series with the pair B || Q, either at the foot (s = 0) or next to n (s = 1).
-# PMOS: A alone from VDD to n, beside the series B, Q, either B next to VDD (s = 0) or Q next to VDD (s = 1).
+
+# c2a_x1, n = NOT(A.(B + Q)) and Q = NOT n on fingers N1, N2
+# In the NMOS, s = 0 puts A at the foot and s = 1 next to n. In the PMOS, s = 0 puts B next to VDD and s = 1 Q.
 def c2a_nvariants():
     for s in (0, 1):
         d = {"N1": ("VSS", "Q"), "N2": ("VSS", "Q")}
         if s == 0: d["A"] = ("VSS", "x"); d["B"] = ("x", "n"); d["Q"] = ("x", "n")
         else:      d["B"] = ("VSS", "x"); d["Q"] = ("VSS", "x"); d["A"] = ("x", "n")
         yield d
+
+
 def c2a_pvariants():
     for s in (0, 1):
         d = {"N1": ("VDD", "Q"), "N2": ("VDD", "Q"), "A": ("VDD", "n")}
@@ -373,7 +392,8 @@ def c2a_pvariants():
         else:      d["Q"] = ("VDD", "xp"); d["B"] = ("xp", "n")
         yield d
 
-# xnr2_x1 (wide cell): nd = NAND(A, B) by NA, NB; Y = NOT(nd.(A + B)) by OA, OB, N (the kit's xnor2 topology).
+
+# xnr2_x1, nd = NAND(A, B) and Y = NOT(nd.(A + B)), the kit's xnor2 topology
 def xnr2_nvariants():
     for s in (0, 1):
         for t in (0, 1):
@@ -383,6 +403,8 @@ def xnr2_nvariants():
             if t == 0: d["OA"] = ("VSS", "m"); d["OB"] = ("VSS", "m"); d["N"] = ("m", "Y")
             else:      d["N"] = ("VSS", "m"); d["OA"] = ("m", "Y"); d["OB"] = ("m", "Y")
             yield d
+
+
 def xnr2_pvariants():
     for u in (0, 1):
         d = {"NA": ("VDD", "nd"), "NB": ("VDD", "nd"), "N": ("VDD", "Y")}
@@ -390,12 +412,11 @@ def xnr2_pvariants():
         else:      d["OB"] = ("VDD", "p"); d["OA"] = ("p", "Y")
         yield d
 
-# clken_c3, the 14-device two-stage form of clken_x1: s = NOT(A + B.C) (devices SA, SB, SC); Y = NOT(A.(B + C) + s)
-# (YA, YB, YC, YS). No plan routes in six Metal1 rows, with gates on rows L and H or on L alone (the negotiated
-# router, with or without gates of one net joined in poly; `python3 tools/plan_cell.py clken_c3` prints 0 after
-# some minutes); clken_x1 takes two devices more.
-# A gate column pairs any NMOS with any PMOS of its gate net: columns A1, A2, B1, B2, C1, C2 each take one stage's
-# device of that net on each side, in either assignment (the twins A1/A2, B1/B2, C1/C2 fix the order).
+
+# clken_c3, the 14-device two-stage form of clken_x1, s = NOT(A + B.C) and Y = NOT(A.(B + C) + s)
+# No plan of it routes in six Metal1 rows, so clken_x1 takes two devices more.
+
+# Columns A1 to C2 each take one stage's device of their net on each side, in either assignment.
 def _clken_assign(devs):
     for a, b, c in itertools.product((0, 1), repeat=3):
         d = {"S": devs["YS"]}
@@ -403,6 +424,8 @@ def _clken_assign(devs):
             first, second = ("S" + net, "Y" + net) if not flip else ("Y" + net, "S" + net)
             d[net + "1"] = devs[first]; d[net + "2"] = devs[second]
         yield d
+
+
 def clken_c3_nvariants():
     for v in (0, 1):
         for w in (0, 1):
@@ -412,6 +435,8 @@ def clken_c3_nvariants():
             if w == 0: d["YA"] = ("Y", "k"); d["YB"] = ("k", "VSS"); d["YC"] = ("k", "VSS")
             else:      d["YB"] = ("Y", "k"); d["YC"] = ("Y", "k"); d["YA"] = ("k", "VSS")
             yield from _clken_assign(d)
+
+
 def clken_c3_pvariants():
     for v in (0, 1):
         for x in (0, 1):
@@ -426,6 +451,7 @@ def clken_c3_pvariants():
                 f, g = ("YB", "YC") if bc == 0 else ("YC", "YB")
                 d[f] = (top, "h"); d[g] = ("h", bot)
                 yield from _clken_assign(d)
+
 
 CELLS = {
     "c2r_x1": {
@@ -469,8 +495,9 @@ CELLS = {
         "poly": True,
     },
 }
-# clken_x1: Y = NOT(A.(B + C) + Ab.nd), Ab = NOT A (inverter IA), nd = NOT(B.C) (NAND2 of NB, NC): 16 devices,
-# gates on rows L and H, routed by the negotiated router.
+
+
+# clken_x1, Y = NOT(A.(B + C) + Ab.nd) with Ab = NOT A and nd = NOT(B.C), 16 devices
 def clken_nvariants():
     for w in (0, 1):
         for z in (0, 1):
@@ -483,11 +510,13 @@ def clken_nvariants():
                 if bc == 0: d["NB"] = ("nd", "g"); d["NC"] = ("g", "VSS")
                 else:       d["NC"] = ("nd", "g"); d["NB"] = ("g", "VSS")
                 yield d
+
+
 def clken_pvariants():
     for x in (0, 1):
         for bc in (0, 1):
             d = {"IA": ("VDD", "Ab"), "NB": ("VDD", "nd"), "NC": ("VDD", "nd")}
-            # (A || B-C) and (Ab || N) in series between VDD and Y, either at VDD
+            # groups A || B-C and Ab || N in series, either one at VDD
             g1 = ("VDD", "u") if x == 0 else ("u", "Y")
             g2 = ("u", "Y") if x == 0 else ("VDD", "u")
             d["A"] = g1
@@ -495,6 +524,8 @@ def clken_pvariants():
             d[f] = (g1[0], "h"); d[g] = ("h", g1[1])
             d["Ab"] = g2; d["N"] = g2
             yield d
+
+
 CELLS["clken_x1"] = {
     "gates": ["IA", "A", "B", "C", "Ab", "N", "NB", "NC"],
     "gn": {"IA": "A", "A": "A", "B": "B", "C": "C", "Ab": "Ab", "N": "nd", "NB": "B", "NC": "C"},
@@ -506,8 +537,11 @@ CELLS["clken_x1"] = {
     "wide": False,
     "negotiated": True,
 }
-# a "wide" cell contacts every gate on row L (index 2), which leaves its PMOS room to be 1.01 um wide; row H
-# (index 3) then lies over the PMOS Activ and is wiring only
+
+
+# --------------------------------------------------------------------------------------------------
+#  Search
+# --------------------------------------------------------------------------------------------------
 
 def width(slots):
     w = 0.0; prev = None
@@ -519,8 +553,9 @@ def width(slots):
         prev = s
     return w
 
+
 def plan(cell):
-    """The plans of one cell, narrowest first: (width um, gate order, slots, Metal1 by (column, row))."""
+    """Plans of one cell, narrowest first, as (width um, gate order, slots, Metal1 by (column, row))."""
     spec = CELLS[cell]
     GN = spec["gn"]
     wide = spec.get("wide", False)
@@ -539,11 +574,13 @@ def plan(cell):
                     for ps in pres:
                         slots = columns(order, ns, ps)
                         if slots is None: continue
-                        # internal nets: appear once, no other terminal
+                        # internal nets in one diffusion column only
                         cnt = collections.Counter()
                         for s in slots:
                             if s[0] == 'D': cnt[s[1]] += 1; cnt[s[2]] += 1
                         internal = tuple(k for k, v in cnt.items() if v == 1 and k in spec["internal"])
+                        # A wide cell contacts its gates on row L (index 2) only. Row H then lies over the
+                        # PMOS Activ and carries wiring only.
                         if spec.get("negotiated"):
                             poly = spec.get("poly", False)
                             r = route_negotiated(slots, GN, internal=internal, gate_rows=(2,) if wide else (2, 3), poly=poly)
@@ -557,7 +594,7 @@ def plan(cell):
                             onets = None
                             if trial:
                                 onets = nets[:]; rnd.shuffle(onets)
-                            # filter nets present
+                            # nets present in these slots
                             r = route(slots, GN, internal=internal, order_nets=None if onets is None else [n for n in onets if any((s[0]=='D' and n in s[1:]) or (s[0]=='G' and GN[s[1]]==n) for s in slots)],
                                       gate_rows=(2,) if wide else (2, 3))
                             if r:
@@ -568,6 +605,11 @@ def plan(cell):
                                 break
     sols.sort(key=lambda t: t[0])
     return sols
+
+
+# --------------------------------------------------------------------------------------------------
+#  Command line
+# --------------------------------------------------------------------------------------------------
 
 if __name__ == "__main__":
     if len(sys.argv) != 2 or sys.argv[1] not in CELLS:
