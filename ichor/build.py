@@ -2,7 +2,6 @@
 #  build.py
 #  Cell source to GDS and access-point JSON
 # ==================================================================================================
-"""Cell source -> build/gds/CELL.gds (and build/gds/CELL.json: width, pins, access points)."""
 import argparse
 import json
 import math
@@ -479,7 +478,7 @@ def _job(name):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap = argparse.ArgumentParser(description="Cell source to GDS and access-point JSON")
     ap.add_argument("cells", nargs="*")
     ap.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     a = ap.parse_args(argv)

@@ -2,7 +2,6 @@
 #  lef.py
 #  LEF abstract of a built cell
 # ==================================================================================================
-"""GDS -> LEF abstract: build/gds/CELL.gds -> build/lef/CELL.lef."""
 import argparse
 import os
 import re
@@ -168,7 +167,7 @@ def write_lef(name, gds_dir=None, out_dir=None):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap = argparse.ArgumentParser(description="LEF abstract of a built cell")
     ap.add_argument("cells", nargs="*")
     ap.add_argument("--site", action="store_true", help="write tech/ichor7t.lef")
     a = ap.parse_args(argv)
