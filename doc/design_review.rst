@@ -6,11 +6,12 @@
 ICHOR design review
 ===================
 
-The plan of the ichor7t library was reviewed before design work started, and again whenever later work changed
-the architecture. Each finding below keeps its failing case, its severity, the fix taken or the reason for none,
-and the test or run that covers it. A finding is shown when that test or run passes on the current main, and open
-while the part it needs is not built; an open finding names its row of the pending list (signoff/pending).
-Findings that the project's own runs added while the template and the cells were drawn are kept in the same form.
+The plan of the ichor7t library was reviewed in four rounds, the first before any design work and the others as
+the template and the cells were built, and the first project review measured the landed template. Each finding
+below keeps its failing case, its severity, the fix taken or the reason for none, and the test or run that covers
+it. A finding is shown when that test or run passes on the current main, and open while the part it needs is not
+built; an open finding names its row of the pending list (signoff/pending). Findings that the project's own runs
+added while the template and the cells were drawn are kept in the same form.
 
 Severity is high for a wrong chip or a false pass, medium for a check that cannot run or a lost margin, and low
 otherwise.

@@ -87,7 +87,7 @@ def write_db(folder, src, what):
         f.write(ET.tostring(root, encoding="unicode"))
 
 
-# The cases are written by hand (build/venv/bin/python tests/cases/kit_drc/make_cases.py), not by CI or pytest.
+# The script runs on demand (build/venv/bin/python tests/cases/kit_drc/make_cases.py), never in CI or pytest.
 # The run needs the kit under $PDK_ROOT and KLayout, and takes about two minutes.
 def main():
     with tempfile.TemporaryDirectory() as tmp:
