@@ -38,7 +38,7 @@ survey and the kit. Its findings and their state are listed in the following tab
      - shown for the cells; routed DRC open (ichor:routed)
    * - D2. No tap in a row shorter than the tapcell distance, LU.a and LU.b fail
      - high
-     - template.tapcell_distance 19.68 um, half the in-row spacing; tap drawn, also the end cap
+     - template.tapcell_distance 19.68 um, LU.a and LU.b less the tie's offset with one site spare; tap is also the end cap
      - tests/test_template.py; signoff drc with each cell between taps
      - routed block open (ichor:routed, part:flow:platform, part:demo:cells)
    * - D3. A deadlocked FIFO ends Icarus with exit status 0

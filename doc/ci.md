@@ -1,30 +1,55 @@
 # CI times
 
-`.ci/run` on a clean clone (`git clone` of the project beside it, `HOME` an empty folder), on this project's
-8-core machine, for commit 8772bd8 ("xnr2_x1 and clken_x1 drawn; ..."), 2026-12-20. The times are the "ci wall
-time" line that .ci/run prints and the seconds signoff gives each check.
+## 1. Bound
 
-| run | wall time | pytest | signoff run signoff/ichor.toml |
-|---|---|---|---|
-| 8 cores | 183 s | 507 passed in 81 s | SIGNOFF OPEN; drc 43 s, abutment 50 s, logic 56 s, spec 65 s, faults 33 s |
-| `taskset -c 0,1` (2 cores) | 391 s | 507 passed in 98 s | SIGNOFF OPEN; drc 134 s, abutment 170 s, logic 173 s, spec 166 s, faults 117 s |
+`.ci/run` installs the Debian packages and the Python venv, builds every cell's GDS and LEF, runs pytest and
+then `signoff run signoff/ichor.toml`. The specification ends CI within 60 minutes, and on a 2-core machine its
+work is held to 100 core-minutes in all (ICHOR architecture, section 13). Each issue records the time of
+`.ci/run` on a clean clone (`git clone` of the project beside it, `HOME` an empty folder) on this project's
+8-core machine, and once under `taskset -c 0,1`. The times are the "ci wall time" line that .ci/run prints and
+the seconds that signoff gives each check.
 
-The specification's bound for .ci/run is 45 minutes on 8 cores and 110 on 2 (ICHOR architecture, section 13).
-The hold bench (signoff's spec check, and the keeper-cut fault, which runs it again on the planted copy) starts
-one ngspice run a core; on 2 cores its time grows most. In pytest, the two runs of the kit's DRC deck in
-tests/test_access_vias.py (about 20 s each on the access-via block of every cell, now six), the hold bench on the
-planted dynamic latch (10 s) and the function bench (5 s) take the most (`pytest --durations`, same clone). A
+## 2. Current landing
+
+The house-style repair changes no build step and no check, and adds one pytest case (the template datasheet's
+sections). Its runs, on 2026-12-20, are given in the following table.
+
+| run | commit | wall time | pytest | signoff run signoff/ichor.toml |
+|---|---|---|---|---|
+| 8 cores | 9d52973 | 268 s | 508 passed in 111 s | SIGNOFF OPEN; drc 59 s, abutment 70 s, logic 81 s, spec 89 s, faults 54 s |
+| `taskset -c 0,1` (2 cores) | b7afdbd | 649 s | 508 passed in 165 s | SIGNOFF OPEN; drc 186 s, abutment 276 s, logic 282 s, spec 264 s, faults 182 s |
+
+b7afdbd differs from 9d52973 in documents, comments and signoff/pending only. The sign-off figures of both runs
+(every area, wiring capacitance and hold-bench figure) equal those of the commit before the repair, and the
+rebuilt LEF equals the committed LEF, as signoff's rebuilt check requires.
+
+The machine ran slower on this day than on the day of 8772bd8. The commit before the repair, 7525a80, took 258 s
+on 8 cores (507 passed in 101 s) and 606 s under `taskset -c 0,1` (507 passed in 151 s; drc 208 s, abutment
+264 s, logic 280 s, spec 275 s, faults 158 s) on the same day and clone set-up. The 2-core runs differ by 7%, with
+no step of the repair's own in either.
+
+## 3. Earlier landings
+
+The earlier records are listed in the following table.
+
+| commit | date | 8 cores | `taskset -c 0,1` | pytest |
+|---|---|---|---|---|
+| 8772bd8 | 2026-12-20 | 183 s (drc 43 s, abutment 50 s, logic 56 s, spec 65 s, faults 33 s) | 391 s (drc 134 s, abutment 170 s, logic 173 s, spec 166 s, faults 117 s) | 507 passed, 81 s and 98 s |
+| 657cab3 | 2026-12-19 | 102 s (drc 18 s, abutment 20 s, logic 21 s, spec 35 s, faults 22 s) | 266 s | 463 passed, 38 s and 55 s |
+| a3a3da7 | 2026-12-19 | 51 s | 63 s | 388 tests |
+
+At 8772bd8 the hold bench (signoff's spec check, and the keeper-cut fault, which runs it again on the planted
+copy) started one ngspice run a core, so its time grew most on 2 cores. In pytest, the two runs of the kit's DRC
+deck in tests/test_access_vias.py (about 20 s each on the access-via block of every cell), the hold bench on the
+planted dynamic latch (10 s) and the function bench (5 s) took the most (`pytest --durations`, same clone). A
 first run of the 8-core case, while a 12-minute planner search held one core, took 187 s.
 
-Before this part: commit 657cab3, 2026-12-19, 102 s on 8 cores (463 passed in 38 s; drc 18 s, abutment 20 s,
-logic 21 s, spec 35 s, faults 22 s) and 266 s under `taskset -c 0,1` (463 passed in 55 s); commit a3a3da7,
-51 s and 63 s, 388 tests.
+## 4. Access-via test and the serial DRC deck
 
-## The access-via test before and after the repair of design review R3-2
-
-`pytest -q tests/test_access_vias.py` (two runs of the kit's DRC deck on the access-via block), 2026-12-19, on
-the 8-core machine, before (commit 012c055) and after (the deck run with --mp=1 and read by ichor/kit_drc.py),
-two runs each, taken in turn; and once each under `taskset -c 0,1`.
+`pytest -q tests/test_access_vias.py` (two runs of the kit's DRC deck on the access-via block) was timed on
+2026-12-19 on the 8-core machine before (commit 012c055) and after the repair of design review R3-2, which runs
+the deck with --mp=1 and reads it with ichor/kit_drc.py. Each was run twice, taken in turn, and once under
+`taskset -c 0,1`, as the following table gives.
 
 | run | before (012c055) | after |
 |---|---|---|
@@ -32,7 +57,7 @@ two runs each, taken in turn; and once each under `taskset -c 0,1`.
 | 8 cores, second | 33.69 s | 33.65 s |
 | `taskset -c 0,1` | 35.53 s | 36.17 s |
 
-The time does not move because the deck already ran serially: the kit's run_drc.py (IHP SG13G2 0.3.0 as
-installed) defaults --mp to 1, and takes the machine's core count only for --mp=0. The repair passes --mp=1
-itself, so a change of that default cannot make the test parallel, and reads the table list and the log. The
-reader's own tests (tests/test_kit_drc.py, on made-up reports and the planted cases) take under 1 s.
+The time does not move because the deck already ran serially. The kit's run_drc.py (IHP SG13G2 0.3.0 as
+installed) defaults --mp to 1 and takes the machine's core count only for --mp=0. The repair passes --mp=1
+itself, so a change of that default cannot make the test parallel. The reader's own tests (tests/test_kit_drc.py,
+on made-up reports and the planted cases) take under 1 s.
