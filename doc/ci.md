@@ -14,19 +14,20 @@ the seconds that signoff gives each check.
 The house-style repair changes no build step and no check, and adds one pytest case (the template datasheet's
 sections). Its runs, on 2026-12-20, are given in the following table.
 
-| run | commit | wall time | pytest | signoff run signoff/ichor.toml |
+| run | commit | time | pytest | signoff run signoff/ichor.toml |
 |---|---|---|---|---|
-| 8 cores | 9d52973 | 268 s | 508 passed in 111 s | SIGNOFF OPEN; drc 59 s, abutment 70 s, logic 81 s, spec 89 s, faults 54 s |
+| 8 cores | 2095593 | 251 s, 21.9 core-minutes | 508 passed in 95 s | SIGNOFF OPEN; drc 54 s, abutment 52 s, logic 62 s, spec 86 s, faults 52 s |
 | `taskset -c 0,1` (2 cores) | b7afdbd | 649 s | 508 passed in 165 s | SIGNOFF OPEN; drc 186 s, abutment 276 s, logic 282 s, spec 264 s, faults 182 s |
 
-b7afdbd differs from 9d52973 in documents, comments and signoff/pending only. The sign-off figures of both runs
+b7afdbd differs from 2095593 in documents only. The core-minutes are the user and system time of .ci/run, and
+under `taskset -c 0,1` they are at most twice the wall time, 21.6. The sign-off figures of both runs
 (every area, wiring capacitance and hold-bench figure) equal those of the commit before the repair, and the
 rebuilt LEF equals the committed LEF, as signoff's rebuilt check requires.
 
-The machine ran slower on this day than on the day of 8772bd8. The commit before the repair, 7525a80, took 258 s
-on 8 cores (507 passed in 101 s) and 606 s under `taskset -c 0,1` (507 passed in 151 s; drc 208 s, abutment
-264 s, logic 280 s, spec 275 s, faults 158 s) on the same day and clone set-up. The 2-core runs differ by 7%, with
-no step of the repair's own in either.
+The machine ran slower on this day than on the day of 8772bd8. The commit before the repair, 7525a80, took 258
+s on 8 cores (507 passed in 101 s, 22.0 core-minutes) and 606 s under `taskset -c 0,1` (507 passed in 151 s;
+drc 208 s, abutment 264 s, logic 280 s, spec 275 s, faults 158 s) on the same day and clone set-up. The 2-core
+runs differ by 7%, with no step of the repair's own in either.
 
 ## 3. Earlier landings
 
