@@ -9,6 +9,7 @@ SHELL := /bin/bash
 
 NPROC   ?= $(shell nproc)
 CELLS   ?=
+CELL    ?=
 PYTHON3 ?= python3
 SIGNOFF ?= signoff
 
@@ -22,7 +23,7 @@ PENDING     := signoff/pending
 # machine's own builds in /usr/local, and python3 is pyenv's 3.11.
 APT_PACKAGES ?= make patch
 
-.PHONY: all venv gds lef lef-update function hold-report test signoff apt clean
+.PHONY: all venv gds lef lef-update lib lib-update function hold-report test signoff apt clean
 
 all: gds lef
 
@@ -50,6 +51,18 @@ lef: gds
 lef-update: lef
 	mkdir -p lef
 	cp $(if $(CELLS),$(CELLS:%=build/lef/%.lef),build/lef/*.lef) lef/
+
+# Liberty of both corners from the extracted netlists; CELL=NAME characterises one cell and takes the others
+# from the cache in build/char
+lib: lef
+	$(SIGNOFF) extract $(SIGNOFF_CFG) $(CELL)
+	$(PY) -m ichor.char $(if $(CELL),--cell $(CELL))
+
+# committed Liberty, held equal to build/lib by signoff's rebuilt check, and the specify blocks read from it
+lib-update: lib
+	mkdir -p lib
+	cp build/lib/*.lib lib/
+	$(PY) -m ichor.char.specify
 
 # --------------------------------------------------------------------------------------------------
 #  Cell benches
@@ -82,7 +95,7 @@ echo "signoff: exit $$so_rc, last line: '$$verdict'$$( [ $$so_ok -eq 1 ] && echo
 endef
 
 # pytest and the sign-off both run, and either failing fails the target
-test: lef
+test: lib
 	@py_rc=0; $(PY) -m pytest -q tests || py_rc=$$?; \
 	if [ $$py_rc -eq 5 ]; then echo "pytest: no test ran (exit 5)"; fi; \
 	$(signoff_step); \
