@@ -16,9 +16,9 @@ LEAD      = 0.2e-9      # state before the step held this long
 TAIL      = 0.05e-9     # simulated past the step, so that a measure at its end lies inside
 SETTLE    = 1e-9        # step time after the input ramp, at no load
 SETTLE_PF = 50e-9       # more step time for each pF of load
-SLOW      = 2.0         # step time factor at a corner whose supply is below the typical
+SLOW      = 1.4         # step time factor at a corner whose supply is below the typical
 TMAX      = 4e-12       # largest time step, at no load
-TMAX_PF   = 150e-12     # larger step for each pF of load
+TMAX_PF   = 250e-12     # larger step for each pF of load
 SETTLED   = 0.02        # output within this share of its rail at the end of every step
 
 # pin capacitance point: second slew and second load of the grid
