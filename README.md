@@ -17,6 +17,10 @@ Drawn now are `c2r_x1` (Muller C-element with active-low reset), `c2a_x1` (asymm
 (doc/cells.md). dlh_x1, dfrq_x1, inv_x1, inv_x4, buf_x2 and tiehl are planned, and then the FIFO demonstrators.
 Every cell, view and figure not built or not met yet is a row of `signoff/pending`.
 
+Every landing characterises every drawn cell at both corners on its extracted netlist and writes its Liberty
+(doc/characterisation.md), and signoff holds the committed lib/*.lib to that rebuild. The delays beside the kit's
+cells are in doc/delay.md.
+
 The cell benches (ICHOR architecture, section 8) run on every landing. The function bench runs each drawn cell's
 CDL at both corners against its Verilog model and counts glitches (doc/cells.md, section 8). The hold bench runs
 on the extracted netlists of the C-elements as signoff's hold_c2r_x1 and hold_c2a_x1 with their spec rows
@@ -27,7 +31,7 @@ on the extracted netlists of the C-elements as signoff's hold_c2r_x1 and hold_c2
 On a fresh machine, from the repository's root:
 
     make         # makes the Python venv (build/venv) and builds build/gds/*.gds and build/lef/*.lef
-    make test    # the same, then pytest and `signoff run signoff/ichor.toml`
+    make test    # the same, then the Liberty (make lib), pytest and `signoff run signoff/ichor.toml`
 
 `make test` prints signoff/pending and fails on a failed test or on any sign-off verdict but SIGNOFF PASS or
 SIGNOFF OPEN. CI runs `.ci/run`, which runs `make apt` and then `make test`.
@@ -38,6 +42,8 @@ The other targets are listed in the following table.
 |---|---|
 | `make gds`, `make lef` | the layouts and LEF abstracts in build/ |
 | `make lef-update` | copies build/lef/*.lef to the committed lef/ |
+| `make lib` | extracts every cell and writes build/lib/*.lib at both corners; `CELL=NAME` characterises one cell and takes the others from the cache |
+| `make lib-update` | copies build/lib/*.lib to the committed lib/ and rewrites the Verilog specify blocks from the typical Liberty |
 | `make signoff` | the sign-off alone, on what build/ holds |
 | `make function` | the function bench |
 | `make hold-report` | the hold bench on the C-elements and the kit's latch, writing doc/hold.md (not run by CI) |
@@ -45,7 +51,8 @@ The other targets are listed in the following table.
 | `make apt` | the Debian packages, as root |
 | `make clean` | removes build/ |
 
-`CELLS="c2r_x1 tap"` limits gds, lef and lef-update to those cells, and `NPROC=N` sets the build's jobs.
+`CELLS="c2r_x1 tap"` limits gds, lef and lef-update to those cells, and `NPROC=N` sets the build's jobs. The
+characteriser uses every core the process may use.
 
 ## 3. Sign-off
 
@@ -59,24 +66,24 @@ The folders of the repository are listed in the following table.
 
 | folder | contents |
 |---|---|
-| ichor/ | the Python package: kit rule values (rules.py), the row template (template.py), the KLayout PCells (pcells/), the GDS builder (build.py), the LEF writer (lef.py), the kit DRC deck runner and reader (kit_drc.py), the ngspice runner (spice.py) and the Verilog model reader (model.py) |
+| ichor/ | the Python package: kit rule values (rules.py), the row template (template.py), the KLayout PCells (pcells/), the GDS builder (build.py), the LEF writer (lef.py), the kit DRC deck runner and reader (kit_drc.py), the ngspice runner (spice.py), the Verilog model reader (model.py) and the characteriser (char/) |
 | cells/CELL/ | CELL.cdl (schematic), CELL.py (layout source) and CELL.v (model), one folder a cell; cells/ichor7t_udp.v holds the C-elements' primitives |
 | tech/ | the ichor7t site LEF |
 | lef/ | the generated LEF abstracts, committed |
+| lib/ | the generated Liberty of both corners, committed |
 | benches/ | the cell benches, which write ngspice decks and run them through ichor/spice.py: function.py, hold.py and hold_report.py |
 | signoff/ | ichor.limits.toml (locked), ichor.toml and pending |
 | tests/ | pytest; tests/cases/ holds the project's own test inputs, tests/cases/faults/ the planted-fault patches of signoff's faults check |
-| doc/ | the documents: cells.md, template.md, hold.md, checks.md, ci.md and design_review.rst |
+| doc/ | the documents: cells.md, characterisation.md, delay.md, template.md, hold.md, checks.md, ci.md and design_review.rst |
 | tools/ | plan_cell.py, the search aid that found the drawn cells' column orders and Metal1 rows (not part of the build) |
 | build/ | everything built, never committed |
 
-The plan (ICHOR architecture, section 2) adds folders that do not exist yet: lib/ (Liberty), ichor/char/ (the
-characteriser), ichor/checker/ (the FIFO timing-constraint checker), ichor/datasheet.py and doc/datasheets/,
+The plan (ICHOR architecture, section 2) adds folders that do not exist yet: ichor/checker/ (the FIFO timing-constraint checker), ichor/datasheet.py and doc/datasheets/,
 demo/ (the demonstrators and their kit twins), tb/ (the Icarus benches) and tests/fixtures/ (files taken from
 elsewhere). Each comes with the part that needs it, and those parts are rows of signoff/pending.
 
 ## 5. Tools
 
-KLayout (and its Python module `klayout`, installed in the venv), Magic, netgen, ngspice and Icarus Verilog
-(`iverilog`, `vvp`) come from the machine, as do Python 3.11 (`python3`), GNU make and patch. The IHP SG13G2 kit
-is read from `$PDK_ROOT/ihp-sg13g2`.
+KLayout, Magic, netgen, ngspice and Icarus Verilog (`iverilog`, `vvp`) come from the machine, as do Python 3.11
+(`python3`), GNU make and patch. The venv holds KLayout's Python module `klayout`, liberty-parser (the Liberty
+writer's and readers' parser) and pytest. The IHP SG13G2 kit is read from `$PDK_ROOT/ihp-sg13g2`.

@@ -47,8 +47,8 @@ lists every access point). RESET_B's pin is widened along row H and column 14 is
 it reaches two Metal2 tracks. The column order and the Metal1 rows were found with tools/plan_cell.py.
 
 The PMOS is 0.69 um wide because rows L and H sit between the NMOS and PMOS Activ (design review table, T1), so
-the rising output is slower than a kit inv_1 output stage would give. Delay, energy and leakage come with the
-Liberty (signoff/pending, part:view:liberty:c2r_x1).
+the rising output is slower than a kit inv_1 output stage would give. Its delay, energy and leakage are in the
+Liberty (doc/characterisation.md), and its delay beside its kit composition in doc/delay.md.
 
 ## 3. c2a_x1
 
@@ -75,9 +75,9 @@ so that A's access via keeps M1.b from B. The cell is 8 sites wide. 11 columns a
 pairs, four where n crosses the Q column.
 
 Each PMOS is 0.69 um wide, as in c2r_x1. The output stage has two fingers, 1.38 um of PMOS and 1.48 um of NMOS
-in all, where the kit's sg13g2_inv_1 has 1.12 and 0.74. Delay, energy and leakage come with the Liberty
-(signoff/pending, part:view:liberty:c2a_x1), and the hold bench's figures beside the kit's sg13g2_dlhq_1 are in
-doc/hold.md.
+in all, where the kit's sg13g2_inv_1 has 1.12 and 0.74. Its delay, energy and leakage are in the Liberty
+(doc/characterisation.md), its delay beside its kit composition in doc/delay.md, and the hold bench's figures
+beside the kit's sg13g2_dlhq_1 in doc/hold.md.
 
 ## 4. xnr2_x1
 
@@ -99,8 +99,8 @@ refuses it under one on row H. The output stage's rising edge runs through the s
 that wide (the kit's xnor2_1 has 1.12 um there). A is pinned on rows L and H, B on row L, and Y on row N2 and its
 column, widened along row H by one column. A has access vias on three Metal2 tracks, B and Y on two
 (build/gds/xnr2_x1.json). The plan is the narrowest of `python3 tools/plan_cell.py xnr2_x1`. The cell is
-9 sites, 12.70 um2, 0.875 x the kit cell's 14.52 um2. Its delay beside sg13g2_xnor2_1 comes with the Liberty
-(signoff/pending, part:view:liberty:xnr2_x1 and part:delay:xnr2_x1).
+9 sites, 12.70 um2, 0.875 x the kit cell's 14.52 um2. Its delay beside sg13g2_xnor2_1, from the Liberty, is in
+doc/delay.md, and where it misses 1.05 x it is a row of signoff/pending (part:delay:xnr2_x1).
 
 ## 5. clken_x1
 
@@ -125,8 +125,8 @@ is the narrowest of `python3 tools/plan_cell.py clken_x1` (its negotiated router
 two-stage form s = NOT(A + B.C), Y = NOT(A.(B + C) + s), in six Metal1 rows (`python3 tools/plan_cell.py
 clken_c3`), and none for this form with every gate on row L (a 1.01 um PMOS). The cell is 13 sites, 18.35 um2,
 0.595 x the kit composition's 30.84 um2. A rising output runs through up to three series PMOS (A, or B and C,
-then Ab or nd), and the design review measured it slower than the composition at 23.4 and 64.8 fF
-(signoff/pending, part:delay:clken_x1).
+then Ab or nd), and it rises slower than the composition at 23.4 and 64.8 fF (doc/delay.md; signoff/pending,
+part:delay:clken_x1).
 
 ## 6. tap and fill1
 
