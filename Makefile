@@ -58,11 +58,13 @@ lib: lef
 	$(SIGNOFF) extract $(SIGNOFF_CFG) $(CELL)
 	$(PY) -m ichor.char $(if $(CELL),--cell $(CELL))
 
-# committed Liberty, held equal to build/lib by signoff's rebuilt check, and the specify blocks read from it
+# committed Liberty, held equal to build/lib by signoff's rebuilt check, and what is read from it: the specify
+# blocks and doc/delay.md
 lib-update: lib
 	mkdir -p lib
 	cp build/lib/*.lib lib/
 	$(PY) -m ichor.char.specify
+	$(PY) -m benches.kit_compare
 
 # --------------------------------------------------------------------------------------------------
 #  Cell benches

@@ -43,7 +43,7 @@ The other targets are listed in the following table.
 | `make gds`, `make lef` | the layouts and LEF abstracts in build/ |
 | `make lef-update` | copies build/lef/*.lef to the committed lef/ |
 | `make lib` | extracts every cell and writes build/lib/*.lib at both corners; `CELL=NAME` characterises one cell and takes the others from the cache |
-| `make lib-update` | copies build/lib/*.lib to the committed lib/ and rewrites the Verilog specify blocks from the typical Liberty |
+| `make lib-update` | copies build/lib/*.lib to the committed lib/, rewrites the Verilog specify blocks from the typical Liberty and writes doc/delay.md (`python -m benches.kit_compare`) |
 | `make signoff` | the sign-off alone, on what build/ holds |
 | `make function` | the function bench |
 | `make hold-report` | the hold bench on the C-elements and the kit's latch, writing doc/hold.md (not run by CI) |

@@ -58,23 +58,23 @@ The delays at typ_1p20V_25C are given in the table below, ours from the project'
 | c2r_x1 | a21oi_1 + nor2_1 + o21ai_1 | fall | 23.4 | 229.8 | 229.4 | 1.001 |
 | c2r_x1 | a21oi_1 + nor2_1 + o21ai_1 | fall | 64.8 | 324.8 | 322.9 | 1.006 |
 | c2a_x1 | inv_1 + o21ai_1 | rise | 1 | 117.3 | 120.0 | 0.978 |
-| c2a_x1 | inv_1 + o21ai_1 | rise | 23.4 | 174.2 | 190.7 | 0.914 |
-| c2a_x1 | inv_1 + o21ai_1 | rise | 64.8 | 268.2 | 305.8 | 0.877 |
+| c2a_x1 | inv_1 + o21ai_1 | rise | 23.4 | 174.3 | 190.7 | 0.914 |
+| c2a_x1 | inv_1 + o21ai_1 | rise | 64.8 | 268.3 | 305.8 | 0.877 |
 | c2a_x1 | inv_1 + o21ai_1 | fall | 1 | 121.8 | 152.3 | 0.800 |
 | c2a_x1 | inv_1 + o21ai_1 | fall | 23.4 | 159.9 | 219.7 | 0.728 |
 | c2a_x1 | inv_1 + o21ai_1 | fall | 64.8 | 209.4 | 313.6 | 0.668 |
 | xnr2_x1 | sg13g2_xnor2_1 | rise | 1 | 103.0 | 103.9 | 0.991 |
 | xnr2_x1 | sg13g2_xnor2_1 | rise | 23.4 | 227.5 | 218.6 | 1.041 |
-| xnr2_x1 | sg13g2_xnor2_1 | rise | 64.8 | 491.2 | 457.7 | 1.073 |
+| xnr2_x1 | sg13g2_xnor2_1 | rise | 64.8 | 491.1 | 457.7 | 1.073 |
 | xnr2_x1 | sg13g2_xnor2_1 | fall | 1 | 106.6 | 106.7 | 0.999 |
-| xnr2_x1 | sg13g2_xnor2_1 | fall | 23.4 | 199.5 | 203.7 | 0.980 |
-| xnr2_x1 | sg13g2_xnor2_1 | fall | 64.8 | 366.8 | 374.1 | 0.980 |
+| xnr2_x1 | sg13g2_xnor2_1 | fall | 23.4 | 199.5 | 203.7 | 0.979 |
+| xnr2_x1 | sg13g2_xnor2_1 | fall | 64.8 | 366.4 | 374.1 | 0.979 |
 | clken_x1 | nand2b_1 + nand3b_1 + o21ai_1 | rise | 1 | 153.9 | 169.2 | 0.909 |
 | clken_x1 | nand2b_1 + nand3b_1 + o21ai_1 | rise | 23.4 | 474.0 | 328.5 | 1.443 |
 | clken_x1 | nand2b_1 + nand3b_1 + o21ai_1 | rise | 64.8 | 1055.7 | 613.3 | 1.721 |
 | clken_x1 | nand2b_1 + nand3b_1 + o21ai_1 | fall | 1 | 112.7 | 135.5 | 0.831 |
 | clken_x1 | nand2b_1 + nand3b_1 + o21ai_1 | fall | 23.4 | 206.4 | 231.6 | 0.891 |
-| clken_x1 | nand2b_1 + nand3b_1 + o21ai_1 | fall | 64.8 | 374.6 | 402.1 | 0.931 |
+| clken_x1 | nand2b_1 + nand3b_1 + o21ai_1 | fall | 64.8 | 374.4 | 402.1 | 0.931 |
 
 ## 4. Delay at slow_1p08V_125C
 
@@ -83,29 +83,29 @@ The delays at slow_1p08V_125C are given in the table below, ours from the projec
 | cell | neighbour | edge | load (fF) | ours (ps) | kit (ps) | ratio |
 |---|---|---|---|---|---|---|
 | c2r_x1 | a21oi_1 + nor2_1 + o21ai_1 | rise | 1 | 276.7 | 247.0 | 1.120 |
-| c2r_x1 | a21oi_1 + nor2_1 + o21ai_1 | rise | 23.4 | 456.5 | 453.5 | 1.007 |
-| c2r_x1 | a21oi_1 + nor2_1 + o21ai_1 | rise | 64.8 | 747.7 | 828.4 | 0.903 |
+| c2r_x1 | a21oi_1 + nor2_1 + o21ai_1 | rise | 23.4 | 456.6 | 453.5 | 1.007 |
+| c2r_x1 | a21oi_1 + nor2_1 + o21ai_1 | rise | 64.8 | 747.6 | 828.4 | 0.903 |
 | c2r_x1 | a21oi_1 + nor2_1 + o21ai_1 | fall | 1 | 246.2 | 238.2 | 1.034 |
 | c2r_x1 | a21oi_1 + nor2_1 + o21ai_1 | fall | 23.4 | 356.7 | 339.1 | 1.052 |
 | c2r_x1 | a21oi_1 + nor2_1 + o21ai_1 | fall | 64.8 | 514.1 | 492.0 | 1.045 |
-| c2a_x1 | inv_1 + o21ai_1 | rise | 1 | 171.7 | 176.9 | 0.971 |
+| c2a_x1 | inv_1 + o21ai_1 | rise | 1 | 171.7 | 176.9 | 0.970 |
 | c2a_x1 | inv_1 + o21ai_1 | rise | 23.4 | 261.0 | 284.9 | 0.916 |
-| c2a_x1 | inv_1 + o21ai_1 | rise | 64.8 | 408.0 | 464.2 | 0.879 |
+| c2a_x1 | inv_1 + o21ai_1 | rise | 64.8 | 408.1 | 464.2 | 0.879 |
 | c2a_x1 | inv_1 + o21ai_1 | fall | 1 | 170.7 | 219.5 | 0.777 |
 | c2a_x1 | inv_1 + o21ai_1 | fall | 23.4 | 231.8 | 324.6 | 0.714 |
-| c2a_x1 | inv_1 + o21ai_1 | fall | 64.8 | 313.0 | 477.9 | 0.655 |
+| c2a_x1 | inv_1 + o21ai_1 | fall | 64.8 | 312.8 | 477.9 | 0.655 |
 | xnr2_x1 | sg13g2_xnor2_1 | rise | 1 | 150.7 | 150.0 | 1.005 |
 | xnr2_x1 | sg13g2_xnor2_1 | rise | 23.4 | 343.7 | 323.7 | 1.062 |
 | xnr2_x1 | sg13g2_xnor2_1 | rise | 64.8 | 758.8 | 699.8 | 1.084 |
 | xnr2_x1 | sg13g2_xnor2_1 | fall | 1 | 150.7 | 147.1 | 1.025 |
 | xnr2_x1 | sg13g2_xnor2_1 | fall | 23.4 | 303.6 | 306.3 | 0.991 |
-| xnr2_x1 | sg13g2_xnor2_1 | fall | 64.8 | 581.6 | 588.2 | 0.989 |
-| clken_x1 | nand2b_1 + nand3b_1 + o21ai_1 | rise | 1 | 229.8 | 247.4 | 0.929 |
+| xnr2_x1 | sg13g2_xnor2_1 | fall | 64.8 | 581.5 | 588.2 | 0.989 |
+| clken_x1 | nand2b_1 + nand3b_1 + o21ai_1 | rise | 1 | 229.9 | 247.4 | 0.929 |
 | clken_x1 | nand2b_1 + nand3b_1 + o21ai_1 | rise | 23.4 | 736.4 | 491.4 | 1.499 |
-| clken_x1 | nand2b_1 + nand3b_1 + o21ai_1 | rise | 64.8 | 1656.5 | 930.3 | 1.781 |
+| clken_x1 | nand2b_1 + nand3b_1 + o21ai_1 | rise | 64.8 | 1656.6 | 930.3 | 1.781 |
 | clken_x1 | nand2b_1 + nand3b_1 + o21ai_1 | fall | 1 | 158.3 | 198.3 | 0.799 |
-| clken_x1 | nand2b_1 + nand3b_1 + o21ai_1 | fall | 23.4 | 312.6 | 357.7 | 0.874 |
-| clken_x1 | nand2b_1 + nand3b_1 + o21ai_1 | fall | 64.8 | 592.2 | 643.4 | 0.921 |
+| clken_x1 | nand2b_1 + nand3b_1 + o21ai_1 | fall | 23.4 | 312.7 | 357.7 | 0.874 |
+| clken_x1 | nand2b_1 + nand3b_1 + o21ai_1 | fall | 64.8 | 592.3 | 643.4 | 0.921 |
 
 ## 5. Paths the closed loop exercises
 
@@ -122,14 +122,14 @@ The kit's figure over the exercised paths, with all arcs and `when` conditions o
 | cell | corner | edge | load (fF) | ours (ps) | kit, all paths (ps) | kit, exercised (ps) | ratio |
 |---|---|---|---|---|---|---|---|
 | c2r_x1 | typ_1p20V_25C | rise | 1 | 179.2 | 170.4 | 165.3 | 1.084 |
-| c2r_x1 | typ_1p20V_25C | rise | 23.4 | 293.7 | 303.0 | 299.8 | 0.979 |
+| c2r_x1 | typ_1p20V_25C | rise | 23.4 | 293.7 | 303.0 | 299.8 | 0.980 |
 | c2r_x1 | typ_1p20V_25C | rise | 64.8 | 479.7 | 541.3 | 538.2 | 0.891 |
 | c2r_x1 | typ_1p20V_25C | fall | 1 | 161.8 | 165.1 | 142.4 | 1.136 |
 | c2r_x1 | typ_1p20V_25C | fall | 23.4 | 229.8 | 229.4 | 202.7 | 1.133 |
 | c2r_x1 | typ_1p20V_25C | fall | 64.8 | 324.8 | 322.9 | 295.8 | 1.098 |
 | c2a_x1 | typ_1p20V_25C | rise | 1 | 117.3 | 120.0 | 120.0 | 0.978 |
-| c2a_x1 | typ_1p20V_25C | rise | 23.4 | 174.2 | 190.7 | 190.7 | 0.914 |
-| c2a_x1 | typ_1p20V_25C | rise | 64.8 | 268.2 | 305.8 | 305.8 | 0.877 |
+| c2a_x1 | typ_1p20V_25C | rise | 23.4 | 174.3 | 190.7 | 190.7 | 0.914 |
+| c2a_x1 | typ_1p20V_25C | rise | 64.8 | 268.3 | 305.8 | 305.8 | 0.877 |
 | c2a_x1 | typ_1p20V_25C | fall | 1 | 121.8 | 152.3 | 92.6 | 1.316 |
 | c2a_x1 | typ_1p20V_25C | fall | 23.4 | 159.9 | 219.7 | 151.3 | 1.057 |
 | c2a_x1 | typ_1p20V_25C | fall | 64.8 | 209.4 | 313.6 | 243.8 | 0.859 |
@@ -138,25 +138,25 @@ The kit's figure over the exercised paths, with all arcs and `when` conditions o
 | clken_x1 | typ_1p20V_25C | rise | 64.8 | 1055.7 | 613.3 | 613.3 | 1.721 |
 | clken_x1 | typ_1p20V_25C | fall | 1 | 112.7 | 135.5 | 135.5 | 0.831 |
 | clken_x1 | typ_1p20V_25C | fall | 23.4 | 206.4 | 231.6 | 231.6 | 0.891 |
-| clken_x1 | typ_1p20V_25C | fall | 64.8 | 374.6 | 402.1 | 402.1 | 0.931 |
+| clken_x1 | typ_1p20V_25C | fall | 64.8 | 374.4 | 402.1 | 402.1 | 0.931 |
 | c2r_x1 | slow_1p08V_125C | rise | 1 | 276.7 | 247.0 | 244.3 | 1.133 |
-| c2r_x1 | slow_1p08V_125C | rise | 23.4 | 456.5 | 453.5 | 453.3 | 1.007 |
-| c2r_x1 | slow_1p08V_125C | rise | 64.8 | 747.7 | 828.4 | 828.4 | 0.903 |
+| c2r_x1 | slow_1p08V_125C | rise | 23.4 | 456.6 | 453.5 | 453.3 | 1.007 |
+| c2r_x1 | slow_1p08V_125C | rise | 64.8 | 747.6 | 828.4 | 828.4 | 0.903 |
 | c2r_x1 | slow_1p08V_125C | fall | 1 | 246.2 | 238.2 | 204.4 | 1.204 |
 | c2r_x1 | slow_1p08V_125C | fall | 23.4 | 356.7 | 339.1 | 299.1 | 1.193 |
 | c2r_x1 | slow_1p08V_125C | fall | 64.8 | 514.1 | 492.0 | 451.9 | 1.138 |
-| c2a_x1 | slow_1p08V_125C | rise | 1 | 171.7 | 176.9 | 176.9 | 0.971 |
+| c2a_x1 | slow_1p08V_125C | rise | 1 | 171.7 | 176.9 | 176.9 | 0.970 |
 | c2a_x1 | slow_1p08V_125C | rise | 23.4 | 261.0 | 284.9 | 284.9 | 0.916 |
-| c2a_x1 | slow_1p08V_125C | rise | 64.8 | 408.0 | 464.2 | 464.2 | 0.879 |
+| c2a_x1 | slow_1p08V_125C | rise | 64.8 | 408.1 | 464.2 | 464.2 | 0.879 |
 | c2a_x1 | slow_1p08V_125C | fall | 1 | 170.7 | 219.5 | 129.0 | 1.323 |
 | c2a_x1 | slow_1p08V_125C | fall | 23.4 | 231.8 | 324.6 | 222.2 | 1.043 |
-| c2a_x1 | slow_1p08V_125C | fall | 64.8 | 313.0 | 477.9 | 374.8 | 0.835 |
-| clken_x1 | slow_1p08V_125C | rise | 1 | 229.8 | 247.4 | 247.4 | 0.929 |
+| c2a_x1 | slow_1p08V_125C | fall | 64.8 | 312.8 | 477.9 | 374.8 | 0.835 |
+| clken_x1 | slow_1p08V_125C | rise | 1 | 229.9 | 247.4 | 247.4 | 0.929 |
 | clken_x1 | slow_1p08V_125C | rise | 23.4 | 736.4 | 491.4 | 491.4 | 1.499 |
-| clken_x1 | slow_1p08V_125C | rise | 64.8 | 1656.5 | 930.3 | 930.3 | 1.781 |
+| clken_x1 | slow_1p08V_125C | rise | 64.8 | 1656.6 | 930.3 | 930.3 | 1.781 |
 | clken_x1 | slow_1p08V_125C | fall | 1 | 158.3 | 198.3 | 198.3 | 0.799 |
-| clken_x1 | slow_1p08V_125C | fall | 23.4 | 312.6 | 357.7 | 357.7 | 0.874 |
-| clken_x1 | slow_1p08V_125C | fall | 64.8 | 592.2 | 643.4 | 643.4 | 0.921 |
+| clken_x1 | slow_1p08V_125C | fall | 23.4 | 312.7 | 357.7 | 357.7 | 0.874 |
+| clken_x1 | slow_1p08V_125C | fall | 64.8 | 592.3 | 643.4 | 643.4 | 0.921 |
 
 ## 6. Slowest kit paths
 
@@ -207,7 +207,7 @@ The figures come from the Liberty files below, the project's committed lib/ and 
 
 | file | library | revision | sha256 |
 |---|---|---|---|
-| lib/ichor7t_typ_1p20V_25C.lib | ichor7t_typ_1p20V_25C | n/a | a51706794f0378a3 |
+| lib/ichor7t_typ_1p20V_25C.lib | ichor7t_typ_1p20V_25C | n/a | cf592764ef82bb29 |
 | $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib | sg13g2_stdcell_typ_1p20V_25C | Revision: 0.1.4 | 7677a8918689f452 |
-| lib/ichor7t_slow_1p08V_125C.lib | ichor7t_slow_1p08V_125C | n/a | 79677401eca524ce |
+| lib/ichor7t_slow_1p08V_125C.lib | ichor7t_slow_1p08V_125C | n/a | e4c3b0f08a55f7ad |
 | $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib | sg13g2_stdcell_slow_1p08V_125C | Revision: 0.1.4 | 1ac6a0301184b3a8 |
