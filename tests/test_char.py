@@ -267,6 +267,11 @@ def test_sense(pairs, sense):
     assert run.sense(pairs) == sense
 
 
+def test_sense_of_no_pair_fails():
+    with pytest.raises(run.CharError):
+        run.sense([])
+
+
 # --------------------------------------------------------------------------------------------------
 #  Assembly of pin capacitance and leakage
 # --------------------------------------------------------------------------------------------------
@@ -344,6 +349,12 @@ def test_internal_energy_less_leakage_and_load_charge():
 def test_a_step_that_does_not_move_its_pin_fails():
     s = Session("x", "A", "", {"A": 0, "B": 0}, 0, (("A", 1, 0), ("A", 1, 0)))
     with pytest.raises(ValueError, match="step 1 leaves A"):
+        s.edges()
+
+
+def test_a_step_on_a_pin_with_no_start_level_fails():
+    s = Session("x", "A", "", {"A": 0}, 0, (("B", 1, 0),))
+    with pytest.raises(ValueError):
         s.edges()
 
 
@@ -471,7 +482,11 @@ def test_a_fake_kit_grid_is_read(tmp_path, monkeypatch):
     template(index_1=KIT_SLEWS[:6]),
     template(index_2=KIT_LOADS[:6]),
     template(index_1=KIT_SLEWS + [5.0]),
-], ids=["no_template", "no_index_1", "no_index_2", "six_slews", "six_loads", "eight_slews"])
+    template(index_1=KIT_SLEWS[:6] + ["0.2x"]),
+    template(index_2=KIT_LOADS[:5] + [KIT_LOADS[6], KIT_LOADS[5]]),
+    template(index_1=[0.0] + KIT_SLEWS[1:]),
+], ids=["no_template", "no_index_1", "no_index_2", "six_slews", "six_loads", "eight_slews", "garbled",
+        "loads_out_of_order", "zero_slew"])
 def test_a_broken_kit_grid_fails(tmp_path, monkeypatch, body):
     fake_kit(tmp_path, monkeypatch, body)
     with pytest.raises(run.CharError):
@@ -544,6 +559,12 @@ def test_block_of_a_liberty_cell():
     ]
 
 
+def test_a_when_without_sdf_cond_fails():
+    cell = liberty_cell(['related_pin : "A"; when : "!B"; ' + table("cell_rise", 0.1) + table("cell_fall", 0.2)])
+    with pytest.raises(specify.SpecifyError):
+        specify.block(cell, "lib/x.lib")
+
+
 @pytest.mark.parametrize("timings", [
     [],
     ['related_pin : "A";'],
@@ -577,6 +598,22 @@ def test_a_stale_block_is_found_and_rewritten(tmp_path, monkeypatch):
     assert specify.main(["--check"]) == 1 and path.read_text() == stale
     assert specify.main([]) == 0 and path.read_text() == good
     assert specify.main(["--check"]) == 0
+
+
+def test_a_generated_block_with_no_liberty_arcs_fails(tmp_path, monkeypatch):
+    for name in os.listdir(os.path.join(ROOT, "cells")):
+        src = os.path.join(ROOT, "cells", name, name + ".v")
+        if os.path.isfile(src):
+            (tmp_path / "cells" / name).mkdir(parents=True)
+            shutil.copy(src, tmp_path / "cells" / name)
+    shutil.copytree(os.path.join(ROOT, "lib"), tmp_path / "lib")
+    monkeypatch.setattr(specify, "ROOT", str(tmp_path))
+    assert specify.main(["--check"]) == 0
+
+    # tap's Verilog given a generated block that the Liberty has no arc for
+    path = tmp_path / "cells" / "tap" / "tap.v"
+    path.write_text(path.read_text().replace("endmodule", f"  {specify.BEGIN}\n  {specify.END}\nendmodule"))
+    assert specify.main(["--check"]) == 1
 
 
 # --------------------------------------------------------------------------------------------------
@@ -650,3 +687,4 @@ def test_delay_capacitance_leakage_and_energy_by_hand(tmp_path):
     tau, ramp = R_DOWN * loads[0], slews[0] / (deck.SLEW_HI - deck.SLEW_LO)
     assert fall[0][0] == pytest.approx((ramp_rc(tau, ramp, deck.DELAY_AT) - ramp * deck.DELAY_AT) * 1e9, rel=0.02)
     assert group["cell_leakage_power"] == pytest.approx(VDD ** 2 / R_SUPPLY * 1e12, rel=0.02)
+

@@ -19,6 +19,8 @@ class Session:
         """Measured steps as (step index, input edge, output edge)."""
         out, q, level = [], self.q0, dict(self.start)
         for k, (pin, v, after) in enumerate(self.steps):
+            if pin not in level:
+                raise ValueError(f"{self.name}: step {k} moves {pin}, which has no start level")
             if level[pin] == v:
                 raise ValueError(f"{self.name}: step {k} leaves {pin} at {v}")
             level[pin] = v

@@ -191,13 +191,18 @@ def read_table_log(text, cell, session, corner, slews, loads, where):
                                  f"of the wrong sign")
             out["charge"][(pin, "rise" if level else "fall", k, i, j)] = charge
         for k, e_in, e_out in edges:
+            u = get("u", p, k)
+            rail = 0.0 if e_out == "rise" else vdd
+            if abs(u - rail) > SETTLED * vdd:
+                raise SpiceError(f"{where}: before step {k} at point {grid[p]} the output is {u:.4g} V, "
+                                 f"not within {SETTLED:.0%} of {rail:g} V")
             delay, slew = get("d", p, k), get("s", p, k)
             if slew <= 0:
                 raise SpiceError(f"{where}: slew {slew:.4g} s at point {grid[p]} step {k} is not positive")
             out["delay"][(k, i, j)] = delay
             out["slew"][(k, i, j)] = slew
             out["supply"][(k, i, j)] = -get("e", p, k) * vdd
-            out["swing"][(k, i, j)] = get("v", p, k) - get("u", p, k)
+            out["swing"][(k, i, j)] = get("v", p, k) - u
         out["step"][(i, j)] = step_time(slews[i], loads[j], vdd, vdd_typ)
     return out
 

@@ -50,7 +50,12 @@ def kit_grid(corner):
         mi = re.search(r'index_%s\s*\(\s*"([^"]*)"\s*\)' % n, body)
         if not mi:
             raise CharError(f"{path}: {TEMPLATE} has no index_{n}")
-        index[n] = [float(v) for v in mi.group(1).split(",")]
+        try:
+            index[n] = [float(v) for v in mi.group(1).split(",")]
+        except ValueError:
+            raise CharError(f"{path}: {TEMPLATE} index_{n} is not a list of numbers: {mi.group(1)!r}")
+        if any(v <= 0 for v in index[n]) or any(b <= a for a, b in zip(index[n], index[n][1:])):
+            raise CharError(f"{path}: {TEMPLATE} index_{n} is not positive and increasing")
     if len(index["1"]) != 7 or len(index["2"]) != 7:
         raise CharError(f"{path}: {TEMPLATE} is not 7 x 7")
     return [v * 1e-9 for v in index["1"]], [v * 1e-12 for v in index["2"]]
@@ -175,6 +180,8 @@ def slowest(candidates, n_slews, n_loads):
 def sense(edges):
     """Timing sense from (input edge, output edge) pairs."""
     same = {a == b for a, b in edges}
+    if not same:
+        raise CharError("no edge pair to take a timing sense from")
     if same == {True}:
         return "positive_unate"
     if same == {False}:

@@ -3,6 +3,7 @@
 #  Verilog specify blocks from the typical Liberty
 # ==================================================================================================
 import argparse
+import glob
 import os
 import re
 import sys
@@ -56,6 +57,8 @@ def paths(cell):
             # an arc with one edge, such as c2a_x1's B, gives that delay to both
             rise, fall = got.get("rise", got.get("fall")), got.get("fall", got.get("rise"))
             cond = t["sdf_cond"]
+            if cond is None and t["when"] is not None:
+                raise SpecifyError(f"{where}: a timing group with a when and no sdf_cond")
             head = f"if ({_strip(cond)}) " if cond is not None else ""
             lines.append(f"{head}({rel} => {out}) = ({rise:.3f}, {fall:.3f});")
     return lines, point
@@ -92,16 +95,24 @@ def main(argv=None):
     path = os.path.join(ROOT, args.lib)
     try:
         lib = parse_liberty(open(path).read())
-    except OSError as e:
-        print(f"specify: {e}", file=sys.stderr)
+    except Exception as e:
+        print(f"specify: {args.lib} can't be read: {e}", file=sys.stderr)
         return 1
 
     stale = []
     try:
-        for cell in lib.get_groups("cell"):
+        timed = [c for c in lib.get_groups("cell")
+                 if any(p.get_groups("timing") for p in c.get_groups("pin"))]
+        names = {_strip(c.args[0]) for c in timed}
+
+        # a generated block with no timing arcs to write into it
+        for vpath in sorted(glob.glob(os.path.join(ROOT, "cells", "*", "*.v"))):
+            name = os.path.splitext(os.path.basename(vpath))[0]
+            if BEGIN in open(vpath).read() and name not in names:
+                raise SpecifyError(f"{name}: its Verilog has a generated block, and {args.lib} no timing arc of it")
+
+        for cell in timed:
             name = _strip(cell.args[0])
-            if not any(p.get_groups("timing") for p in cell.get_groups("pin")):
-                continue
             vpath = os.path.join(ROOT, "cells", name, f"{name}.v")
             text = open(vpath).read()
             new = update(text, block(cell, args.lib), name)
