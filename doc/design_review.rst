@@ -69,8 +69,8 @@ survey and the kit. Its findings and their state are listed in the following tab
    * - D8. A sequential cell does not fit one issue
      - low
      - dlh_x1 and dfrq_x1 have issues of their own; make lib CELL= with a cache
-     - the filed parts for dlh_x1 and dfrq_x1
-     - open (no characteriser yet)
+     - the filed parts for dlh_x1 and dfrq_x1; make lib CELL= and its cache (doc/characterisation.md, section 4)
+     - open for dlh_x1 and dfrq_x1
    * - D9. A cut keeper holds its state in a short extracted simulation
      - high
      - Hold bench with the walk of most charge sharing and 5 fC injected at the state node, both corners
@@ -212,13 +212,13 @@ The first project review measured the landed template and c2r_x1. Its cases are 
    * - An output stage at Wp 0.69 rises 1.30 x slower than sg13g2_inv_1 into 10 fF (Wp 1.01, 1.06 x)
      - medium
      - Output stages on row L alone (Wp up to 1.01) or with PMOS fingers; delay beside the kit is a target
-     - part:delay:clken_x1, part:delay:xnr2_x1, the Liberty parts
+     - doc/delay.md from the Liberty; the part:delay rows
      - open
    * - c2r_x1 extracted rises in 205 ps and falls in 186 ps (B to Q, 10 fF), at 0.61 x its kit composition's area
      - low
      - None needed: the figures of record come with the Liberty
-     - part:view:liberty:c2r_x1
-     - open
+     - lib/ from make lib; doc/delay.md (c2r_x1 beside its composition, 0.89 to 1.05 x at typ)
+     - shown; misses in part:delay:c2r_x1
    * - The kit's run_drc.py reports LU.a and LU.b, and run_lvs.py floating bulks, on a cell alone
      - medium
      - The kit's scripts run on blocks with taps
@@ -305,12 +305,12 @@ review's own. The findings are listed in the following table.
    * - R4-5. CI misses 60 minutes on 2 cores and leaves out characterisation, so a swapped characteriser passes
      - high
      - CI runs make lib whole and signoff's rebuilt check compares the committed Liberty
-     - part:ci:characterise
-     - open
+     - .ci/run (make lib, then signoff rebuilt and arcs); fault liberty_rise_fall_swap caught by rebuilt; doc/ci.md
+     - shown
    * - R4-6. clken_x1 rises 1.43 and 1.72 x its kit composition at 23.4 and 64.8 fF; xnr2_x1 1.05 to 1.10 x
      - medium
      - A repair after the Liberty brings the drawn cells within 1.05 x, area kept below the kit's
-     - part:delay:clken_x1, part:delay:xnr2_x1
+     - doc/delay.md from the Liberty (clken_x1 1.44 and 1.72 x at typ); part:delay rows
      - open
    * - Also found. The review table is not where the specification puts it, and the files do not follow the house style
      - low

@@ -76,7 +76,7 @@ def read(cell, session, values, extra=""):
 
 
 def leakage_log(states, current=lambda n: 1e-10 * (n + 1)):
-    return "".join(f"l_{n} = {-current(n):.6E}\nq_{n} = {VDD * q:.6E}\n" for n, (_, q) in enumerate(states))
+    return "".join(f"l_{n} = {current(n) * VDD:.6E}\nq_{n} = {VDD * q:.6E}\n" for n, (_, q) in enumerate(states))
 
 
 # --------------------------------------------------------------------------------------------------

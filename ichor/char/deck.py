@@ -212,7 +212,8 @@ def read_table_log(text, cell, session, corner, slews, loads, where):
 # --------------------------------------------------------------------------------------------------
 
 def leakage_deck(cell, netlist, corner, states, q_guess):
-    """Supply current of each state at the operating point, the output guessed at q_guess first."""
+    """Power drawn from every source in each state at the operating point, the output guessed at q_guess
+    first."""
     c = spice.corners()[corner]
     vdd = c["vdd"]
     out = node(cell.output)
@@ -227,14 +228,16 @@ def leakage_deck(cell, netlist, corner, states, q_guess):
     for n, (levels, _) in enumerate(states):
         for p in cell.inputs:
             lines.append(f"alter v_{p.lower()} dc={vdd if levels[p] else 0:g}")
-        lines += ["op", f"let l_{n} = i(vvdd)", f"let q_{n} = v({out})",
+        # every source's power, the inputs' gate leakage with the supply's
+        drawn = " + ".join([f"v(vdd) * i(vvdd)"] + [f"v({node(p)}) * i(v_{p.lower()})" for p in cell.inputs])
+        lines += ["op", f"let l_{n} = -({drawn})", f"let q_{n} = v({out})",
                   f"echo l_{n} = $&l_{n}", f"echo q_{n} = $&q_{n}"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
 def read_leakage_log(text, cell, corner, states, where):
-    """Leakage power in W of each state, the output checked against the state's."""
+    """Leakage power in W of each state, the output checked against the state's level."""
     figures = spice.read_log(text, where)
     vdd = spice.corners()[corner]["vdd"]
     out = []
@@ -245,8 +248,8 @@ def read_leakage_log(text, cell, corner, states, where):
         v = figures[f"q_{n}"]
         if abs(v - (vdd if q else 0.0)) > SETTLED * vdd:
             raise SpiceError(f"{where}: state {n} {levels} should hold the output at {q}, found {v:.4g} V")
-        current = -figures[f"l_{n}"]
-        if current < 0:
-            raise SpiceError(f"{where}: state {n} {levels} draws {current:.4g} A from the supply, less than zero")
-        out.append(current * vdd)
+        power = figures[f"l_{n}"]
+        if power < 0:
+            raise SpiceError(f"{where}: state {n} {levels} draws {power:.4g} W from its sources, less than zero")
+        out.append(power)
     return out

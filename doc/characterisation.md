@@ -27,7 +27,7 @@ which starts at the operating point of the state before it (the output guessed a
 C-element's hold state is the intended one) and moves one input. A step that moves the output gives that
 point's delay, output slew and supply energy, and every step gives its input's charge. A step that leaves the
 output where it was is simulated at one point only, for its input's charge. Points are swept with `alterparam`
-and `reset`, so the models are read once a session.
+and `reset`, so ngspice starts once a session.
 
 Each Liberty arc is keyed by its related pin and its `when`. Where an output edge can be reached from more than
 one side state that the `when` allows, each such state has its own session and the arc takes, at each point,
@@ -62,7 +62,7 @@ The figures of each cell are defined in the following table.
 | slew | rise_transition, fall_transition | output from 20% to 80% (rise) or 80% to 20% (fall) |
 | internal energy | rise_power, fall_power of internal_power, per arc | supply energy over the step, less the leakage of the state after it over the step, less Cload x VDD x the output's own rise where the supply charged the load |
 | pin capacitance | capacitance, rise_capacitance, fall_capacitance | the input source's charge over the supply, at 96.6 ps and 23.4 fF, the greatest over the steps that move the pin in that direction; capacitance is the greater edge |
-| leakage | leakage_power by state, cell_leakage_power | supply current at the operating point of each input state and stored value, times the supply; the cell's figure is the mean of its states |
+| leakage | leakage_power by state, cell_leakage_power | power drawn from the supply and from every input's source (gate leakage of the inputs held high) at the operating point of each input state and stored value; the cell's figure is the mean of its states |
 | area | area | build/gds/CELL.json, the layout's boundary |
 
 Each step's time is the input ramp plus 1 ns and 50 ns for each pF of load, and 1.4 times that settling time at

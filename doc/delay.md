@@ -207,7 +207,7 @@ The figures come from the Liberty files below, the project's committed lib/ and 
 
 | file | library | revision | sha256 |
 |---|---|---|---|
-| lib/ichor7t_typ_1p20V_25C.lib | ichor7t_typ_1p20V_25C | n/a | cf592764ef82bb29 |
+| lib/ichor7t_typ_1p20V_25C.lib | ichor7t_typ_1p20V_25C | n/a | 763c3668ab47e0f4 |
 | $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib | sg13g2_stdcell_typ_1p20V_25C | Revision: 0.1.4 | 7677a8918689f452 |
-| lib/ichor7t_slow_1p08V_125C.lib | ichor7t_slow_1p08V_125C | n/a | e4c3b0f08a55f7ad |
+| lib/ichor7t_slow_1p08V_125C.lib | ichor7t_slow_1p08V_125C | n/a | 12d7b52625dea5ae |
 | $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib | sg13g2_stdcell_slow_1p08V_125C | Revision: 0.1.4 | 1ac6a0301184b3a8 |
