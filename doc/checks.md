@@ -121,7 +121,24 @@ psd_crash_mp2's output with the failure lines taken out, so that only the missin
 the run's output without its progress lines, behind a header with the exit status, and the merged results with
 category names only.
 
-## 7. Cell planner
+## 7. Characteriser and delay comparison
+
+The characteriser (ichor/char, doc/characterisation.md) is product code with its own tests, which run on
+synthetic ngspice logs and one planted cell. Their files are listed in the following table.
+
+| file | what it holds |
+|---|---|
+| tests/test_char.py | the log readers on good, short, garbled and error logs; the output 1.001 x past its settled band before and after a step; the slowest side state and the greatest pin charge in both orders; each session's levels against the cell's Verilog model; the kit grid; the specify blocks and their markers; the hand calculation |
+| tests/test_liberty_views.py | each committed lib/*.lib against build/extracted (netlist sha256, so a stale Liberty fails), build/gds/CELL.json (area) and the cells of signoff/ichor.toml |
+| tests/test_kit_compare.py | benches/kit_compare.py: one composition path against a sum taken by hand from the kit Liberty, the worst arc in both orders, a missing or cut Liberty, a point off a table's index, and doc/delay.md not stale |
+
+The hand calculation runs the real table and leakage decks on tests/cases/char/rcinv.spice, an inverter built of
+an ideal inverting source and two one-way resistors (2.5 kohm charging, 10 kohm discharging) with 5 fF on its
+input and 1 Mohm across the supply. Delay and slew of a straight ramp into each RC, the pin capacitance, the
+leakage V^2/R and an internal energy of zero are computed in the test and must agree within 2%, where a swapped
+edge moves the delay by a factor of 3 to 4.
+
+## 8. Cell planner
 
 tools/plan_cell.py is the search aid that found the column orders and Metal1 rows of c2r_x1, c2a_x1, xnr2_x1 and
 clken_x1. It is not part of the build, and the builder checks whatever source it is given. It is run as
