@@ -581,7 +581,8 @@ def test_committed_specify_blocks_are_current():
     assert p.returncode == 0, p.stdout + p.stderr
 
 
-def test_a_stale_block_is_found_and_rewritten(tmp_path, monkeypatch):
+def copy_verilog_and_lib(tmp_path, monkeypatch):
+    """cells/*/*.v and lib/ in tmp_path, with specify reading there."""
     for name in os.listdir(os.path.join(ROOT, "cells")):
         src = os.path.join(ROOT, "cells", name, name + ".v")
         if os.path.isfile(src):
@@ -589,6 +590,10 @@ def test_a_stale_block_is_found_and_rewritten(tmp_path, monkeypatch):
             shutil.copy(src, tmp_path / "cells" / name)
     shutil.copytree(os.path.join(ROOT, "lib"), tmp_path / "lib")
     monkeypatch.setattr(specify, "ROOT", str(tmp_path))
+
+
+def test_a_stale_block_is_found_and_rewritten(tmp_path, monkeypatch):
+    copy_verilog_and_lib(tmp_path, monkeypatch)
 
     path = tmp_path / "cells" / "c2a_x1" / "c2a_x1.v"
     good = path.read_text()
@@ -601,13 +606,7 @@ def test_a_stale_block_is_found_and_rewritten(tmp_path, monkeypatch):
 
 
 def test_a_generated_block_with_no_liberty_arcs_fails(tmp_path, monkeypatch):
-    for name in os.listdir(os.path.join(ROOT, "cells")):
-        src = os.path.join(ROOT, "cells", name, name + ".v")
-        if os.path.isfile(src):
-            (tmp_path / "cells" / name).mkdir(parents=True)
-            shutil.copy(src, tmp_path / "cells" / name)
-    shutil.copytree(os.path.join(ROOT, "lib"), tmp_path / "lib")
-    monkeypatch.setattr(specify, "ROOT", str(tmp_path))
+    copy_verilog_and_lib(tmp_path, monkeypatch)
     assert specify.main(["--check"]) == 0
 
     # tap's Verilog given a generated block that the Liberty has no arc for
@@ -643,7 +642,7 @@ def ramp_rc(tau, ramp, share):
     return (lo + hi) / 2
 
 
-def test_delay_capacitance_leakage_and_energy_by_hand(tmp_path):
+def test_delay_capacitance_leakage_and_energy_in_closed_form(tmp_path):
     slews, loads = [0.05e-9, 0.2e-9], [0.005e-12, 0.02e-12]
     assert deck.CAP_POINT in deck.points(slews, loads)
     netlist = open(os.path.join(CASES, "rcinv.spice")).read()

@@ -289,9 +289,8 @@ def characterise(names, only, out, log=print):
         raise CharError(f"{missing[0].cell} at {missing[0].corner} has no cached run ({missing[0].name}); "
                         f"run make lib for the whole library first")
 
-    # longest first: slow corner, then largest sessions
-    order = sorted(range(len(jobs)), key=lambda n: (jobs[n].kind != "table", jobs[n].corner != "slow_1p08V_125C",
-                                                     n))
+    # longest first: tables before leakage, the lowest supply first
+    order = sorted(range(len(jobs)), key=lambda n: (jobs[n].kind != "table", corners[jobs[n].corner]["vdd"], n))
     start = time.monotonic()
     logs_in_order = run_all([jobs[n] for n in order], workers())
     logs = {}

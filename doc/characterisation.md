@@ -65,6 +65,9 @@ The figures of each cell are defined in the following table.
 | leakage | leakage_power by state, cell_leakage_power | power drawn from the supply and from every input's source (gate leakage of the inputs held high) at the operating point of each input state and stored value; the cell's figure is the mean of its states |
 | area | area | build/gds/CELL.json, the layout's boundary |
 
+An input change that leaves the output still (B falling at c2a_x1, or an input of a C-element moving into a hold
+state) is given no internal power of its own.
+
 Each step's time is the input ramp plus 1 ns and 50 ns for each pF of load, and 1.4 times that settling time at
 a corner whose supply is below the typical one. The output must lie within 2% of its rail at the end of every
 step. A later crossing, a measure that finds no crossing, a pin charge of the wrong sign, a missing or garbled
@@ -92,8 +95,40 @@ fail that check.
 
 ## 5. Agreement with signoff
 
-BENCH_AGREEMENT
+signoff's arcs check simulates the extracted netlists again with its own decks and compares them with the
+committed Liberty. In the sign-off run of `.ci/run` on a clean clone of commit 8d9a7ed (2026-12-20, 8 cores), its
+173 items passed, with the agreement given in the following table.
+
+| figure | items | agreement with signoff's ngspice |
+|---|---|---|
+| delay | 58 | within 0.75% or 1.2 ps (c2r_x1, B to Q falling, 161.8 against 160.6 ps) |
+| slew | 58 | within 0.77% (xnr2_x1 at slow_1p08V_125C, B to Y rising into 300 fF, 2073 against 2089 ps) |
+| pin capacitance | 20 | Liberty 1.00 to 1.09 x the greatest charge over swing that signoff finds over its side states (xnr2_x1's A highest, 6.15 against 5.44 to 5.62 fF) |
+| leakage by state | 21 | equal to the figure shown (four digits) |
+| rise plus fall energy | 8 | 0.98 to 1.01 x |
+
+The same run's rebuilt check found no entry of build/lib/*.lib apart from lib/*.lib, and its faults check caught
+liberty_rise_fall_swap through rebuilt (84 entries differ at slow_1p08V_125C alone).
+
+A first version ran the steps of a session one after another in a single transient, so each edge started from
+the state that the previous edge left in the stacks' inner nodes. clken_x1's A to Y rise at slow_1p08V_125C
+(18.6 ps, 39 fF) then came out 613.6 ps against signoff's 640.4 ps, 4.2% apart. Each step now starts from its
+own operating point, and the largest difference is the one in the table above.
 
 ## 6. Run time
 
-BENCH_TIME
+`make lib` ran whole, with an empty cache, in `.ci/run` on clean clones of commit 8d9a7ed on 2026-12-20, once
+on the machine's 8 cores and once under `taskset -c 0,1`. The characteriser's own summary line of each run is
+given in the following table, where core-minutes are the sessions' run times added up.
+
+| run | sessions | transients | core-minutes | wall time |
+|---|---|---|---|---|
+| 8 cores, 8 workers | 52 (36 tables, 16 leakage) | 3154 | 10.21 | 85.7 s |
+| `taskset -c 0,1`, 2 workers | 52 | 3154 | 9.98 | 299.4 s |
+
+The bound for the whole library of 12 cells at both corners is 30 core-minutes and 6,000 transients (ICHOR
+architecture, section 13). The four logic cells drawn so far take 34% of the time and 53% of the transients,
+because every measured edge is a transient of its own (98 for a session with both edges). The six cells still to
+come add dlh_x1 and dfrq_x1 with their setup, hold, recovery, removal and pulse-width searches, which at this rate
+would pass 6,000 transients; that projection is a row of signoff/pending (part:budget:char_transients), to be
+met or revised with those cells.

@@ -2,32 +2,29 @@
 
 ## 1. Bound
 
-`.ci/run` installs the Debian packages and the Python venv, builds every cell's GDS and LEF, runs pytest and
-then `signoff run signoff/ichor.toml`. The specification ends CI within 60 minutes, and on a 2-core machine its
-work is held to 100 core-minutes in all (ICHOR architecture, section 13). Each issue records the time of
-`.ci/run` on a clean clone (`git clone` of the project beside it, `HOME` an empty folder) on this project's
-8-core machine, and once under `taskset -c 0,1`. The times are the "ci wall time" line that .ci/run prints and
-the seconds that signoff gives each check.
+`.ci/run` installs the Debian packages and the Python venv, builds every cell's GDS and LEF, extracts and
+characterises every cell at both corners (`make lib`), runs pytest and then `signoff run signoff/ichor.toml`.
+The specification ends CI within 60 minutes, and on a 2-core machine its work is held to 100 core-minutes in all
+(ICHOR architecture, section 13). Each issue records the time of `.ci/run` on a clean clone (`git clone` of the
+project beside it, `HOME` an empty folder) on this project's 8-core machine, and once under `taskset -c 0,1`.
+The times are the "ci wall time" line that .ci/run prints, the summary line of the characteriser and the seconds
+that signoff gives each check.
 
 ## 2. Current landing
 
-The house-style repair changes no build step and no check, and adds one pytest case (the template datasheet's
-sections). Its runs, on 2026-12-20, are given in the following table.
+The characteriser's landing adds `make lib` (both corners of the six drawn cells) and signoff's Liberty checks
+(liberty, arcs, and a second rebuilt entry and fault), and about a hundred pytest cases. Its runs, on
+2026-12-20, are given in the following table.
 
-| run | commit | time | pytest | signoff run signoff/ichor.toml |
-|---|---|---|---|---|
-| 8 cores | 2095593 | 251 s, 21.9 core-minutes | 508 passed in 95 s | SIGNOFF OPEN; drc 54 s, abutment 52 s, logic 62 s, spec 86 s, faults 52 s |
-| `taskset -c 0,1` (2 cores) | b7afdbd | 649 s | 508 passed in 165 s | SIGNOFF OPEN; drc 186 s, abutment 276 s, logic 282 s, spec 264 s, faults 182 s |
+| run | commit | time | make lib | pytest | signoff run signoff/ichor.toml |
+|---|---|---|---|---|---|
+| 8 cores | 8d9a7ed | 417 s, 35.1 core-minutes | 85.7 s, 10.2 core-minutes | 616 passed in 130 s | SIGNOFF OPEN; drc 72 s, arcs 75 s, logic 77 s, spec 94 s, abutment 96 s, faults 60 s |
+| `taskset -c 0,1` (2 cores) | 8d9a7ed | 1026 s | 299.4 s, 10.0 core-minutes | 616 passed in 174 s | SIGNOFF OPEN; drc 84 s, abutment 101 s, logic 305 s, spec 317 s, arcs 321 s, faults 186 s |
 
-b7afdbd differs from 2095593 in documents only. The core-minutes are the user and system time of .ci/run, and
-under `taskset -c 0,1` they are at most twice the wall time, 21.6. The sign-off figures of both runs
-(every area, wiring capacitance and hold-bench figure) equal those of the commit before the repair, and the
-rebuilt LEF equals the committed LEF, as signoff's rebuilt check requires.
-
-The machine ran slower on this day than on the day of 8772bd8. The commit before the repair, 7525a80, took 258
-s on 8 cores (507 passed in 101 s, 22.0 core-minutes) and 606 s under `taskset -c 0,1` (507 passed in 151 s;
-drc 208 s, abutment 264 s, logic 280 s, spec 275 s, faults 158 s) on the same day and clone set-up. The 2-core
-runs differ by 7%, with no step of the repair's own in either.
+The core-minutes of .ci/run are its user and system time (2107 s on 8 cores, 1910 s under `taskset -c 0,1`),
+those of make lib the characteriser's sessions added up. Both runs end in SIGNOFF OPEN with 13 checks passed,
+routed and goals open, and their rebuilt check found the rebuilt Liberty equal to the committed lib/*.lib.
+The 2-core run takes 17.1 of the 60 minutes, and the work 35 of the 100 core-minutes.
 
 ## 3. Earlier landings
 
@@ -35,6 +32,7 @@ The earlier records are listed in the following table.
 
 | commit | date | 8 cores | `taskset -c 0,1` | pytest |
 |---|---|---|---|---|
+| 2095593, b7afdbd | 2026-12-20 | 251 s, 21.9 core-minutes (drc 54 s, abutment 52 s, logic 62 s, spec 86 s, faults 52 s) | 649 s (drc 186 s, abutment 276 s, logic 282 s, spec 264 s, faults 182 s) | 508 passed, 95 s and 165 s |
 | 8772bd8 | 2026-12-20 | 183 s (drc 43 s, abutment 50 s, logic 56 s, spec 65 s, faults 33 s) | 391 s (drc 134 s, abutment 170 s, logic 173 s, spec 166 s, faults 117 s) | 507 passed, 81 s and 98 s |
 | 657cab3 | 2026-12-19 | 102 s (drc 18 s, abutment 20 s, logic 21 s, spec 35 s, faults 22 s) | 266 s | 463 passed, 38 s and 55 s |
 | a3a3da7 | 2026-12-19 | 51 s | 63 s | 388 tests |
