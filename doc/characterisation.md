@@ -70,9 +70,9 @@ state) is given no internal power of its own.
 
 Each step's time is the input ramp plus 1 ns and 50 ns for each pF of load, and 1.4 times that settling time at
 a corner whose supply is below the typical one. The output must lie within 2% of its rail at the end of every
-step. A later crossing, a measure that finds no crossing, a pin charge of the wrong sign, a missing or garbled
-figure or any ngspice error line stops the run with the cell, session, point and step; nothing is ever written as
-a zero. The largest time step is 4 ps and 0.25 ps for each fF of load.
+step, and at its start where the step moves it. An output outside that band, a measure that finds no crossing,
+a pin charge of the wrong sign, a missing or garbled figure or any ngspice error line stops the run with the
+cell, session, point and step; nothing is ever written as a zero. The largest time step is 4 ps and 0.25 ps for each fF of load.
 
 Each Liberty cell records the sha256 of the extracted netlist it came from (`ichor_netlist_sha256`), and a test
 fails when the committed Liberty no longer matches build/extracted/.
@@ -84,8 +84,9 @@ build/char/cache/, keyed by the sha256 of each deck (which holds the extracted n
 model files, so a later `make lib` runs only the sessions whose netlist, deck or models changed. `make lib
 CELL=c2r_x1` extracts and characterises one cell and takes the others from the cache, and fails if one of them
 has no cached run. `make lib-update` copies build/lib/*.lib to the committed lib/ and rewrites the specify block
-of each cell's Verilog from the typical Liberty (`python -m ichor.char.specify`, at 96.6 ps and 23.4 fF); that
-block says it is generated and by what.
+of each cell's Verilog from the typical Liberty (`python -m ichor.char.specify`, at 96.6 ps and 23.4 fF), whose
+block says it is generated and by what. It also writes doc/delay.md, the delays beside the kit's cells
+(`python -m benches.kit_compare`).
 
 Sessions run on as many workers as the process may use (its CPU affinity, so `taskset` counts), each ngspice run
 with one thread and in a folder of its own (build/char/run/CELL/CORNER/SESSION). CI runs `make lib` whole on
