@@ -37,6 +37,11 @@ def ramp_time(slew):
     return slew / (SLEW_HI - SLEW_LO)
 
 
+def typical_vdd():
+    """Supply of the typical corner, against which a slow corner's steps are lengthened."""
+    return max(c["vdd"] for c in spice.corners().values() if c["process"] == "tt")
+
+
 def step_time(slew, load, vdd, vdd_typ):
     settle = (SETTLE + SETTLE_PF * load * 1e12) * (SLOW if vdd < vdd_typ else 1.0)
     return ramp_time(slew) + settle
@@ -91,7 +96,7 @@ def table_deck(cell, session, netlist, corner, slews, loads):
     point of the state before it, the output guessed at its level there; a step that leaves the output where
     it was is simulated at CAP_POINT only, for its pin's charge."""
     c = spice.corners()[corner]
-    vdd, vdd_typ = c["vdd"], max(x["vdd"] for x in spice.corners().values() if x["process"] == "tt")
+    vdd, vdd_typ = c["vdd"], typical_vdd()
     out = node(cell.output)
     names = [p.lower() for p in cell.inputs]
 
@@ -161,7 +166,7 @@ def read_table_log(text, cell, session, corner, slews, loads, where):
             raise SpiceError(f"{where}: {line.strip()}: not a number")
 
     c = spice.corners()[corner]
-    vdd, vdd_typ = c["vdd"], max(x["vdd"] for x in spice.corners().values() if x["process"] == "tt")
+    vdd, vdd_typ = c["vdd"], typical_vdd()
     edges = session.edges()
     grid = points(slews, loads)
     out = {"delay": {}, "slew": {}, "supply": {}, "swing": {}, "charge": {}, "step": {}}
