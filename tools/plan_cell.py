@@ -394,22 +394,32 @@ def c2a_pvariants():
 
 
 # xnr2_x1, nd = NAND(A, B) and Y = NOT(nd.(A + B)), the kit's xnor2 topology
+# The output stage's B has two fingers, OB and OB2, in parallel on both sides.
+XNR2_OA = ("OA",)
+XNR2_OB = ("OB", "OB2")
+
+
 def xnr2_nvariants():
     for s in (0, 1):
         for t in (0, 1):
             d = {}
             if s == 0: d["NB"] = ("nd", "n2"); d["NA"] = ("n2", "VSS")
             else:      d["NA"] = ("nd", "n2"); d["NB"] = ("n2", "VSS")
-            if t == 0: d["OA"] = ("VSS", "m"); d["OB"] = ("VSS", "m"); d["N"] = ("m", "Y")
-            else:      d["N"] = ("VSS", "m"); d["OA"] = ("m", "Y"); d["OB"] = ("m", "Y")
+            if t == 0: d["N"] = ("m", "Y"); ab = ("VSS", "m")
+            else:      d["N"] = ("VSS", "m"); ab = ("m", "Y")
+            for g in XNR2_OA + XNR2_OB:
+                d[g] = ab
             yield d
 
 
 def xnr2_pvariants():
     for u in (0, 1):
         d = {"NA": ("VDD", "nd"), "NB": ("VDD", "nd"), "N": ("VDD", "Y")}
-        if u == 0: d["OA"] = ("VDD", "p"); d["OB"] = ("p", "Y")
-        else:      d["OB"] = ("VDD", "p"); d["OA"] = ("p", "Y")
+        top, bottom = (XNR2_OA, XNR2_OB) if u == 0 else (XNR2_OB, XNR2_OA)
+        for g in top:
+            d[g] = ("VDD", "p")
+        for g in bottom:
+            d[g] = ("p", "Y")
         yield d
 
 
@@ -473,14 +483,15 @@ CELLS = {
         "twins": (("N1", "N2"),),
     },
     "xnr2_x1": {
-        "gates": ["NA", "NB", "OA", "OB", "N"],
-        "gn": {"NA": "A", "OA": "A", "NB": "B", "OB": "B", "N": "nd"},
+        "gates": ["NA", "NB", "OA", "OB", "OB2", "N"],
+        "gn": {"NA": "A", "OA": "A", "NB": "B", "OB": "B", "OB2": "B", "N": "nd"},
         "nvariants": xnr2_nvariants, "pvariants": xnr2_pvariants,
         "nets": ["A", "B", "Y", "nd", "m", "n2", "p"],
         "internal": ("n2", "p", "m"),
         "pins": ["A", "B", "Y"],
-        "twins": (),
+        "twins": (("OB", "OB2"),),
         "wide": True,
+        "negotiated": True,
     },
     "clken_c3": {
         "gates": ["A1", "A2", "B1", "B2", "C1", "C2", "S"],
