@@ -9,11 +9,13 @@ MNNB  nd  B   n2   VSS  sg13_lv_nmos  w=0.74u  l=0.13u
 MNNA  n2  A   VSS  VSS  sg13_lv_nmos  w=0.74u  l=0.13u
 MPNB  nd  B   VDD  VDD  sg13_lv_pmos  w=1.01u  l=0.13u
 MPNA  nd  A   VDD  VDD  sg13_lv_pmos  w=1.01u  l=0.13u
-* Y = NOT(nd.(A + B))
+* Y = NOT(nd.(A + B)), B in two fingers
 MNN   Y   nd  m    VSS  sg13_lv_nmos  w=0.74u  l=0.13u
 MNOA  m   A   VSS  VSS  sg13_lv_nmos  w=0.74u  l=0.13u
 MNOB  m   B   VSS  VSS  sg13_lv_nmos  w=0.74u  l=0.13u
+MNOB2 m   B   VSS  VSS  sg13_lv_nmos  w=0.74u  l=0.13u
 MPN   Y   nd  VDD  VDD  sg13_lv_pmos  w=1.01u  l=0.13u
-MPOA  Y   A   p    VDD  sg13_lv_pmos  w=1.01u  l=0.13u
-MPOB  p   B   VDD  VDD  sg13_lv_pmos  w=1.01u  l=0.13u
+MPOA  p   A   VDD  VDD  sg13_lv_pmos  w=1.01u  l=0.13u
+MPOB  Y   B   p    VDD  sg13_lv_pmos  w=1.01u  l=0.13u
+MPOB2 Y   B   p    VDD  sg13_lv_pmos  w=1.01u  l=0.13u
 .ENDS xnr2_x1

@@ -2,22 +2,21 @@
 #  xnr2_x1.py
 #  Layout source of the two-input XNOR
 # ==================================================================================================
-# Every gate is contacted on row L, which leaves room for the row's widest PMOS, 1.01 um, under the series
-# pair OA, OB of the output stage.
+# Every gate is contacted on row L, which leaves room for the row's widest PMOS, 1.01 um, in the output stage's
+# series pair. B has two fingers there, OB and OB2.
 WN = 0.74
 WP = 1.01
 
-# NMOS  Y -N- m -OA- VSS -OB- m | nd -NB- n2 -NA- VSS
-# PMOS  VDD -N- Y -OA- p -OB- VDD | VDD -NB- nd -NA- VDD
-COLUMNS = "Y/VDD N:nd m/Y OA:A VSS/p OB:B m/VDD | nd/VDD NB:B n2/nd NA:A VSS/VDD"
+# NMOS  Y -N- m -OB- VSS -OB2- m | m -OA- VSS -NA- n2 -NB- nd
+# PMOS  VDD -N- Y -OB- p -OB2- Y | p -OA- VDD -NA- nd -NB- VDD
+COLUMNS = "Y/VDD N:nd m/Y OB:B VSS/p OB2:B m/Y | m/p OA:A VSS/VDD NA:A n2/nd NB:B nd/VDD"
 
-# Y is widened along row H by one column (3) for access vias on two Metal2 tracks.
 METAL1 = {
-    #      0   1  2  3  4   5  6   7   8  9  10 11
-    "P2": "VDD nd nd nd .   .  VDD VDD .  .  .  VDD",
-    "P1": ".   nd Y  nd nd  nd nd  nd  nd nd nd nd",
-    "H":  ".   nd Y  Y  A   A  A   A   A  A  .  nd",
-    "L":  ".   nd Y  A  A   B  B   B   B  A  A  nd",
-    "N2": "Y   Y  Y  m  m   m  m   nd  nd nd nd nd",
-    "N1": ".   .  m  m  VSS .  .   .   .  .  .  VSS",
+    #      0   1  2  3  4   5  6  7  8  9   10 11 12 13
+    "P2": "VDD .  .  .  p   p  p  p  .  VDD .  .  .  VDD",
+    "P1": ".   Y  Y  Y  Y   Y  Y  .  .  .   .  nd .  .",
+    "H":  "Y   Y  nd nd nd  nd nd nd nd nd  nd nd nd nd",
+    "L":  "Y   nd nd B  B   B  B  B  A  A   A  .  B  nd",
+    "N2": "Y   .  .  m  m   m  m  B  B  B   B  B  B  nd",
+    "N1": ".   .  m  m  VSS .  m  m  .  VSS .  .  .  .",
 }
