@@ -63,12 +63,12 @@ The delays at typ_1p20V_25C are given in the table below, ours from the project'
 | c2a_x1 | inv_1 + o21ai_1 | fall | 1 | 121.8 | 152.3 | 0.800 |
 | c2a_x1 | inv_1 + o21ai_1 | fall | 23.4 | 159.9 | 219.7 | 0.728 |
 | c2a_x1 | inv_1 + o21ai_1 | fall | 64.8 | 209.4 | 313.6 | 0.668 |
-| xnr2_x1 | sg13g2_xnor2_1 | rise | 1 | 103.0 | 103.9 | 0.991 |
-| xnr2_x1 | sg13g2_xnor2_1 | rise | 23.4 | 227.5 | 218.6 | 1.041 |
-| xnr2_x1 | sg13g2_xnor2_1 | rise | 64.8 | 491.1 | 457.7 | 1.073 |
-| xnr2_x1 | sg13g2_xnor2_1 | fall | 1 | 106.6 | 106.7 | 0.999 |
-| xnr2_x1 | sg13g2_xnor2_1 | fall | 23.4 | 199.5 | 203.7 | 0.979 |
-| xnr2_x1 | sg13g2_xnor2_1 | fall | 64.8 | 366.4 | 374.1 | 0.979 |
+| xnr2_x1 | sg13g2_xnor2_1 | rise | 1 | 101.0 | 103.9 | 0.972 |
+| xnr2_x1 | sg13g2_xnor2_1 | rise | 23.4 | 199.0 | 218.6 | 0.911 |
+| xnr2_x1 | sg13g2_xnor2_1 | rise | 64.8 | 402.9 | 457.7 | 0.880 |
+| xnr2_x1 | sg13g2_xnor2_1 | fall | 1 | 103.7 | 106.7 | 0.972 |
+| xnr2_x1 | sg13g2_xnor2_1 | fall | 23.4 | 194.4 | 203.7 | 0.955 |
+| xnr2_x1 | sg13g2_xnor2_1 | fall | 64.8 | 360.5 | 374.1 | 0.964 |
 | clken_x1 | nand2b_1 + nand3b_1 + o21ai_1 | rise | 1 | 153.9 | 169.2 | 0.909 |
 | clken_x1 | nand2b_1 + nand3b_1 + o21ai_1 | rise | 23.4 | 474.0 | 328.5 | 1.443 |
 | clken_x1 | nand2b_1 + nand3b_1 + o21ai_1 | rise | 64.8 | 1055.7 | 613.3 | 1.721 |
@@ -94,12 +94,12 @@ The delays at slow_1p08V_125C are given in the table below, ours from the projec
 | c2a_x1 | inv_1 + o21ai_1 | fall | 1 | 170.7 | 219.5 | 0.777 |
 | c2a_x1 | inv_1 + o21ai_1 | fall | 23.4 | 231.8 | 324.6 | 0.714 |
 | c2a_x1 | inv_1 + o21ai_1 | fall | 64.8 | 312.8 | 477.9 | 0.655 |
-| xnr2_x1 | sg13g2_xnor2_1 | rise | 1 | 150.7 | 150.0 | 1.005 |
-| xnr2_x1 | sg13g2_xnor2_1 | rise | 23.4 | 343.7 | 323.7 | 1.062 |
-| xnr2_x1 | sg13g2_xnor2_1 | rise | 64.8 | 758.8 | 699.8 | 1.084 |
-| xnr2_x1 | sg13g2_xnor2_1 | fall | 1 | 150.7 | 147.1 | 1.025 |
-| xnr2_x1 | sg13g2_xnor2_1 | fall | 23.4 | 303.6 | 306.3 | 0.991 |
-| xnr2_x1 | sg13g2_xnor2_1 | fall | 64.8 | 581.5 | 588.2 | 0.989 |
+| xnr2_x1 | sg13g2_xnor2_1 | rise | 1 | 146.9 | 150.0 | 0.979 |
+| xnr2_x1 | sg13g2_xnor2_1 | rise | 23.4 | 296.0 | 323.7 | 0.915 |
+| xnr2_x1 | sg13g2_xnor2_1 | rise | 64.8 | 617.4 | 699.8 | 0.882 |
+| xnr2_x1 | sg13g2_xnor2_1 | fall | 1 | 149.1 | 147.1 | 1.014 |
+| xnr2_x1 | sg13g2_xnor2_1 | fall | 23.4 | 298.4 | 306.3 | 0.974 |
+| xnr2_x1 | sg13g2_xnor2_1 | fall | 64.8 | 575.0 | 588.2 | 0.978 |
 | clken_x1 | nand2b_1 + nand3b_1 + o21ai_1 | rise | 1 | 229.9 | 247.4 | 0.929 |
 | clken_x1 | nand2b_1 + nand3b_1 + o21ai_1 | rise | 23.4 | 736.4 | 491.4 | 1.499 |
 | clken_x1 | nand2b_1 + nand3b_1 + o21ai_1 | rise | 64.8 | 1656.6 | 930.3 | 1.781 |
@@ -207,7 +207,7 @@ The figures come from the Liberty files below, the project's committed lib/ and 
 
 | file | library | revision | sha256 |
 |---|---|---|---|
-| lib/ichor7t_typ_1p20V_25C.lib | ichor7t_typ_1p20V_25C | n/a | 763c3668ab47e0f4 |
+| lib/ichor7t_typ_1p20V_25C.lib | ichor7t_typ_1p20V_25C | n/a | 7fe7f85610e36bea |
 | $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib | sg13g2_stdcell_typ_1p20V_25C | Revision: 0.1.4 | 7677a8918689f452 |
-| lib/ichor7t_slow_1p08V_125C.lib | ichor7t_slow_1p08V_125C | n/a | 12d7b52625dea5ae |
+| lib/ichor7t_slow_1p08V_125C.lib | ichor7t_slow_1p08V_125C | n/a | 02fb181373eb9718 |
 | $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib | sg13g2_stdcell_slow_1p08V_125C | Revision: 0.1.4 | 1ac6a0301184b3a8 |
