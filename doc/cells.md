@@ -12,7 +12,7 @@ The cells drawn so far are listed in the following table.
 |---|---|---|---|---|---|---|
 | c2r_x1 | Muller C-element with active-low reset, Q+ = A.B + Q.(A+B), Q = 0 while RESET_B = 0 | 14 | 11 | 5.28 | 15.52 | none, the kit has no C-element |
 | c2a_x1 | asymmetric C-element, Q+ = A.(B + Q) | 10 | 8 | 3.84 | 11.29 | none, the kit composition sg13g2_inv_1 + sg13g2_o21ai_1 is 5.44 + 9.07 = 14.52 um2 |
-| xnr2_x1 | two-input XNOR, Y = !(A ^ B) | 10 | 9 | 4.32 | 12.70 | sg13g2_xnor2_1, 14.52 um2 (goal at most 14.51) |
+| xnr2_x1 | two-input XNOR, Y = !(A ^ B) | 12 | 10 | 4.80 | 14.11 | sg13g2_xnor2_1, 14.52 um2 (goal at most 14.51) |
 | clken_x1 | Click enable, Y = !A.B.C + A.!B.!C, one complex gate | 16 | 13 | 6.24 | 18.35 | none, the kit composition sg13g2_nand2b_1 + sg13g2_nand3b_1 + sg13g2_o21ai_1 is 9.07 + 12.70 + 9.07 = 30.84 um2 |
 | tap | NWell tie to VDD, substrate tie to VSS | 0 | 2 | 0.96 | 2.82 | none, the kit's cells carry their ties |
 | fill1 | one site of rails, NWell and pSD | 0 | 1 | 0.48 | 1.41 | sg13g2_fill_1, 1.81 um2 (goal at most 1.81) |
@@ -20,10 +20,12 @@ The cells drawn so far are listed in the following table.
 The widths and areas are those of `signoff run signoff/ichor.toml` in `.ci/run` on a clean clone of commit
 8772bd8, 2026-12-20 (SIGNOFF OPEN, with drc, lvs, lef, abutment, original, pex, logic, rebuilt, spec and faults
 passed for every cell here; doc/ci.md). Its figures were `c2r_x1.area_um2=15.523`, `c2a_x1.area_um2=11.29`,
-`xnr2_x1.area_um2=12.701`, `clken_x1.area_um2=18.346`, `tap.area_um2=2.8224` and `fill1.area_um2=1.4112`, and
-the goal xnr2_x1.area_um2 passed. The widths in sites are those of build/gds/CELL.json from
-`python3 -m ichor.build` in the same run. The same sign-off run on the commit of the house-style repair gave
-the same figures (doc/ci.md).
+`clken_x1.area_um2=18.346`, `tap.area_um2=2.8224` and `fill1.area_um2=1.4112`. The widths in sites are those of
+build/gds/CELL.json from `python3 -m ichor.build` in the same run. The same sign-off run on the commit of the
+house-style repair gave the same figures (doc/ci.md). xnr2_x1's row is that of its second B finger, from
+`signoff run signoff/ichor.toml --only drc,lvs,lef,abutment,original,pex,logic,rebuilt,goals` on commit 7f47e57
+(SIGNOFF PARTIAL, every check run passed for every cell, and goals open only for the cells not drawn yet). Its
+figure was `xnr2_x1.area_um2=14.112`, and the goal xnr2_x1.area_um2 passed.
 
 ## 2. c2r_x1
 
@@ -82,25 +84,34 @@ beside the kit's sg13g2_dlhq_1 in doc/hold.md.
 ## 4. xnr2_x1
 
 xnr2_x1 is the Mousetrap enable gate, in the kit xnor2's topology. nd = NOT(A.B), and the output stage
-Y = NOT(nd.(A + B)) is pulled down by nd in series with A || B and pulled up by nd or by B and A in series.
+Y = NOT(nd.(A + B)) is pulled down by nd in series with A || B and pulled up by nd or by A and B in series. B has
+two fingers in the output stage, in parallel on both sides.
 
 The devices are listed in the following table.
 
 | device | W (um) | L (um) |
 |---|---|---|
-| 5 x sg13_lv_nmos (the NAND's A, B stack, the output stage's A || B pair and its nd device) | 0.74 | 0.13 |
-| 5 x sg13_lv_pmos (the NAND's A || B pair, the output stage's B, A series pair and its nd device) | 1.01 | 0.13 |
+| 6 x sg13_lv_nmos (the NAND's A, B stack, the output stage's A and two B fingers in parallel and its nd device) | 0.74 | 0.13 |
+| 6 x sg13_lv_pmos (the NAND's A || B pair, the output stage's A in series with two B fingers in parallel, and its nd device) | 1.01 | 0.13 |
 
-The layout is one row of 12 columns with one diffusion break, NMOS Y -N- m -OA- VSS -OB- m | nd -NB- n2 -NA- VSS
-and PMOS VDD -N- Y -OA- p -OB- VDD | VDD -NB- nd -NA- VDD. Every gate is contacted on row L (track 3), which
-lets the PMOS start at 1.63 um, NW.c above the NWell edge, and be 1.01 um wide, the row's widest. Row H then lies
-over the PMOS Activ and carries wires only. tests/test_build.py builds a 1.01 um PMOS under a gate on row L and
-refuses it under one on row H. The output stage's rising edge runs through the series PMOS, which is why they are
-that wide (the kit's xnor2_1 has 1.12 um there). A is pinned on rows L and H, B on row L, and Y on row N2 and its
-column, widened along row H by one column. A has access vias on three Metal2 tracks, B and Y on two
-(build/gds/xnr2_x1.json). The plan is the narrowest of `python3 tools/plan_cell.py xnr2_x1`. The cell is
-9 sites, 12.70 um2, 0.875 x the kit cell's 14.52 um2. Its delay beside sg13g2_xnor2_1, from the Liberty, is in
-doc/delay.md, and where it misses 1.05 x it is a row of signoff/pending (part:delay:xnr2_x1).
+The layout is one row of 14 columns with one diffusion break, NMOS Y -N- m -OB- VSS -OB2- m | m -OA- VSS -NA- n2
+-NB- nd and PMOS VDD -N- Y -OB- p -OB2- Y | p -OA- VDD -NA- nd -NB- VDD. Every gate is contacted on row L (track
+3), which lets the PMOS start at 1.63 um, NW.c above the NWell edge, and be 1.01 um wide, the row's widest. Row H
+then lies over the PMOS Activ and carries wires only, nd over columns 2 to 13. tests/test_build.py builds a
+1.01 um PMOS under a gate on row L and refuses it under one on row H. The output stage's rising edge runs through
+the series PMOS, A next to VDD and B next to Y. With one finger each, 1.01 um against the kit cell's 1.12 um, the
+rise took up to 1.084 x the kit cell's delay (slow_1p08V_125C, 64.8 fF, the Liberty of commit 855ed60), and the
+second B finger brings it within 1.05 x. A is pinned on row L over columns 8 to 10, B on row L over columns 3 to 7
+and on row N2, and Y on column 0 and row P1. A has one access via (x = 3.60 um on row L), B three on three Metal2
+tracks and Y five on three tracks (build/gds/xnr2_x1.json). The plan is the narrowest of `python3
+tools/plan_cell.py xnr2_x1` (its negotiated router, about a minute), and the planner's greedy router found none
+for this form. Its columns take 4.74 um with the sides, 0.06 um under 10 sites, which leaves no room to space A's
+pin for a second track. The cell is 10 sites, 14.11 um2, 0.972 x the kit cell's 14.52 um2.
+
+The second finger raises B's input capacitance to 8.31 fF at typ_1p20V_25C, against 5.11 fF for the kit cell's B
+(A is 5.13 against 5.66 fF), and the leakage to 215.8 pW against the kit cell's 194.8 pW (the Liberty of commit
+7f47e57). Its delay beside sg13g2_xnor2_1, from the Liberty, is in doc/delay.md. It is within 1.05 x at every
+point of both corners, and the highest ratio is 1.014 x, falling at 1 fF at slow_1p08V_125C.
 
 ## 5. clken_x1
 
@@ -173,12 +184,14 @@ once is counted and reported.
 
 The bench was run as `build/venv/bin/python -m benches.function` on a clean clone of commit 8772bd8, 2026-12-20
 (function bench: PASS, 4 cells x 2 corners, 258 steps). xnr2_x1 walked 12 steps, 4 with both inputs changing at
-once, and clken_x1 walked 56, 32 with several inputs at once. Its glitch report is given in the following table.
+once, and clken_x1 walked 56, 32 with several inputs at once. xnr2_x1's rows are those of its second B finger,
+from the same command on commit 7f47e57 (function bench: PASS, 4 cells x 2 corners, 258 steps), which gave the
+other cells' rows unchanged. The glitch report is given in the following table.
 
 | cell | corner | glitches | farthest a held output strays from its rail |
 |---|---|---|---|
-| xnr2_x1 | typ_1p20V_25C | 0 | 20% of the supply, at AB 00 -> 11 |
-| xnr2_x1 | slow_1p08V_125C | 0 | 20%, at AB 00 -> 11 |
+| xnr2_x1 | typ_1p20V_25C | 0 | 14% of the supply, at AB 00 -> 11 |
+| xnr2_x1 | slow_1p08V_125C | 0 | 14%, at AB 00 -> 11 |
 | clken_x1 | typ_1p20V_25C | 0 | 14%, at ABC 011 -> 100 |
 | clken_x1 | slow_1p08V_125C | 0 | 15%, at ABC 011 -> 100 |
 

@@ -142,8 +142,8 @@ edge moves the delay by a factor of 3 to 4.
 
 tools/plan_cell.py is the search aid that found the column orders and Metal1 rows of c2r_x1, c2a_x1, xnr2_x1 and
 clken_x1. It is not part of the build, and the builder checks whatever source it is given. It is run as
-`python3 tools/plan_cell.py CELL`, with CELL one of c2a_x1, c2r_x1, xnr2_x1, clken_x1 and clken_c3 (the last two
-take some minutes). It takes the gate orders whose NMOS and PMOS diffusion paths need at most one break each,
+`python3 tools/plan_cell.py CELL`, with CELL one of c2a_x1, c2r_x1, xnr2_x1, clken_x1 and clken_c3 (xnr2_x1
+takes about a minute, the last two some minutes). It takes the gate orders whose NMOS and PMOS diffusion paths need at most one break each,
 routes each plan on the rows N1 N2 L H P1 P2 (one net at a time in 12 net orders, or all nets at once by
 negotiated congestion for the cells marked so), keeps the plans whose pins have room for an access via, and
 prints their count and up to 15 of the narrowest. A cell marked "wide" contacts every gate on row L, so that its
