@@ -375,22 +375,45 @@ def c2r_pvariants():
             yield d
 
 
-# c2a_x1, n = NOT(A.(B + Q)) and Q = NOT n on fingers N1, N2
+# c2a_x1, n = NOT(A.(B + Q)) and Q = NOT n on fingers N1, N2, with A on columns A1 to Ak in parallel
 # In the NMOS, s = 0 puts A at the foot and s = 1 next to n. In the PMOS, s = 0 puts B next to VDD and s = 1 Q.
-def c2a_nvariants():
-    for s in (0, 1):
-        d = {"N1": ("VSS", "Q"), "N2": ("VSS", "Q")}
-        if s == 0: d["A"] = ("VSS", "x"); d["B"] = ("x", "n"); d["Q"] = ("x", "n")
-        else:      d["B"] = ("VSS", "x"); d["Q"] = ("VSS", "x"); d["A"] = ("x", "n")
-        yield d
+def c2a_nvariants(acols):
+    def variants():
+        for s in (0, 1):
+            d = {"N1": ("VSS", "Q"), "N2": ("VSS", "Q")}
+            if s == 0: d["B"] = ("x", "n"); d["Q"] = ("x", "n")
+            else:      d["B"] = ("VSS", "x"); d["Q"] = ("VSS", "x")
+            for a in acols:
+                d[a] = ("VSS", "x") if s == 0 else ("x", "n")
+            yield d
+    return variants
 
 
-def c2a_pvariants():
-    for s in (0, 1):
-        d = {"N1": ("VDD", "Q"), "N2": ("VDD", "Q"), "A": ("VDD", "n")}
-        if s == 0: d["B"] = ("VDD", "xp"); d["Q"] = ("xp", "n")
-        else:      d["Q"] = ("VDD", "xp"); d["B"] = ("xp", "n")
-        yield d
+def c2a_pvariants(acols):
+    def variants():
+        for s in (0, 1):
+            d = {"N1": ("VDD", "Q"), "N2": ("VDD", "Q")}
+            if s == 0: d["B"] = ("VDD", "xp"); d["Q"] = ("xp", "n")
+            else:      d["Q"] = ("VDD", "xp"); d["B"] = ("xp", "n")
+            for a in acols:
+                d[a] = ("VDD", "n")
+            yield d
+    return variants
+
+
+def c2a_spec(acols, wide):
+    gn = {"B": "B", "Q": "Q", "N1": "n", "N2": "n"}
+    gn.update({a: "A" for a in acols})
+    return {
+        "gates": list(acols) + ["B", "Q", "N1", "N2"],
+        "gn": gn,
+        "nvariants": c2a_nvariants(acols), "pvariants": c2a_pvariants(acols),
+        "nets": ["A", "B", "Q", "n", "x", "xp"],
+        "internal": ("x", "xp"),
+        "pins": ["A", "B", "Q"],
+        "twins": (("N1", "N2"),) + tuple(zip(acols, acols[1:])),
+        "wide": wide,
+    }
 
 
 # xnr2_x1, nd = NAND(A, B) and Y = NOT(nd.(A + B)), the kit's xnor2 topology
@@ -463,15 +486,8 @@ CELLS = {
         "pins": ["A", "B", "RESET_B", "Q"],
         "twins": (),
     },
-    "c2a_x1": {
-        "gates": ["A", "B", "Q", "N1", "N2"],
-        "gn": {"A": "A", "B": "B", "Q": "Q", "N1": "n", "N2": "n"},
-        "nvariants": c2a_nvariants, "pvariants": c2a_pvariants,
-        "nets": ["A", "B", "Q", "n", "x", "xp"],
-        "internal": ("x", "xp"),
-        "pins": ["A", "B", "Q"],
-        "twins": (("N1", "N2"),),
-    },
+    # A on two columns, every gate on row L for a 1.01 um PMOS
+    "c2a_x1": c2a_spec(("A1", "A2"), True),
     "xnr2_x1": {
         "gates": ["NA", "NB", "OA", "OB", "N"],
         "gn": {"NA": "A", "OA": "A", "NB": "B", "OB": "B", "N": "nd"},

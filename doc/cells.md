@@ -11,7 +11,7 @@ The cells drawn so far are listed in the following table.
 | cell | function | transistors | width (sites) | width (um) | area (um2) | kit cell beside it |
 |---|---|---|---|---|---|---|
 | c2r_x1 | Muller C-element with active-low reset, Q+ = A.B + Q.(A+B), Q = 0 while RESET_B = 0 | 14 | 11 | 5.28 | 15.52 | none, the kit has no C-element |
-| c2a_x1 | asymmetric C-element, Q+ = A.(B + Q) | 10 | 8 | 3.84 | 11.29 | none, the kit composition sg13g2_inv_1 + sg13g2_o21ai_1 is 5.44 + 9.07 = 14.52 um2 |
+| c2a_x1 | asymmetric C-element, Q+ = A.(B + Q) | 12 | 10 | 4.80 | 14.11 | none, the kit composition sg13g2_inv_1 + sg13g2_o21ai_1 is 5.44 + 9.07 = 14.52 um2 |
 | xnr2_x1 | two-input XNOR, Y = !(A ^ B) | 10 | 9 | 4.32 | 12.70 | sg13g2_xnor2_1, 14.52 um2 (goal at most 14.51) |
 | clken_x1 | Click enable, Y = !A.B.C + A.!B.!C, one complex gate | 16 | 13 | 6.24 | 18.35 | none, the kit composition sg13g2_nand2b_1 + sg13g2_nand3b_1 + sg13g2_o21ai_1 is 9.07 + 12.70 + 9.07 = 30.84 um2 |
 | tap | NWell tie to VDD, substrate tie to VSS | 0 | 2 | 0.96 | 2.82 | none, the kit's cells carry their ties |
@@ -19,11 +19,13 @@ The cells drawn so far are listed in the following table.
 
 The widths and areas are those of `signoff run signoff/ichor.toml` in `.ci/run` on a clean clone of commit
 8772bd8, 2026-12-20 (SIGNOFF OPEN, with drc, lvs, lef, abutment, original, pex, logic, rebuilt, spec and faults
-passed for every cell here; doc/ci.md). Its figures were `c2r_x1.area_um2=15.523`, `c2a_x1.area_um2=11.29`,
-`xnr2_x1.area_um2=12.701`, `clken_x1.area_um2=18.346`, `tap.area_um2=2.8224` and `fill1.area_um2=1.4112`, and
-the goal xnr2_x1.area_um2 passed. The widths in sites are those of build/gds/CELL.json from
-`python3 -m ichor.build` in the same run. The same sign-off run on the commit of the house-style repair gave
-the same figures (doc/ci.md).
+passed for every cell here; doc/ci.md). Its figures were `c2r_x1.area_um2=15.523`, `xnr2_x1.area_um2=12.701`,
+`clken_x1.area_um2=18.346`, `tap.area_um2=2.8224` and `fill1.area_um2=1.4112`, and the goal xnr2_x1.area_um2
+passed. The widths in sites are those of build/gds/CELL.json from `python3 -m ichor.build` in the same run. The
+same sign-off run on the commit of the house-style repair gave the same figures (doc/ci.md). c2a_x1 was redrawn
+since (section 3), and its row is that of `signoff run signoff/ichor.toml --only
+drc,lvs,lef,abutment,original,pex,logic,spec` on the new layout, whose eight checks passed for every cell with
+`c2a_x1.area_um2=14.112`.
 
 ## 2. c2r_x1
 
@@ -53,29 +55,36 @@ Liberty (doc/characterisation.md), and its delay beside its kit composition in d
 ## 3. c2a_x1
 
 c2a_x1 is an asymmetric C-element. The state node n is the output of an AND-OR-invert gate, n = NOT(A.(B + Q)),
-and Q = NOT n. A = 0 pulls n up through one PMOS and clears Q, A = B = 1 pulls n down through A and B and sets Q,
-and B alone moves Q only upward. The Q-gated NMOS and PMOS are the keeper, which holds n while A = 1 and B = 0
-with no ratioed fight.
+and Q = NOT n. A = 0 pulls n up through the A-gated PMOS and clears Q, A = B = 1 pulls n down through A and B and
+sets Q, and B alone moves Q only upward. The Q-gated NMOS and PMOS are the keeper, which holds n while A = 1 and
+B = 0 with no ratioed fight. A is drawn on two gate columns, so its NMOS and its PMOS are two fingers each.
 
 The devices are listed in the following table.
 
 | device | W (um) | L (um) |
 |---|---|---|
-| 5 x sg13_lv_nmos (A foot, the B and Q pair above it, two output fingers) | 0.74 | 0.13 |
-| 5 x sg13_lv_pmos (A pull-up, the Q and B stack with Q at VDD, two output fingers) | 0.69 | 0.13 |
+| 6 x sg13_lv_nmos (A foot on two fingers, the B and Q pair above it, two output fingers) | 0.74 | 0.13 |
+| 6 x sg13_lv_pmos (A pull-up on two fingers, the Q and B stack with Q at VDD, two output fingers) | 1.01 | 0.13 |
 
-The layout is one row of 11 columns with no diffusion break, NMOS VSS -N1- Q -N2- VSS -A- x -B- n -Q- x and PMOS
-VDD -N1- Q -N2- VDD -A- n -B- xp -Q- VDD, with gates contacted on rows L and H. The two output fingers stand on
-both sides of one Q column, and n crosses over it on row P2. A and B are pinned on row H, Q on row L and its
-column. A and B have one access point each, on Metal2 tracks of their own, and Q has five on four tracks
-(build/gds/c2a_x1.json). The plan is the narrowest of `python3 tools/plan_cell.py c2a_x1`. A and B were widened
-by one column each, because one gate contact alone is under M1.d, and 0.02 um of space was put before column 7
-so that A's access via keeps M1.b from B. The cell is 8 sites wide. 11 columns at the closest pitch would fit
-7 sites with at most one pair of neighbouring columns a lane (Cnt.a + M1.b) apart, and this plan has five such
-pairs, four where n crosses the Q column.
+The layout is one row of 14 columns with one diffusion break, NMOS VSS -N1- Q -N2- VSS -A1- x -A2- VSS | n -B- x
+-Q- n and PMOS VDD -N1- Q -N2- VDD -A1- n -A2- VDD | n -B- xp -Q- VDD. Every gate is contacted on row L, as in
+xnr2_x1, so every PMOS is 1.01 um wide. The two output fingers stand on both sides of one Q column. Q's wire on
+row H passes between N2's gate contact and row P1, so n reaches that gate under the Q column on row N1 and the rest
+of n over it on row P2. A is pinned on row L over both its columns, B on row L and widened by one column (9),
+because one gate contact alone is under M1.d, and Q on row H from column 2 to 12 and on its column. A and B have
+access points on two Metal2 tracks each, and Q six on six tracks (build/gds/c2a_x1.json). The plan is the
+narrowest of `python3 tools/plan_cell.py c2a_x1` that keeps A at the foot of the NMOS stack and Q at VDD in the
+PMOS stack, as the schematic has them. The narrowest of all puts A next to n and is 10 sites as well. The cell is
+10 sites, 14.11 um2, 0.972 x the kit composition's 14.52 um2. 14 columns at the closest pitch would fit 9 sites
+with at most four pairs of neighbouring columns a lane (Cnt.a + M1.b) apart, and this plan has six such pairs,
+four where n passes the Q column.
 
-Each PMOS is 0.69 um wide, as in c2r_x1. The output stage has two fingers, 1.38 um of PMOS and 1.48 um of NMOS
-in all, where the kit's sg13g2_inv_1 has 1.12 and 0.74. Its delay, energy and leakage are in the Liberty
+A falling output starts at A falling, which raises n through the A pull-up into the gates of the output fingers.
+With one 0.69 um A device that edge was 1.316 x its kit composition at 1 fF and typ_1p20V_25C, on the
+composition's exercised paths (doc/delay.md, section 5, on lib/ of commit 855ed60). With the two 1.01 um fingers
+it is 0.991 x there and 0.975 x at slow_1p08V_125C, and no c2a_x1 ratio of doc/delay.md is above 0.991 (the
+Liberty of `make lib CELL=c2a_x1` on this layout). The output stage has two fingers, 2.02 um of PMOS and 1.48 um
+of NMOS in all, where the kit's sg13g2_inv_1 has 1.12 and 0.74. Its delay, energy and leakage are in the Liberty
 (doc/characterisation.md), its delay beside its kit composition in doc/delay.md, and the hold bench's figures
 beside the kit's sg13g2_dlhq_1 in doc/hold.md.
 

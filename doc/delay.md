@@ -57,12 +57,12 @@ The delays at typ_1p20V_25C are given in the table below, ours from the project'
 | c2r_x1 | a21oi_1 + nor2_1 + o21ai_1 | fall | 1 | 161.8 | 165.1 | 0.980 |
 | c2r_x1 | a21oi_1 + nor2_1 + o21ai_1 | fall | 23.4 | 229.8 | 229.4 | 1.001 |
 | c2r_x1 | a21oi_1 + nor2_1 + o21ai_1 | fall | 64.8 | 324.8 | 322.9 | 1.006 |
-| c2a_x1 | inv_1 + o21ai_1 | rise | 1 | 117.3 | 120.0 | 0.978 |
-| c2a_x1 | inv_1 + o21ai_1 | rise | 23.4 | 174.3 | 190.7 | 0.914 |
-| c2a_x1 | inv_1 + o21ai_1 | rise | 64.8 | 268.3 | 305.8 | 0.877 |
-| c2a_x1 | inv_1 + o21ai_1 | fall | 1 | 121.8 | 152.3 | 0.800 |
-| c2a_x1 | inv_1 + o21ai_1 | fall | 23.4 | 159.9 | 219.7 | 0.728 |
-| c2a_x1 | inv_1 + o21ai_1 | fall | 64.8 | 209.4 | 313.6 | 0.668 |
+| c2a_x1 | inv_1 + o21ai_1 | rise | 1 | 114.0 | 120.0 | 0.950 |
+| c2a_x1 | inv_1 + o21ai_1 | rise | 23.4 | 155.1 | 190.7 | 0.814 |
+| c2a_x1 | inv_1 + o21ai_1 | rise | 64.8 | 220.2 | 305.8 | 0.720 |
+| c2a_x1 | inv_1 + o21ai_1 | fall | 1 | 91.7 | 152.3 | 0.602 |
+| c2a_x1 | inv_1 + o21ai_1 | fall | 23.4 | 122.6 | 219.7 | 0.558 |
+| c2a_x1 | inv_1 + o21ai_1 | fall | 64.8 | 169.3 | 313.6 | 0.540 |
 | xnr2_x1 | sg13g2_xnor2_1 | rise | 1 | 103.0 | 103.9 | 0.991 |
 | xnr2_x1 | sg13g2_xnor2_1 | rise | 23.4 | 227.5 | 218.6 | 1.041 |
 | xnr2_x1 | sg13g2_xnor2_1 | rise | 64.8 | 491.1 | 457.7 | 1.073 |
@@ -88,12 +88,12 @@ The delays at slow_1p08V_125C are given in the table below, ours from the projec
 | c2r_x1 | a21oi_1 + nor2_1 + o21ai_1 | fall | 1 | 246.2 | 238.2 | 1.034 |
 | c2r_x1 | a21oi_1 + nor2_1 + o21ai_1 | fall | 23.4 | 356.7 | 339.1 | 1.052 |
 | c2r_x1 | a21oi_1 + nor2_1 + o21ai_1 | fall | 64.8 | 514.1 | 492.0 | 1.045 |
-| c2a_x1 | inv_1 + o21ai_1 | rise | 1 | 171.7 | 176.9 | 0.970 |
-| c2a_x1 | inv_1 + o21ai_1 | rise | 23.4 | 261.0 | 284.9 | 0.916 |
-| c2a_x1 | inv_1 + o21ai_1 | rise | 64.8 | 408.1 | 464.2 | 0.879 |
-| c2a_x1 | inv_1 + o21ai_1 | fall | 1 | 170.7 | 219.5 | 0.777 |
-| c2a_x1 | inv_1 + o21ai_1 | fall | 23.4 | 231.8 | 324.6 | 0.714 |
-| c2a_x1 | inv_1 + o21ai_1 | fall | 64.8 | 312.8 | 477.9 | 0.655 |
+| c2a_x1 | inv_1 + o21ai_1 | rise | 1 | 167.2 | 176.9 | 0.945 |
+| c2a_x1 | inv_1 + o21ai_1 | rise | 23.4 | 232.4 | 284.9 | 0.816 |
+| c2a_x1 | inv_1 + o21ai_1 | rise | 64.8 | 334.9 | 464.2 | 0.721 |
+| c2a_x1 | inv_1 + o21ai_1 | fall | 1 | 125.8 | 219.5 | 0.573 |
+| c2a_x1 | inv_1 + o21ai_1 | fall | 23.4 | 175.8 | 324.6 | 0.542 |
+| c2a_x1 | inv_1 + o21ai_1 | fall | 64.8 | 253.7 | 477.9 | 0.531 |
 | xnr2_x1 | sg13g2_xnor2_1 | rise | 1 | 150.7 | 150.0 | 1.005 |
 | xnr2_x1 | sg13g2_xnor2_1 | rise | 23.4 | 343.7 | 323.7 | 1.062 |
 | xnr2_x1 | sg13g2_xnor2_1 | rise | 64.8 | 758.8 | 699.8 | 1.084 |
@@ -127,12 +127,12 @@ The kit's figure over the exercised paths, with all arcs and `when` conditions o
 | c2r_x1 | typ_1p20V_25C | fall | 1 | 161.8 | 165.1 | 142.4 | 1.136 |
 | c2r_x1 | typ_1p20V_25C | fall | 23.4 | 229.8 | 229.4 | 202.7 | 1.133 |
 | c2r_x1 | typ_1p20V_25C | fall | 64.8 | 324.8 | 322.9 | 295.8 | 1.098 |
-| c2a_x1 | typ_1p20V_25C | rise | 1 | 117.3 | 120.0 | 120.0 | 0.978 |
-| c2a_x1 | typ_1p20V_25C | rise | 23.4 | 174.3 | 190.7 | 190.7 | 0.914 |
-| c2a_x1 | typ_1p20V_25C | rise | 64.8 | 268.3 | 305.8 | 305.8 | 0.877 |
-| c2a_x1 | typ_1p20V_25C | fall | 1 | 121.8 | 152.3 | 92.6 | 1.316 |
-| c2a_x1 | typ_1p20V_25C | fall | 23.4 | 159.9 | 219.7 | 151.3 | 1.057 |
-| c2a_x1 | typ_1p20V_25C | fall | 64.8 | 209.4 | 313.6 | 243.8 | 0.859 |
+| c2a_x1 | typ_1p20V_25C | rise | 1 | 114.0 | 120.0 | 120.0 | 0.950 |
+| c2a_x1 | typ_1p20V_25C | rise | 23.4 | 155.1 | 190.7 | 190.7 | 0.814 |
+| c2a_x1 | typ_1p20V_25C | rise | 64.8 | 220.2 | 305.8 | 305.8 | 0.720 |
+| c2a_x1 | typ_1p20V_25C | fall | 1 | 91.7 | 152.3 | 92.6 | 0.991 |
+| c2a_x1 | typ_1p20V_25C | fall | 23.4 | 122.6 | 219.7 | 151.3 | 0.810 |
+| c2a_x1 | typ_1p20V_25C | fall | 64.8 | 169.3 | 313.6 | 243.8 | 0.695 |
 | clken_x1 | typ_1p20V_25C | rise | 1 | 153.9 | 169.2 | 169.2 | 0.909 |
 | clken_x1 | typ_1p20V_25C | rise | 23.4 | 474.0 | 328.5 | 328.5 | 1.443 |
 | clken_x1 | typ_1p20V_25C | rise | 64.8 | 1055.7 | 613.3 | 613.3 | 1.721 |
@@ -145,12 +145,12 @@ The kit's figure over the exercised paths, with all arcs and `when` conditions o
 | c2r_x1 | slow_1p08V_125C | fall | 1 | 246.2 | 238.2 | 204.4 | 1.204 |
 | c2r_x1 | slow_1p08V_125C | fall | 23.4 | 356.7 | 339.1 | 299.1 | 1.193 |
 | c2r_x1 | slow_1p08V_125C | fall | 64.8 | 514.1 | 492.0 | 451.9 | 1.138 |
-| c2a_x1 | slow_1p08V_125C | rise | 1 | 171.7 | 176.9 | 176.9 | 0.970 |
-| c2a_x1 | slow_1p08V_125C | rise | 23.4 | 261.0 | 284.9 | 284.9 | 0.916 |
-| c2a_x1 | slow_1p08V_125C | rise | 64.8 | 408.1 | 464.2 | 464.2 | 0.879 |
-| c2a_x1 | slow_1p08V_125C | fall | 1 | 170.7 | 219.5 | 129.0 | 1.323 |
-| c2a_x1 | slow_1p08V_125C | fall | 23.4 | 231.8 | 324.6 | 222.2 | 1.043 |
-| c2a_x1 | slow_1p08V_125C | fall | 64.8 | 312.8 | 477.9 | 374.8 | 0.835 |
+| c2a_x1 | slow_1p08V_125C | rise | 1 | 167.2 | 176.9 | 176.9 | 0.945 |
+| c2a_x1 | slow_1p08V_125C | rise | 23.4 | 232.4 | 284.9 | 284.9 | 0.816 |
+| c2a_x1 | slow_1p08V_125C | rise | 64.8 | 334.9 | 464.2 | 464.2 | 0.721 |
+| c2a_x1 | slow_1p08V_125C | fall | 1 | 125.8 | 219.5 | 129.0 | 0.975 |
+| c2a_x1 | slow_1p08V_125C | fall | 23.4 | 175.8 | 324.6 | 222.2 | 0.791 |
+| c2a_x1 | slow_1p08V_125C | fall | 64.8 | 253.7 | 477.9 | 374.8 | 0.677 |
 | clken_x1 | slow_1p08V_125C | rise | 1 | 229.9 | 247.4 | 247.4 | 0.929 |
 | clken_x1 | slow_1p08V_125C | rise | 23.4 | 736.4 | 491.4 | 491.4 | 1.499 |
 | clken_x1 | slow_1p08V_125C | rise | 64.8 | 1656.6 | 930.3 | 930.3 | 1.781 |
@@ -207,7 +207,7 @@ The figures come from the Liberty files below, the project's committed lib/ and 
 
 | file | library | revision | sha256 |
 |---|---|---|---|
-| lib/ichor7t_typ_1p20V_25C.lib | ichor7t_typ_1p20V_25C | n/a | 763c3668ab47e0f4 |
+| lib/ichor7t_typ_1p20V_25C.lib | ichor7t_typ_1p20V_25C | n/a | 0741d16a39c7f3b6 |
 | $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib | sg13g2_stdcell_typ_1p20V_25C | Revision: 0.1.4 | 7677a8918689f452 |
-| lib/ichor7t_slow_1p08V_125C.lib | ichor7t_slow_1p08V_125C | n/a | 12d7b52625dea5ae |
+| lib/ichor7t_slow_1p08V_125C.lib | ichor7t_slow_1p08V_125C | n/a | 179531110925b715 |
 | $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib | sg13g2_stdcell_slow_1p08V_125C | Revision: 0.1.4 | 1ac6a0301184b3a8 |
