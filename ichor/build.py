@@ -47,8 +47,10 @@ class Source:
         g = runpy.run_path(path)
         self.wn = float(g.get("WN", 0.0))
         self.wp = float(g.get("WP", 0.0))
+        self.wp_gates = {str(k): float(v) for k, v in g.get("WP_GATES", {}).items()}
         self.frame = dict(g.get("FRAME", {}))
         self.space = {int(k): float(v) for k, v in g.get("SPACE", {}).items()}
+        self.join = [str(j).split() for j in g.get("JOIN", ())]
         self.ports = ports_of(cdl, name)
         cols = g.get("COLUMNS", "").split()
         self.cols = []          # ("D", nnet, pnet) or ("G", name, net)
@@ -80,7 +82,26 @@ class Source:
                     self.grid[(c, ROWS.index(row))] = t
         self._check_tokens()
 
+    def gate_wp(self, c):
+        """PMOS width of gate column c."""
+        return self.wp_gates.get(self.cols[c][1], self.wp)
+
+    def diffusion_wp(self, c):
+        """PMOS width of diffusion column c, that of its narrower gate neighbour."""
+        # The wider gate's own Activ reaches the column's centre, so the step in the Activ edge lies there.
+        ws = []
+        if c > 0 and self.cols[c - 1][0] == "G" and (c - 1) not in self.breaks:
+            ws.append(self.gate_wp(c - 1))
+        if c + 1 < len(self.cols) and self.cols[c + 1][0] == "G" and c not in self.breaks:
+            ws.append(self.gate_wp(c + 1))
+        return min(ws) if ws else self.wp
+
     def _check_tokens(self):
+        # PMOS widths by gate column
+        names = {col[1] for col in self.cols if col[0] == "G"}
+        for n in self.wp_gates:
+            require(n in names, "Act.a", f"{self.name}: WP_GATES names {n}, which is not a gate column")
+
         # Activ runs end on diffusion
         for c, col in enumerate(self.cols):
             if col[0] == "G":
@@ -98,15 +119,35 @@ class Source:
                 ok = col[0] == "D" and ((net == "VSS" and r == 0 and col[1] == "VSS") or (net == "VDD" and r == 5 and col[2] == "VDD"))
                 require(ok, "M1.b", f"{self.name}: {net} at column {c} row {ROWS[r]} is not a rail contact (VSS on N1, VDD on P2)")
 
+        # poly-joined gate groups
+        gates = [c for c, col in enumerate(self.cols) if col[0] == "G"]
+        by_name = {self.cols[c][1]: c for c in gates}
+        self.groups = []
+        for names in self.join:
+            require(len(names) >= 2, "Gat.b", f"{self.name}: JOIN group {names} has fewer than two gates")
+            for n in names:
+                require(n in by_name, "Gat.b", f"{self.name}: JOIN names {n}, which is not a gate column")
+            cs = [by_name[n] for n in names]
+            require(cs == sorted(cs), "Gat.b", f"{self.name}: JOIN group {names} is not in column order")
+            require(len({self.cols[c][2] for c in cs}) == 1, "Gat.b", f"{self.name}: JOIN group {names} joins gates of different nets")
+            between = [c for c in gates if cs[0] < c < cs[-1] and c not in cs]
+            require(not between, "Gat.b", f"{self.name}: JOIN group {names} crosses gate column {between[:1]}")
+            require(not any(c in g for g in self.groups for c in cs), "Gat.b", f"{self.name}: gate in two JOIN groups")
+            self.groups.append(cs)
+
         # gate nets on row L or H
+        joined = {c for g in self.groups for c in g}
         for c, col in enumerate(self.cols):
-            if col[0] == "G":
-                rows = [r for r in (2, 3) if self.grid.get((c, r)) == col[2]]
-                require(rows, "Cnt.d", f"{self.name}: gate {col[1]} needs its net {col[2]} on row L or H")
+            if col[0] == "G" and c not in joined:
+                require(self.pad_row(c), "Cnt.d", f"{self.name}: gate {col[1]} needs its net {col[2]} on row L or H")
+        for g in self.groups:
+            require(any(self.pad_row(c) for c in g), "Cnt.d",
+                    f"{self.name}: JOIN group of net {self.cols[g[0]][2]} needs its net on row L or H at one of its gates")
 
     def pad_row(self, c):
-        """Gate contact row, L where the gate's net is on L, else H."""
-        return ROWS[[r for r in (2, 3) if self.grid.get((c, r)) == self.cols[c][2]][0]]
+        """Gate contact row, L where the gate's net is on L, else H, or "" for none."""
+        rows = [r for r in (2, 3) if self.grid.get((c, r)) == self.cols[c][2]]
+        return ROWS[rows[0]] if rows else ""
 
     def positions(self):
         xs = []
@@ -196,8 +237,16 @@ class Built:
                 if c + 1 < len(s.cols) and s.cols[c + 1][0] == "G":
                     ext_r = (xs[c + 1] - x) / 2
                 pad = s.pad_row(c)
-                pc_column.check(s.wn, s.wp, pad, ext_l, ext_r)
-                self.place("Column", {"wn": s.wn, "wp": s.wp, "pad": pad, "ext_l": ext_l, "ext_r": ext_r}, x)
+                wp = s.gate_wp(c)
+                for side in (-1, 1):
+                    step = self._step(c, side)
+                    if step is not None:
+                        if side < 0:
+                            ext_l = max(ext_l, step)
+                        else:
+                            ext_r = max(ext_r, step)
+                pc_column.check(s.wn, wp, pad, ext_l, ext_r)
+                self.place("Column", {"wn": s.wn, "wp": wp, "pad": pad, "ext_l": ext_l, "ext_r": ext_r}, x)
                 for b in pc_column.m1_boxes(pad):
                     self.m1.setdefault(col[2], []).append(_dbox(x + b[0], b[1], x + b[2], b[3]))
             else:
@@ -206,7 +255,7 @@ class Built:
                 prows = [ROWS[r] for r in (4, 5) if pn and s.grid.get((c, r)) == pn]
                 n_rail, p_rail = nn == "VSS", pn == "VDD"
                 params = {"n_rows": ",".join(nrows), "p_rows": ",".join(prows),
-                          "wn": s.wn if nn else 0.0, "wp": s.wp if pn else 0.0,
+                          "wn": s.wn if nn else 0.0, "wp": s.diffusion_wp(c) if pn else 0.0,
                           "n_rail": n_rail, "p_rail": p_rail}
                 pc_contacts.check(params["n_rows"], params["p_rows"], params["wn"], params["wp"], n_rail, p_rail)
                 self.place("Contacts", params, x)
@@ -215,6 +264,10 @@ class Built:
                     for b in boxes[side]:
                         self.m1.setdefault(net, []).append(_dbox(x + b[0], b[1], x + b[2], b[3]))
 
+        # poly strips of joined gates
+        for g in s.groups:
+            self._strip(xs[g[0]], xs[g[-1]])
+
         # wiring, checks and pins
         self._wires()
         self._fill_notches()
@@ -222,6 +275,50 @@ class Built:
         self._check()
         self._pins()
         return self
+
+    def _neighbour_wp(self, c, side):
+        """PMOS width next to gate column c on one side, None past a break or the cell's end."""
+        s = self.src
+        n = c + side
+        if not 0 <= n < len(s.cols) or (min(c, n) in s.breaks):
+            return None
+        return s.gate_wp(n) if s.cols[n][0] == "G" else s.diffusion_wp(n)
+
+    def _step(self, c, side):
+        """Activ reach of a wider gate toward a narrower PMOS neighbour, else None."""
+        # The wide PMOS keeps its full width Act.c past its gate edge. The narrower gate beyond must then keep
+        # its poly and pad Gat.d, and its contact Cnt.e, from that step.
+        s, xs = self.src, self.xs
+        w = self._neighbour_wp(c, side)
+        if w is None or w >= s.gate_wp(c) - 1e-9:
+            return None
+        reach = T.gate_l / 2 + R["Act.c"]
+        step_x = xs[c] + side * reach
+        for g in range(c + side, c + 3 * side, side):
+            if not 0 <= g < len(s.cols) or s.cols[g][0] != "G":
+                continue
+            gap = abs(xs[g] - step_x)
+            require(gap - T.gate_l / 2 >= R["Gat.d"] - 1e-9, "Gat.d",
+                    f"{s.name}: gate {s.cols[g][1]} closer than Gat.d to the wider Activ of {s.cols[c][1]}")
+            if s.pad_row(g) == "H":
+                require(gap - T.gc_poly / 2 >= R["Gat.d"] - 1e-9, "Gat.d",
+                        f"{s.name}: pad of {s.cols[g][1]} closer than Gat.d to the wider Activ of {s.cols[c][1]}")
+                require(gap - R["Cnt.a"] / 2 >= R["Cnt.e"] - 1e-9, "Cnt.e",
+                        f"{s.name}: contact of {s.cols[g][1]} closer than Cnt.e to the wider Activ of {s.cols[c][1]}")
+            break
+        return reach
+
+    def _strip(self, x0, x1):
+        # The strip runs midway between rows L and H, so it stays clear of both pad rows' contacts and of the
+        # Activ of a PMOS contacted on row H.
+        y = (T.levels["L"] + T.levels["H"]) / 2
+        hw = T.gate_l / 2
+        ntop = T.nmos_top
+        wp = max([self.src.wp] + list(self.src.wp_gates.values()))
+        pbot = T.pmos_top_max - wp
+        require(y - hw - ntop >= R["Gat.d"] - 1e-9 and pbot - (y + hw) >= R["Gat.d"] - 1e-9, "Gat.d",
+                f"{self.src.name}: joining strip closer than Gat.d to the Activ (wp = {wp})")
+        self.top.shapes(self.ly.layer(*LAYERS["GatPoly"])).insert(_dbox(x0 - hw, y - hw, x1 + hw, y + hw))
 
     def _tie_m1(self):
         # tie Metal1 of cell tap, checked as rail metal

@@ -471,3 +471,146 @@ def test_the_same_notch_unfilled_is_m1_b(tmp_path):
     with pytest.raises(RuleError) as e:
         b.build()
     assert e.value.rule == "M1.b" and "notch" in str(e.value)
+
+
+# poly-joined gates
+# Two fingers of one inverter, I1 and I2, share a poly strip, so only I1 carries a gate contact.
+CDL2 = """\
+* inv2: two-finger test inverter for tests/test_build.py (ICHOR ichor7t, IHP SG13G2)
+.SUBCKT inv2 A Y VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+MN1 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+MN2 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+MP1 Y A VDD VDD sg13_lv_pmos w=0.69u l=0.13u
+MP2 Y A VDD VDD sg13_lv_pmos w=0.69u l=0.13u
+.ENDS inv2
+"""
+
+JOINED = {
+    "P2": ".  .  VDD .  .",
+    "P1": "Y  Y  Y   Y  Y",
+    "H":  "Y  A  A   .  Y",
+    "L":  "Y  A  A   .  Y",
+    "N2": "Y  .  .   .  Y",
+    "N1": ".  .  VSS .  .",
+}
+
+
+def joined_source(join=("I1 I2",), columns="Y/Y I1:A VSS/VDD I2:A Y/Y", rows=None):
+    r = dict(JOINED)
+    r.update(rows or {})
+    # 0.2 um before I1 puts A's Metal1 under the Metal2 track at x = 1.20
+    lines = ["WN = 0.74", "WP = 0.69", "SPACE = {1: 0.2}", f"COLUMNS = {columns!r}", f"JOIN = {list(join)!r}", "METAL1 = {"]
+    lines += [f"    {k!r}: {v!r}," for k, v in r.items()]
+    return "\n".join(lines + ["}"]) + "\n"
+
+
+def build_joined(tmp_path, **kw):
+    return Built(write_source(tmp_path, joined_source(**kw), cdl=CDL2, name="inv2")).build()
+
+
+def joined_refused(tmp_path, rule, **kw):
+    with pytest.raises(RuleError) as e:
+        build_joined(tmp_path, **kw)
+    assert e.value.rule == rule
+    return str(e.value)
+
+
+def test_joined_fingers_share_one_gate_contact_and_a_strip(tmp_path):
+    b = build_joined(tmp_path)
+    gate_conts = [s.bbox().center() for s in b.top.shapes(b.ly.layer(*LAYERS["Cont"])).each()
+                  if s.bbox().center().y in (1260, 1680)]
+    assert gate_conts == [db.Point(round(b.xs[1] * 1000), 1260)]
+    poly = db.Region(b.top.begin_shapes_rec(b.ly.layer(*LAYERS["GatPoly"]))).merged()
+    assert poly.count() == 1
+    strip_y = round((T.levels["L"] + T.levels["H"]) / 2 * 1000)
+    assert poly.interacting(db.Region(db.Box(round(b.xs[2] * 1000) - 1, strip_y - 1, round(b.xs[2] * 1000) + 1, strip_y + 1))).count() == 1
+
+
+def test_a_source_without_join_draws_no_strip(tmp_path):
+    b = Built(write_source(tmp_path, source_text())).build()
+    assert b.src.groups == []
+
+
+def test_a_join_of_two_nets_is_gat_b(tmp_path):
+    msg = joined_refused(tmp_path, "Gat.b", columns="Y/Y I1:A VSS/VDD I2:B Y/Y")
+    assert "different nets" in msg
+
+
+def test_a_join_across_another_gate_is_gat_b(tmp_path):
+    cols = "Y/Y I1:A VSS/VDD I3:A Y/Y"
+    msg = joined_refused(tmp_path, "Gat.b", join=("I1 I2",), columns=cols)
+    assert "I2" in msg
+
+
+def test_a_join_out_of_column_order_is_gat_b(tmp_path):
+    assert "column order" in joined_refused(tmp_path, "Gat.b", join=("I2 I1",))
+
+
+def test_a_join_with_no_gate_contact_is_cnt_d(tmp_path):
+    msg = joined_refused(tmp_path, "Cnt.d", rows={"L": "Y  .  .   .  Y", "H": "Y  .  .   .  Y", "N1": ".  A  VSS .  ."})
+    assert "JOIN group" in msg
+
+
+def test_a_gate_with_no_contact_outside_a_join_is_cnt_d(tmp_path):
+    assert "gate I2" in joined_refused(tmp_path, "Cnt.d", join=())
+
+
+# PMOS widths by gate column
+# Finger I1 is contacted on row L and takes the 1.01 um PMOS, I2 on row H keeps 0.69 um. The wide Activ reaches
+# Act.c past I1's gate, so I2 needs 0.005 um more than the closest pitch to keep its pad Gat.d from it.
+CDL3 = CDL2.replace("MP1 Y A VDD VDD sg13_lv_pmos w=0.69u", "MP1 Y A VDD VDD sg13_lv_pmos w=1.01u")
+
+MIXED = {
+    "P2": ".  .  VDD .  .",
+    "P1": "Y  Y  Y   Y  Y",
+    "H":  "Y  .  A   A  Y",
+    "L":  "Y  A  A   .  Y",
+    "N2": "Y  .  .   .  Y",
+    "N1": ".  .  VSS .  .",
+}
+
+
+def mixed_source(space3=0.005, wp_gates=None):
+    wp_gates = {"I1": 1.01} if wp_gates is None else wp_gates
+    lines = ["WN = 0.74", "WP = 0.69", f"WP_GATES = {wp_gates!r}", f"SPACE = {{1: 0.1, 3: {space3!r}}}",
+             "COLUMNS = 'Y/Y I1:A VSS/VDD I2:A Y/Y'", "METAL1 = {"]
+    lines += [f"    {k!r}: {v!r}," for k, v in MIXED.items()]
+    return "\n".join(lines + ["}"]) + "\n"
+
+
+def build_mixed(tmp_path, **kw):
+    return Built(write_source(tmp_path, mixed_source(**kw), cdl=CDL3, name="inv2")).build()
+
+
+def activ_bottom(b, x):
+    act = db.Region(b.top.begin_shapes_rec(b.ly.layer(*LAYERS["Activ"]))).merged()
+    probe = db.Region(db.Box(round(x * 1000) - 1, 1500, round(x * 1000) + 1, 2000))
+    return min(p.bbox().bottom for p in (act & probe).each()) / 1000
+
+
+def test_a_wide_finger_beside_a_narrow_one_builds(tmp_path):
+    b = build_mixed(tmp_path)
+    assert activ_bottom(b, b.xs[1]) == approx(T.pmos_top_max - 1.01)
+    assert activ_bottom(b, b.xs[3]) == approx(T.pmos_top_max - 0.69)
+    # the wide Activ ends Act.c past I1's gate edge, beyond the shared contact column
+    assert activ_bottom(b, b.xs[1] + T.gate_l / 2 + 0.23 - 0.002) == approx(T.pmos_top_max - 1.01)
+    assert activ_bottom(b, b.xs[1] + T.gate_l / 2 + 0.23 + 0.002) == approx(T.pmos_top_max - 0.69)
+
+
+def test_the_narrow_pad_one_grid_step_closer_is_gat_d(tmp_path):
+    with pytest.raises(RuleError) as e:
+        build_mixed(tmp_path, space3=0.0)
+    assert e.value.rule == "Gat.d" and "pad of I2" in str(e.value)
+
+
+def test_a_wide_pmos_contacted_on_row_h_is_refused(tmp_path):
+    with pytest.raises(RuleError) as e:
+        build_mixed(tmp_path, wp_gates={"I1": 1.01, "I2": 1.01})
+    assert e.value.rule in ("Cnt.e", "Gat.d")
+
+
+def test_wp_gates_naming_no_gate_column_fails(tmp_path):
+    with pytest.raises(RuleError) as e:
+        build_mixed(tmp_path, wp_gates={"I9": 1.01})
+    assert "I9" in str(e.value)

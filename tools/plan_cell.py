@@ -178,10 +178,11 @@ def route_negotiated(slots, gatenet, internal=(), gate_rows=(2, 3), rounds=40, p
             # With poly, a gate joins the gate before it when they share a net, so the pair needs one pad. The
             # builder draws no such join, so this only asks whether one would help (clken_c3).
             prev = [k for k in range(c - 1, -1, -1) if cols[k][0] == 'G']
+            rows = gate_rows.get(s[1], (2, 3)) if isinstance(gate_rows, dict) else gate_rows
             if poly and prev and gatenet[cols[prev[0]][1]] == net:
-                terms[net][-1] |= {(c, l) for l in gate_rows}
+                terms[net][-1] |= {(c, l) for l in rows}
             else:
-                terms[net].append({(c, l) for l in gate_rows})
+                terms[net].append({(c, l) for l in rows})
 
     nets = sorted(n for n in terms if n not in ("VSS", "VDD"))
     if seed is not None:
@@ -312,7 +313,8 @@ def pads_ok(slots, occ, gatenet, gate_rows, poly=False):
         else:
             groups.append((net, [c]))
     for net, cs in groups:
-        counts = [sum(occ.get((c, l)) == net for l in gate_rows) for c in cs]
+        rows_of = lambda c: gate_rows.get(cols[c][1], (2, 3)) if isinstance(gate_rows, dict) else gate_rows
+        counts = [sum(occ.get((c, l)) == net for l in rows_of(c)) for c in cs]
         if sum(counts) < 1 or (not poly and min(counts) < 1):
             return False
     return True
@@ -537,7 +539,7 @@ def clken_pvariants():
             yield d
 
 
-CELLS["clken_x1"] = {
+CELLS["clken_16"] = {
     "gates": ["IA", "A", "B", "C", "Ab", "N", "NB", "NC"],
     "gn": {"IA": "A", "A": "A", "B": "B", "C": "C", "Ab": "Ab", "N": "nd", "NB": "B", "NC": "C"},
     "nvariants": clken_nvariants, "pvariants": clken_pvariants,
@@ -550,9 +552,53 @@ CELLS["clken_x1"] = {
 }
 
 
+# clken_x1 with B and C in three fingers each, 24 devices
+# Twelve gates are too many to try every order, so the columns are given and only the Metal1 is searched. The
+# fingers of one net join in poly, so each group needs one gate contact.
+CELLS["clken_x1"] = {
+    "columns": ["Ab/Ab IA VSS/VDD | k/VDD A Y/u Ab m/Y N VSS/u B1 k/h B2 VSS/u B3 k/h "
+                "C1 VSS/VDD C2 k/h C3 VSS/VDD NB g/nd NC nd/VDD"],
+    "gn": {"IA": "A", "A": "A", "Ab": "Ab", "N": "nd", "NB": "B", "NC": "C",
+           "B1": "B", "B2": "B", "B3": "B", "C1": "C", "C2": "C", "C3": "C"},
+    "internal": ("m", "g"),
+    "pins": ["A", "B", "C", "Y"],
+    "poly": True,
+    "seeds": 10,
+}
+
+
 # --------------------------------------------------------------------------------------------------
 #  Search
 # --------------------------------------------------------------------------------------------------
+
+def parse_columns(text):
+    """Slots of a column string: NNET/PNET, GATE, or | for a break."""
+    slots = []
+    for tok in text.split():
+        if tok == "|":
+            slots.append(('B',))
+        elif "/" in tok:
+            n, p = tok.split("/")
+            slots.append(('D', None if n == "-" else n, None if p == "-" else p))
+        else:
+            slots.append(('G', tok))
+    return slots
+
+
+def plan_columns(spec):
+    """Plans of the given column strings, each routed from several seeds."""
+    sols = []
+    rows = spec.get("rows", (2, 3))
+    for text in spec["columns"]:
+        slots = parse_columns(text)
+        for seed in [None] + list(range(spec.get("seeds", 10))):
+            r = route_negotiated(slots, spec["gn"], internal=spec["internal"], gate_rows=rows, rounds=100,
+                                 poly=spec.get("poly", False), seed=seed)
+            if not r or not pads_ok(slots, r[0], spec["gn"], rows, spec.get("poly", False)):
+                continue
+            xs, w = compact_width(slots, r[0])
+            sols.append((w, tuple(s[1] for s in slots if s[0] == 'G'), slots, r[0]))
+    return sols
 
 def width(slots):
     w = 0.0; prev = None
@@ -568,6 +614,8 @@ def width(slots):
 def plan(cell):
     """Plans of one cell, narrowest first, as (width um, gate order, slots, Metal1 by (column, row))."""
     spec = CELLS[cell]
+    if "columns" in spec:
+        return sorted(plan_columns(spec), key=lambda t: t[0])
     GN = spec["gn"]
     wide = spec.get("wide", False)
     sols = []

@@ -12,16 +12,24 @@ MNNB  g   B   VSS  VSS  sg13_lv_nmos  w=0.74u  l=0.13u
 MNNC  nd  C   g    VSS  sg13_lv_nmos  w=0.74u  l=0.13u
 MPNB  nd  B   VDD  VDD  sg13_lv_pmos  w=0.69u  l=0.13u
 MPNC  nd  C   VDD  VDD  sg13_lv_pmos  w=0.69u  l=0.13u
-* pull-down of Y, A.(B + C) and Ab.nd
+* pull-down of Y, A.(B + C) and Ab.nd, B and C in three fingers
 MNA   Y   A   k    VSS  sg13_lv_nmos  w=0.74u  l=0.13u
-MNB   k   B   VSS  VSS  sg13_lv_nmos  w=0.74u  l=0.13u
-MNC   k   C   VSS  VSS  sg13_lv_nmos  w=0.74u  l=0.13u
+MNB1  k   B   VSS  VSS  sg13_lv_nmos  w=0.74u  l=0.13u
+MNB2  k   B   VSS  VSS  sg13_lv_nmos  w=0.74u  l=0.13u
+MNB3  k   B   VSS  VSS  sg13_lv_nmos  w=0.74u  l=0.13u
+MNC1  k   C   VSS  VSS  sg13_lv_nmos  w=0.74u  l=0.13u
+MNC2  k   C   VSS  VSS  sg13_lv_nmos  w=0.74u  l=0.13u
+MNC3  k   C   VSS  VSS  sg13_lv_nmos  w=0.74u  l=0.13u
 MNAB  Y   Ab  m    VSS  sg13_lv_nmos  w=0.74u  l=0.13u
 MNN   m   nd  VSS  VSS  sg13_lv_nmos  w=0.74u  l=0.13u
 * pull-up of Y, A || (B, C) then Ab || nd
-MPA   u   A   VDD  VDD  sg13_lv_pmos  w=0.69u  l=0.13u
-MPB   h   B   u    VDD  sg13_lv_pmos  w=0.69u  l=0.13u
-MPC   h   C   VDD  VDD  sg13_lv_pmos  w=0.69u  l=0.13u
+MPA   u   A   VDD  VDD  sg13_lv_pmos  w=1.01u  l=0.13u
+MPB1  h   B   u    VDD  sg13_lv_pmos  w=1.01u  l=0.13u
+MPB2  h   B   u    VDD  sg13_lv_pmos  w=1.01u  l=0.13u
+MPB3  h   B   u    VDD  sg13_lv_pmos  w=0.69u  l=0.13u
+MPC1  h   C   VDD  VDD  sg13_lv_pmos  w=1.01u  l=0.13u
+MPC2  h   C   VDD  VDD  sg13_lv_pmos  w=1.01u  l=0.13u
+MPC3  h   C   VDD  VDD  sg13_lv_pmos  w=1.01u  l=0.13u
 MPAB  Y   Ab  u    VDD  sg13_lv_pmos  w=0.69u  l=0.13u
-MPN   Y   nd  u    VDD  sg13_lv_pmos  w=0.69u  l=0.13u
+MPN   Y   nd  u    VDD  sg13_lv_pmos  w=1.01u  l=0.13u
 .ENDS clken_x1

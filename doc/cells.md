@@ -116,28 +116,34 @@ point of both corners, and the highest ratio is 1.014 x, falling at 1 fF at slow
 ## 5. clken_x1
 
 clken_x1 is the Click enable gate. Y = 1 exactly when B and C agree and A differs from them. It is one cell of
-16 transistors, Ab = NOT A, nd = NOT(B.C), and the output stage Y = NOT(A.(B + C) + Ab.nd). The output is pulled
+24 transistors, Ab = NOT A, nd = NOT(B.C), and the output stage Y = NOT(A.(B + C) + Ab.nd). The output is pulled
 down by A in series with B || C and by Ab in series with nd, and pulled up through A || (B, C in series) and then
-Ab || nd.
+Ab || nd. B and C each have three fingers in the output stage, in the pull-down and the pull-up alike.
 
 The devices are listed in the following table.
 
 | device | W (um) | L (um) |
 |---|---|---|
-| 8 x sg13_lv_nmos (the inverter, the NAND's B, C stack, the output stage's A, B, C and Ab, nd devices) | 0.74 | 0.13 |
-| 8 x sg13_lv_pmos (the inverter, the NAND's B || C pair, the output stage's A, B, C, Ab and nd devices) | 0.69 | 0.13 |
+| 14 x sg13_lv_nmos (the inverter, the NAND's B, C stack, the output stage's A, Ab and nd devices and three B and three C fingers) | 0.74 | 0.13 |
+| 7 x sg13_lv_pmos (the output stage's A and nd devices, B fingers 1 and 2, C fingers 1 to 3) | 1.01 | 0.13 |
+| 5 x sg13_lv_pmos (the inverter, the NAND's B || C pair, the output stage's Ab device and B finger 3) | 0.69 | 0.13 |
 
-The layout is one row of 18 columns with one diffusion break, NMOS Ab -IA- VSS | k -A- Y -Ab- m -N- VSS -B- k -C-
-VSS -NB- g -NC- nd and PMOS Ab -IA- VDD | VDD -A- u -Ab- Y -N- u -B- h -C- VDD -NB- nd -NC- VDD. Gates are
-contacted on rows L and H, so the PMOS is 0.69 um. A and B are pinned on row L, C on row H, and Y on rows N2 to P1
-over columns 5 to 7. Every pin has access vias on two Metal2 tracks or more (build/gds/clken_x1.json). The plan
-is the narrowest of `python3 tools/plan_cell.py clken_x1` (its negotiated router, some minutes), with 0.15 and
-0.05 um of space before columns 7 and 8 for Y's second track. The planner found no plan for the 14-transistor
-two-stage form s = NOT(A + B.C), Y = NOT(A.(B + C) + s), in six Metal1 rows (`python3 tools/plan_cell.py
-clken_c3`), and none for this form with every gate on row L (a 1.01 um PMOS). The cell is 13 sites, 18.35 um2,
-0.595 x the kit composition's 30.84 um2. A rising output runs through up to three series PMOS (A, or B and C,
-then Ab or nd), and it rises slower than the composition at 23.4 and 64.8 fF (doc/delay.md; signoff/pending,
-part:delay:clken_x1).
+The layout is one row of 26 columns with one diffusion break, NMOS Ab -IA- VSS | k -A- Y -Ab- m -N- VSS -B1- k -B2-
+VSS -B3- k -C1- VSS -C2- k -C3- VSS -NB- g -NC- nd and PMOS Ab -IA- VDD | VDD -A- u -Ab- Y -N- u -B1- h -B2- u -B3-
+h -C1- VDD -C2- h -C3- VDD -NB- nd -NC- VDD. The three fingers of B are joined in poly by a strip midway between
+rows L and H and carry one gate contact, on row H at B3, and so do those of C, on row L at C3 (JOIN, section 7).
+A, N, IA and NC are contacted on row L, Ab and NB on row H. A PMOS whose gate is contacted on row L, or that has
+no contact of its own, is 1.01 um wide, and one contacted on row H is 0.69 um (WP_GATES, section 7). The 1.01 um
+Activ reaches Act.c past its gate, so a 0.69 um gate beyond it that has a pad on row H keeps Gat.d from that
+step. Columns 14, 16 and 22 carry 0.005 um of space for it. A is pinned on row L over columns 1 to 4, B on row H,
+C on row L, and Y on rows N1 to P1 over columns 5 to 7 (build/gds/clken_x1.json lists every access point; A has
+one). The columns and Metal1 rows are those of `python3 tools/plan_cell.py clken_x1`, with A's wire on row L
+carried on to its own gate. The cell is 17 sites, 23.99 um2, 0.778 x the kit composition's 30.84 um2.
+
+The rising output runs through A and nd, or through the B fingers, the C fingers and Ab, so every device of the
+pull-up paths is wide or fingered. The earlier form, 16 transistors with every PMOS 0.69 um in 13 sites, rose
+1.44 to 1.78 x slower than the kit composition at 23.4 and 64.8 fF. The alternatives tried on the way and the
+delay before and after are in section 8.
 
 ## 6. tap and fill1
 
@@ -156,6 +162,8 @@ names of the following table.
 | WN, WP | NMOS and PMOS width of the cell's transistors (um) |
 | COLUMNS | the columns from left to right: a diffusion column "NNET/PNET" (the nets on the NMOS and PMOS Activ, "-" for none), a gate column "NAME:NET" (transistor column NAME, gate net NET), or "\|" for a diffusion break |
 | METAL1 | the Metal1 of each row, P2 P1 H L N2 N1, one token a column: a net, or "." for none |
+| WP_GATES | {gate column: um} PMOS width of those gate columns, WP for the others; a diffusion column takes the narrower of its gate neighbours |
+| JOIN | groups of gate columns of one net, "B1 B2 B3", joined in poly by a strip midway between rows L and H; one of them needs a gate contact |
 | FRAME | Frame parameters (sites, psd, ties) of the template's own cells, tap and fill1 |
 | SPACE | {column: um} of space added before a column, for a pin's access via |
 
