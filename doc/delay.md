@@ -69,12 +69,12 @@ The delays at typ_1p20V_25C are given in the table below, ours from the project'
 | xnr2_x1 | sg13g2_xnor2_1 | fall | 1 | 103.7 | 106.7 | 0.972 |
 | xnr2_x1 | sg13g2_xnor2_1 | fall | 23.4 | 194.4 | 203.7 | 0.955 |
 | xnr2_x1 | sg13g2_xnor2_1 | fall | 64.8 | 360.5 | 374.1 | 0.964 |
-| clken_x1 | nand2b_1 + nand3b_1 + o21ai_1 | rise | 1 | 153.9 | 169.2 | 0.909 |
-| clken_x1 | nand2b_1 + nand3b_1 + o21ai_1 | rise | 23.4 | 474.0 | 328.5 | 1.443 |
-| clken_x1 | nand2b_1 + nand3b_1 + o21ai_1 | rise | 64.8 | 1055.7 | 613.3 | 1.721 |
-| clken_x1 | nand2b_1 + nand3b_1 + o21ai_1 | fall | 1 | 112.7 | 135.5 | 0.831 |
-| clken_x1 | nand2b_1 + nand3b_1 + o21ai_1 | fall | 23.4 | 206.4 | 231.6 | 0.891 |
-| clken_x1 | nand2b_1 + nand3b_1 + o21ai_1 | fall | 64.8 | 374.4 | 402.1 | 0.931 |
+| clken_x1 | nand2b_1 + nand3b_1 + o21ai_1 | rise | 1 | 117.3 | 169.2 | 0.693 |
+| clken_x1 | nand2b_1 + nand3b_1 + o21ai_1 | rise | 23.4 | 270.3 | 328.5 | 0.823 |
+| clken_x1 | nand2b_1 + nand3b_1 + o21ai_1 | rise | 64.8 | 551.4 | 613.3 | 0.899 |
+| clken_x1 | nand2b_1 + nand3b_1 + o21ai_1 | fall | 1 | 120.7 | 135.5 | 0.890 |
+| clken_x1 | nand2b_1 + nand3b_1 + o21ai_1 | fall | 23.4 | 212.6 | 231.6 | 0.918 |
+| clken_x1 | nand2b_1 + nand3b_1 + o21ai_1 | fall | 64.8 | 379.9 | 402.1 | 0.945 |
 
 ## 4. Delay at slow_1p08V_125C
 
@@ -100,12 +100,12 @@ The delays at slow_1p08V_125C are given in the table below, ours from the projec
 | xnr2_x1 | sg13g2_xnor2_1 | fall | 1 | 149.1 | 147.1 | 1.014 |
 | xnr2_x1 | sg13g2_xnor2_1 | fall | 23.4 | 298.4 | 306.3 | 0.974 |
 | xnr2_x1 | sg13g2_xnor2_1 | fall | 64.8 | 575.0 | 588.2 | 0.978 |
-| clken_x1 | nand2b_1 + nand3b_1 + o21ai_1 | rise | 1 | 229.9 | 247.4 | 0.929 |
-| clken_x1 | nand2b_1 + nand3b_1 + o21ai_1 | rise | 23.4 | 736.4 | 491.4 | 1.499 |
-| clken_x1 | nand2b_1 + nand3b_1 + o21ai_1 | rise | 64.8 | 1656.6 | 930.3 | 1.781 |
-| clken_x1 | nand2b_1 + nand3b_1 + o21ai_1 | fall | 1 | 158.3 | 198.3 | 0.799 |
-| clken_x1 | nand2b_1 + nand3b_1 + o21ai_1 | fall | 23.4 | 312.7 | 357.7 | 0.874 |
-| clken_x1 | nand2b_1 + nand3b_1 + o21ai_1 | fall | 64.8 | 592.3 | 643.4 | 0.921 |
+| clken_x1 | nand2b_1 + nand3b_1 + o21ai_1 | rise | 1 | 173.1 | 247.4 | 0.700 |
+| clken_x1 | nand2b_1 + nand3b_1 + o21ai_1 | rise | 23.4 | 414.1 | 491.4 | 0.843 |
+| clken_x1 | nand2b_1 + nand3b_1 + o21ai_1 | rise | 64.8 | 856.3 | 930.3 | 0.920 |
+| clken_x1 | nand2b_1 + nand3b_1 + o21ai_1 | fall | 1 | 170.3 | 198.3 | 0.859 |
+| clken_x1 | nand2b_1 + nand3b_1 + o21ai_1 | fall | 23.4 | 321.3 | 357.7 | 0.898 |
+| clken_x1 | nand2b_1 + nand3b_1 + o21ai_1 | fall | 64.8 | 601.2 | 643.4 | 0.935 |
 
 ## 5. Paths the closed loop exercises
 
@@ -133,12 +133,12 @@ The kit's figure over the exercised paths, with all arcs and `when` conditions o
 | c2a_x1 | typ_1p20V_25C | fall | 1 | 121.8 | 152.3 | 92.6 | 1.316 |
 | c2a_x1 | typ_1p20V_25C | fall | 23.4 | 159.9 | 219.7 | 151.3 | 1.057 |
 | c2a_x1 | typ_1p20V_25C | fall | 64.8 | 209.4 | 313.6 | 243.8 | 0.859 |
-| clken_x1 | typ_1p20V_25C | rise | 1 | 153.9 | 169.2 | 169.2 | 0.909 |
-| clken_x1 | typ_1p20V_25C | rise | 23.4 | 474.0 | 328.5 | 328.5 | 1.443 |
-| clken_x1 | typ_1p20V_25C | rise | 64.8 | 1055.7 | 613.3 | 613.3 | 1.721 |
-| clken_x1 | typ_1p20V_25C | fall | 1 | 112.7 | 135.5 | 135.5 | 0.831 |
-| clken_x1 | typ_1p20V_25C | fall | 23.4 | 206.4 | 231.6 | 231.6 | 0.891 |
-| clken_x1 | typ_1p20V_25C | fall | 64.8 | 374.4 | 402.1 | 402.1 | 0.931 |
+| clken_x1 | typ_1p20V_25C | rise | 1 | 117.3 | 169.2 | 169.2 | 0.693 |
+| clken_x1 | typ_1p20V_25C | rise | 23.4 | 270.3 | 328.5 | 328.5 | 0.823 |
+| clken_x1 | typ_1p20V_25C | rise | 64.8 | 551.4 | 613.3 | 613.3 | 0.899 |
+| clken_x1 | typ_1p20V_25C | fall | 1 | 120.7 | 135.5 | 135.5 | 0.890 |
+| clken_x1 | typ_1p20V_25C | fall | 23.4 | 212.6 | 231.6 | 231.6 | 0.918 |
+| clken_x1 | typ_1p20V_25C | fall | 64.8 | 379.9 | 402.1 | 402.1 | 0.945 |
 | c2r_x1 | slow_1p08V_125C | rise | 1 | 276.7 | 247.0 | 244.3 | 1.133 |
 | c2r_x1 | slow_1p08V_125C | rise | 23.4 | 456.6 | 453.5 | 453.3 | 1.007 |
 | c2r_x1 | slow_1p08V_125C | rise | 64.8 | 747.6 | 828.4 | 828.4 | 0.903 |
@@ -151,12 +151,12 @@ The kit's figure over the exercised paths, with all arcs and `when` conditions o
 | c2a_x1 | slow_1p08V_125C | fall | 1 | 170.7 | 219.5 | 129.0 | 1.323 |
 | c2a_x1 | slow_1p08V_125C | fall | 23.4 | 231.8 | 324.6 | 222.2 | 1.043 |
 | c2a_x1 | slow_1p08V_125C | fall | 64.8 | 312.8 | 477.9 | 374.8 | 0.835 |
-| clken_x1 | slow_1p08V_125C | rise | 1 | 229.9 | 247.4 | 247.4 | 0.929 |
-| clken_x1 | slow_1p08V_125C | rise | 23.4 | 736.4 | 491.4 | 491.4 | 1.499 |
-| clken_x1 | slow_1p08V_125C | rise | 64.8 | 1656.6 | 930.3 | 930.3 | 1.781 |
-| clken_x1 | slow_1p08V_125C | fall | 1 | 158.3 | 198.3 | 198.3 | 0.799 |
-| clken_x1 | slow_1p08V_125C | fall | 23.4 | 312.7 | 357.7 | 357.7 | 0.874 |
-| clken_x1 | slow_1p08V_125C | fall | 64.8 | 592.3 | 643.4 | 643.4 | 0.921 |
+| clken_x1 | slow_1p08V_125C | rise | 1 | 173.1 | 247.4 | 247.4 | 0.700 |
+| clken_x1 | slow_1p08V_125C | rise | 23.4 | 414.1 | 491.4 | 491.4 | 0.843 |
+| clken_x1 | slow_1p08V_125C | rise | 64.8 | 856.3 | 930.3 | 930.3 | 0.920 |
+| clken_x1 | slow_1p08V_125C | fall | 1 | 170.3 | 198.3 | 198.3 | 0.859 |
+| clken_x1 | slow_1p08V_125C | fall | 23.4 | 321.3 | 357.7 | 357.7 | 0.898 |
+| clken_x1 | slow_1p08V_125C | fall | 64.8 | 601.2 | 643.4 | 643.4 | 0.935 |
 
 ## 6. Slowest kit paths
 
@@ -207,7 +207,7 @@ The figures come from the Liberty files below, the project's committed lib/ and 
 
 | file | library | revision | sha256 |
 |---|---|---|---|
-| lib/ichor7t_typ_1p20V_25C.lib | ichor7t_typ_1p20V_25C | n/a | 7fe7f85610e36bea |
+| lib/ichor7t_typ_1p20V_25C.lib | ichor7t_typ_1p20V_25C | n/a | 5f828aab63d4d518 |
 | $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib | sg13g2_stdcell_typ_1p20V_25C | Revision: 0.1.4 | 7677a8918689f452 |
-| lib/ichor7t_slow_1p08V_125C.lib | ichor7t_slow_1p08V_125C | n/a | 02fb181373eb9718 |
+| lib/ichor7t_slow_1p08V_125C.lib | ichor7t_slow_1p08V_125C | n/a | cce01afc79254eab |
 | $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib | sg13g2_stdcell_slow_1p08V_125C | Revision: 0.1.4 | 1ac6a0301184b3a8 |
