@@ -175,8 +175,7 @@ def route_negotiated(slots, gatenet, internal=(), gate_rows=(2, 3), rounds=40, p
                 terms[pn].append({(c, 4), (c, 5)})
         else:
             net = gatenet[s[1]]
-            # With poly, a gate joins the gate before it when they share a net, so the pair needs one pad. The
-            # builder draws no such join, so this only asks whether one would help (clken_c3).
+            # With poly, a gate joins the gate before it when they share a net, so the group needs one pad.
             prev = [k for k in range(c - 1, -1, -1) if cols[k][0] == 'G']
             rows = gate_rows.get(s[1], (2, 3)) if isinstance(gate_rows, dict) else gate_rows
             if poly and prev and gatenet[cols[prev[0]][1]] == net:
@@ -352,7 +351,7 @@ def pin_access_ok(slots, occ, pins):
 #   twins                 interchangeable gate columns, searched in one order only
 #   wide                  gates contacted on row L only, so the PMOS may be 1.01 um wide
 #   negotiated            routed by route_negotiated
-#   poly                  gates of one net may join in poly (a question only, never drawn)
+#   poly                  gates of one net with no other gate between join in poly (JOIN in the cell source)
 
 # c2r_x1 stacks
 def c2r_nvariants():

@@ -142,9 +142,12 @@ edge moves the delay by a factor of 3 to 4.
 
 tools/plan_cell.py is the search aid that found the column orders and Metal1 rows of c2r_x1, c2a_x1, xnr2_x1 and
 clken_x1. It is not part of the build, and the builder checks whatever source it is given. It is run as
-`python3 tools/plan_cell.py CELL`, with CELL one of c2a_x1, c2r_x1, xnr2_x1, clken_x1 and clken_c3 (xnr2_x1
-takes about a minute, the last two some minutes). It takes the gate orders whose NMOS and PMOS diffusion paths need at most one break each,
-routes each plan on the rows N1 N2 L H P1 P2 (one net at a time in 12 net orders, or all nets at once by
-negotiated congestion for the cells marked so), keeps the plans whose pins have room for an access via, and
-prints their count and up to 15 of the narrowest. A cell marked "wide" contacts every gate on row L, so that its
-PMOS may be 1.01 um wide. A printed plan may still need a pin widened (M1.d) or space for an access via.
+`python3 tools/plan_cell.py CELL`, with CELL one of c2a_x1, c2r_x1, xnr2_x1, clken_x1, clken_16 (the 16-device
+clken_x1 drawn before its fingers) and clken_c3. xnr2_x1 takes about a minute, clken_16 and clken_c3 some minutes.
+It takes the gate orders whose NMOS and PMOS diffusion paths need at most one break each, routes each plan on the
+rows N1 N2 L H P1 P2 (one net at a time in 12 net orders, or all nets at once by negotiated congestion for the
+cells marked so), keeps the plans whose pins have room for an access via, and prints their count and up to 15 of
+the narrowest. A cell marked "wide" contacts every gate on row L, so that its PMOS may be 1.01 um wide, and a
+cell may also fix the rows of single gates. clken_x1 has twelve gates, too many to try every order, so its entry
+gives the columns and only the Metal1 is searched, from 11 seeds, with the fingers of one net joined in poly (one
+gate contact a group). A printed plan may still need a pin widened (M1.d) or space for an access via.
