@@ -409,9 +409,13 @@ def exercised(kit, name):
 #  Comparison
 # --------------------------------------------------------------------------------------------------
 
-def compare(ours, kit, corner):
+def compare(ours, kit, corner, cells=None):
     rows = []
-    for cell in NEIGHBOURS:
+    cells = list(NEIGHBOURS) if cells is None else cells
+    unknown = [c for c in cells if c not in NEIGHBOURS]
+    if unknown or not cells:
+        raise CompareError(f"no kit neighbour for {', '.join(unknown) or 'an empty list of cells'}")
+    for cell in cells:
         composed = NEIGHBOURS[cell] == "composition"
         if composed:
             output = COMPOSITIONS[cell][0]

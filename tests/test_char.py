@@ -501,6 +501,19 @@ def test_a_missing_kit_liberty_fails(tmp_path, monkeypatch):
         run.kit_grid("nokit_corner")
 
 
+def test_jobs_take_their_netlist_and_folders_from_the_arguments(tmp_path):
+    with pytest.raises(run.CharError):
+        run.netlist("c2a_x1", str(tmp_path))
+    shutil.copy(os.path.join(CASES, "rcinv.spice"), tmp_path / "c2a_x1.spice")
+    assert run.netlist("c2a_x1", str(tmp_path)) == (tmp_path / "c2a_x1.spice").read_text()
+
+    default = run.Job("c2a_x1", CORNER, "table", "a", "deck", "models")
+    moved = run.Job("c2a_x1", CORNER, "table", "a", "deck", "models", str(tmp_path / "work"))
+    assert default.folder.startswith(run.WORK) and default.cached.startswith(run.WORK)
+    assert moved.folder.startswith(str(tmp_path / "work")) and moved.cached.startswith(str(tmp_path / "work"))
+    assert moved.key == default.key
+
+
 # --------------------------------------------------------------------------------------------------
 #  Specify blocks
 # --------------------------------------------------------------------------------------------------

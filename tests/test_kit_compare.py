@@ -120,3 +120,12 @@ def test_delay_doc_is_current(tmp_path):
     stale = tmp_path / "delay.md"
     stale.write_text(open(kit_compare.OUT).read().replace("| 0.", "| 1.", 1))
     assert kit_compare.main(["--check", "--out", str(stale)]) == 1
+
+
+def test_compare_of_one_cell_and_of_no_or_an_unknown_cell(two_arcs, monkeypatch):
+    monkeypatch.setitem(kit_compare.NEIGHBOURS, "slow_first", "slow_second")
+    rows = kit_compare.compare(two_arcs, two_arcs, "typ_1p20V_25C", ["slow_first"])
+    assert len(rows) == 6 and {r["cell"] for r in rows} == {"slow_first"}
+    for cells in ([], ["nokit_x1"]):
+        with pytest.raises(CompareError):
+            kit_compare.compare(two_arcs, two_arcs, "typ_1p20V_25C", cells)

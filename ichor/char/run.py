@@ -73,8 +73,8 @@ def model_hash():
     return h.hexdigest()
 
 
-def netlist(cell):
-    path = os.path.join(EXTRACTED, f"{cell}.spice")
+def netlist(cell, extracted=None):
+    path = os.path.join(extracted or EXTRACTED, f"{cell}.spice")
     if not os.path.isfile(path):
         raise CharError(f"{path}: missing; make lib runs signoff extract first")
     return open(path).read()
@@ -96,11 +96,11 @@ def sha256(text):
 # --------------------------------------------------------------------------------------------------
 
 class Job:
-    def __init__(self, cell, corner, kind, name, text, models):
+    def __init__(self, cell, corner, kind, name, text, models, work=None):
         self.cell, self.corner, self.kind, self.name, self.text = cell, corner, kind, name, text
         self.key = sha256(models + "\0" + text)
-        self.folder = os.path.join(WORK, "run", cell, corner, name)
-        self.cached = os.path.join(WORK, "cache", self.key + ".log")
+        self.folder = os.path.join(work or WORK, "run", cell, corner, name)
+        self.cached = os.path.join(work or WORK, "cache", self.key + ".log")
         self.seconds = 0.0
         self.transients = 0
 
@@ -112,16 +112,16 @@ def leakage_groups(cell):
     return {q: s for q, s in groups.items() if s}
 
 
-def jobs_of(cell, corner, slews, loads, models):
-    text = netlist(cell.name)
+def jobs_of(cell, corner, slews, loads, models, extracted=None, work=None):
+    text = netlist(cell.name, extracted)
     jobs = []
     for s in cell.sessions:
         jobs.append(Job(cell.name, corner, "table", s.name,
-                        deck.table_deck(cell, s, text, corner, slews, loads), models))
+                        deck.table_deck(cell, s, text, corner, slews, loads), models, work))
         jobs[-1].transients = sum(1 for line in jobs[-1].text.splitlines() if line.startswith("tran "))
     for q, states in leakage_groups(cell).items():
         jobs.append(Job(cell.name, corner, "leakage", f"leak_q{q}",
-                        deck.leakage_deck(cell, text, corner, states, q), models))
+                        deck.leakage_deck(cell, text, corner, states, q), models, work))
     return jobs
 
 
@@ -271,7 +271,7 @@ def workers():
     return len(os.sched_getaffinity(0))
 
 
-def characterise(names, only, out, log=print):
+def characterise(names, only, out, log=print, extracted=None, work=None):
     corners = spice.corners()
     models = model_hash()
     grids = {c: kit_grid(c) for c in corners}
@@ -283,7 +283,7 @@ def characterise(names, only, out, log=print):
     jobs = []
     for name in names:
         for corner in corners:
-            jobs += jobs_of(CELLS[name], corner, *grids[corner], models)
+            jobs += jobs_of(CELLS[name], corner, *grids[corner], models, extracted, work)
     missing = [j for j in jobs if only and j.cell not in only and not os.path.isfile(j.cached)]
     if missing:
         raise CharError(f"{missing[0].cell} at {missing[0].corner} has no cached run ({missing[0].name}); "
@@ -315,7 +315,7 @@ def characterise(names, only, out, log=print):
         for name in names:
             cell = CELLS[name]
             by_name = {j.name: logs[n][0] for n, j in enumerate(jobs) if j.cell == name and j.corner == corner}
-            data = {"area": area(name), "netlist_sha256": sha256(netlist(name))}
+            data = {"area": area(name), "netlist_sha256": sha256(netlist(name, extracted))}
             if cell.logic:
                 data.update(assemble(cell, corner, by_name, slews, loads))
             groups.append(liberty.cell_group(cell, data, slews, loads))
@@ -333,9 +333,11 @@ def main(argv=None):
     ap.add_argument("--cell", action="append", default=[],
                     help="characterise only this cell; the others come from the cache (repeatable)")
     ap.add_argument("--out", default=OUT, help="folder of the Liberty files (default build/lib)")
+    ap.add_argument("--extracted", default=EXTRACTED, help="folder of the netlists (default build/extracted)")
+    ap.add_argument("--work", default=WORK, help="folder of the runs and their cache (default build/char)")
     args = ap.parse_args(argv)
     try:
-        paths = characterise(list(CELLS), args.cell, args.out)
+        paths = characterise(list(CELLS), args.cell, args.out, extracted=args.extracted, work=args.work)
     except (CharError, SpiceError) as e:
         print(f"ichor.char: {e}", file=sys.stderr)
         return 1
