@@ -23,7 +23,7 @@ PENDING     := signoff/pending
 # machine's own builds in /usr/local, and python3 is pyenv's 3.11.
 APT_PACKAGES ?= make patch
 
-.PHONY: all venv gds lef lef-update lib lib-update function hold-report test signoff apt clean
+.PHONY: all venv gds lef lef-update lib lib-update function hold-report sizing test signoff apt clean
 
 all: gds lef
 
@@ -74,6 +74,10 @@ function: venv
 
 hold-report: venv
 	$(PY) -m benches.hold_report
+
+# sizing alternatives before layout, about 30 minutes on 8 cores, not run by CI
+sizing: gds
+	$(PY) -m benches.sizing
 
 # --------------------------------------------------------------------------------------------------
 #  Test and sign-off

@@ -309,8 +309,8 @@ review's own. The findings are listed in the following table.
      - shown
    * - R4-6. clken_x1 rises 1.43 and 1.72 x its kit composition at 23.4 and 64.8 fF; xnr2_x1 1.05 to 1.10 x
      - medium
-     - A repair after the Liberty brings the drawn cells within 1.05 x, area kept below the kit's
-     - doc/delay.md from the Liberty (clken_x1 1.44 and 1.72 x at typ); part:delay rows
+     - clken_x1's B and C in three fingers joined in poly, its PMOS 1.01 um where the gate is on row L; xnr2_x1's output B in two fingers; c2a_x1's A in two fingers with 1.01 um PMOS; c2r_x1 not redrawn yet
+     - doc/delay.md from the Liberty (clken_x1 rises at most 0.92 x, xnr2_x1 0.88 x at 64.8 fF); doc/cells.md section 9; part:delay:c2r_x1
      - open
    * - Also found. The review table is not where the specification puts it, and the files do not follow the house style
      - low

@@ -47,6 +47,7 @@ The other targets are listed in the following table.
 | `make signoff` | the sign-off alone, on what build/ holds |
 | `make function` | the function bench |
 | `make hold-report` | the hold bench on the C-elements and the kit's latch, writing doc/hold.md (not run by CI) |
+| `make sizing` | the sizing alternatives of benches/sizing/ as schematics beside the kit, writing doc/sizing.md (about 30 minutes on 8 cores, not run by CI) |
 | `make venv` | the Python venv |
 | `make apt` | the Debian packages, as root |
 | `make clean` | removes build/ |
@@ -71,10 +72,10 @@ The folders of the repository are listed in the following table.
 | tech/ | the ichor7t site LEF |
 | lef/ | the generated LEF abstracts, committed |
 | lib/ | the generated Liberty of both corners, committed |
-| benches/ | the cell benches, which write ngspice decks and run them through ichor/spice.py: function.py, hold.py and hold_report.py |
+| benches/ | the cell benches, which write ngspice decks and run them through ichor/spice.py: function.py, hold.py and hold_report.py; kit_compare.py (our delay beside the kit's, from Liberty) and sizing.py with its tables in benches/sizing/ (sizing alternatives before layout, doc/sizing.md, not run by CI) |
 | signoff/ | ichor.limits.toml (locked), ichor.toml and pending |
 | tests/ | pytest; tests/cases/ holds the project's own test inputs, tests/cases/faults/ the planted-fault patches of signoff's faults check |
-| doc/ | the documents: cells.md, characterisation.md, delay.md, template.md, hold.md, checks.md, ci.md and design_review.rst |
+| doc/ | the documents: cells.md, characterisation.md, delay.md, sizing.md, template.md, hold.md, checks.md, ci.md and design_review.rst |
 | tools/ | plan_cell.py, the search aid that found the drawn cells' column orders and Metal1 rows (not part of the build) |
 | build/ | everything built, never committed |
 

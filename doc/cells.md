@@ -13,18 +13,19 @@ The cells drawn so far are listed in the following table.
 | c2r_x1 | Muller C-element with active-low reset, Q+ = A.B + Q.(A+B), Q = 0 while RESET_B = 0 | 14 | 11 | 5.28 | 15.52 | none, the kit has no C-element |
 | c2a_x1 | asymmetric C-element, Q+ = A.(B + Q) | 12 | 10 | 4.80 | 14.11 | none, the kit composition sg13g2_inv_1 + sg13g2_o21ai_1 is 5.44 + 9.07 = 14.52 um2 |
 | xnr2_x1 | two-input XNOR, Y = !(A ^ B) | 12 | 10 | 4.80 | 14.11 | sg13g2_xnor2_1, 14.52 um2 (goal at most 14.51) |
-| clken_x1 | Click enable, Y = !A.B.C + A.!B.!C, one complex gate | 16 | 13 | 6.24 | 18.35 | none, the kit composition sg13g2_nand2b_1 + sg13g2_nand3b_1 + sg13g2_o21ai_1 is 9.07 + 12.70 + 9.07 = 30.84 um2 |
+| clken_x1 | Click enable, Y = !A.B.C + A.!B.!C, one complex gate | 24 | 17 | 8.16 | 23.99 | none, the kit composition sg13g2_nand2b_1 + sg13g2_nand3b_1 + sg13g2_o21ai_1 is 9.07 + 12.70 + 9.07 = 30.84 um2 |
 | tap | NWell tie to VDD, substrate tie to VSS | 0 | 2 | 0.96 | 2.82 | none, the kit's cells carry their ties |
 | fill1 | one site of rails, NWell and pSD | 0 | 1 | 0.48 | 1.41 | sg13g2_fill_1, 1.81 um2 (goal at most 1.81) |
 
 The widths and areas are those of `signoff run signoff/ichor.toml` in `.ci/run` on a clean clone of commit
 8772bd8, 2026-12-20 (SIGNOFF OPEN, with drc, lvs, lef, abutment, original, pex, logic, rebuilt, spec and faults
-passed for every cell here; doc/ci.md). Its figures were `c2r_x1.area_um2=15.523`, `clken_x1.area_um2=18.346`,
-`tap.area_um2=2.8224` and `fill1.area_um2=1.4112`. The widths in sites are those of build/gds/CELL.json from
-`python3 -m ichor.build` in the same run. xnr2_x1 and c2a_x1 were redrawn since (sections 3 and 4). Their rows
-are those of `signoff run signoff/ichor.toml --only drc,lvs,lef,abutment,original,pex,logic` with rebuilt and
-goals on commit 7f47e57 (xnr2_x1) and with spec on commit fd6ad7b (c2a_x1), every check run passed for both,
-with `xnr2_x1.area_um2=14.112` (the goal xnr2_x1.area_um2 passed) and `c2a_x1.area_um2=14.112`.
+passed for every cell here; doc/ci.md). Its figures were `c2r_x1.area_um2=15.523`, `tap.area_um2=2.8224` and
+`fill1.area_um2=1.4112`. The widths in sites are those of build/gds/CELL.json from `python3 -m ichor.build` in
+the same run. xnr2_x1, c2a_x1 and clken_x1 were redrawn since (sections 3 to 5 and 9). Their rows are those of
+`signoff run signoff/ichor.toml --only drc,lvs,lef,abutment,original,pex,logic`, with rebuilt and goals on commit
+7f47e57 (xnr2_x1), with spec on commit fd6ad7b (c2a_x1) and alone on commit 609e075 (clken_x1). Every check run
+passed for each, with `xnr2_x1.area_um2=14.112` (the goal xnr2_x1.area_um2 passed), `c2a_x1.area_um2=14.112` and
+`clken_x1.area_um2=23.99`.
 
 ## 2. c2r_x1
 
@@ -212,3 +213,113 @@ other cells' rows unchanged. The glitch report is given in the following table.
 The C-elements, walked through single-input changes only, give no glitch, and their held outputs stray 1% at
 most. The bench's count is held to a planted cell whose one glitch, and the step it falls in, follow from its
 circuit as a comment in its CDL works it out (tests/cases/function/cells/glitch2, tests/test_function_bench.py).
+
+## 9. Delay repair
+
+Each drawn cell with a kit neighbour or composition is held to 1.05 x its delay on both edges at the kit's
+points and both corners (Delay against the kit). The sizing alternatives of each cell were first compared as
+schematics by benches/sizing.py, with estimated junction areas and no wiring (Sizing alternatives, which lists
+every alternative with its ratios). Extracted figures ran 1.10 to 1.26 times the schematic ones at 1 fF, so an
+alternative was drawn only where its schematic ratios left that much room. The alternatives and the form drawn
+are summarised in the following table, with the schematic ratios of Sizing alternatives.
+
+| cell | alternatives compared | drawn | reason |
+|---|---|---|---|
+| xnr2_x1 | x1 (B doubled in the output stage), x2 (A doubled) | x3, B in two fingers with A at VDD | x1 rose 0.81 x at 64.8 fF, and the planner's only 10-site plan puts A at VDD (x3 rose 0.86 x) |
+| c2a_x1 | a1 (every PMOS 1.01 um), a2 (A doubled), a3 (both), a5 (A tripled) | a3 | the exercised-path fall at 1 fF was 0.82 x for a3 and 0.88 x for a2, which extraction would have brought to about 1.05 |
+| clken_x1 | v1 to v9 (fingers at 0.69 um), v3 and v10 (1.01 um output PMOS), v11, v15 and v16, o1 to o3 (a 20-transistor form with a NOR) | B and C in three poly-joined fingers, mixed PMOS widths | v1, v4 and v7 (fingers at 0.69 um, up to twelve gate columns) rose 0.99 x at 64.8 fF slow; v5 (fifteen) was not drawn, since a partial search of its column orders found no plan; the forms with every output gate on row L found no plan |
+| c2r_x1 | r1 to r8 (reset, stack and output fingers, 1.01 um PMOS) | none yet | r7 (reset and A.B stack in two fingers) met every point by 0.91 x, but no plan of it was routed in this repair |
+
+The clken_x1 forms with every output gate contacted on row L, which their 1.01 um PMOS needs, were put through
+the planner's negotiated router in several hundred column orders (with and without finger joins), and none
+routed in six Metal1 rows. The drawn form keeps three gate contacts on row H and joins the fingers of B and C in
+poly, so that each group needs one contact, and the PMOS of every gate contacted on row L or joined without a
+contact of its own is 1.01 um wide.
+
+The delays before and after are read from the committed Liberty through benches/kit_compare.py: before from
+doc/delay.md of commit 855ed60 (the Liberty of `make lib` on that commit), after from doc/delay.md of this
+commit. They are given in the following table, each delay the greatest over the output's arcs, the ratio over
+the kit neighbour or the composition's slowest path.
+
+| cell | corner | edge | load (fF) | before (ps) | ratio before | after (ps) | ratio after |
+|---|---|---|---|---|---|---|---|
+| c2r_x1 | typ_1p20V_25C | rise | 1 | 179.2 | 1.052 | 179.2 | 1.052 |
+| c2r_x1 | typ_1p20V_25C | rise | 23.4 | 293.7 | 0.969 | 293.7 | 0.969 |
+| c2r_x1 | typ_1p20V_25C | rise | 64.8 | 479.7 | 0.886 | 479.7 | 0.886 |
+| c2r_x1 | typ_1p20V_25C | fall | 1 | 161.8 | 0.980 | 161.8 | 0.980 |
+| c2r_x1 | typ_1p20V_25C | fall | 23.4 | 229.8 | 1.001 | 229.8 | 1.001 |
+| c2r_x1 | typ_1p20V_25C | fall | 64.8 | 324.8 | 1.006 | 324.8 | 1.006 |
+| c2a_x1 | typ_1p20V_25C | rise | 1 | 117.3 | 0.978 | 114.0 | 0.950 |
+| c2a_x1 | typ_1p20V_25C | rise | 23.4 | 174.3 | 0.914 | 155.1 | 0.814 |
+| c2a_x1 | typ_1p20V_25C | rise | 64.8 | 268.3 | 0.877 | 220.2 | 0.720 |
+| c2a_x1 | typ_1p20V_25C | fall | 1 | 121.8 | 0.800 | 91.7 | 0.602 |
+| c2a_x1 | typ_1p20V_25C | fall | 23.4 | 159.9 | 0.728 | 122.6 | 0.558 |
+| c2a_x1 | typ_1p20V_25C | fall | 64.8 | 209.4 | 0.668 | 169.3 | 0.540 |
+| xnr2_x1 | typ_1p20V_25C | rise | 1 | 103.0 | 0.991 | 101.0 | 0.972 |
+| xnr2_x1 | typ_1p20V_25C | rise | 23.4 | 227.5 | 1.041 | 199.0 | 0.911 |
+| xnr2_x1 | typ_1p20V_25C | rise | 64.8 | 491.1 | 1.073 | 402.9 | 0.880 |
+| xnr2_x1 | typ_1p20V_25C | fall | 1 | 106.6 | 0.999 | 103.7 | 0.972 |
+| xnr2_x1 | typ_1p20V_25C | fall | 23.4 | 199.5 | 0.979 | 194.4 | 0.955 |
+| xnr2_x1 | typ_1p20V_25C | fall | 64.8 | 366.4 | 0.979 | 360.5 | 0.964 |
+| clken_x1 | typ_1p20V_25C | rise | 1 | 153.9 | 0.909 | 117.3 | 0.693 |
+| clken_x1 | typ_1p20V_25C | rise | 23.4 | 474.0 | 1.443 | 270.3 | 0.823 |
+| clken_x1 | typ_1p20V_25C | rise | 64.8 | 1055.7 | 1.721 | 551.4 | 0.899 |
+| clken_x1 | typ_1p20V_25C | fall | 1 | 112.7 | 0.831 | 120.7 | 0.890 |
+| clken_x1 | typ_1p20V_25C | fall | 23.4 | 206.4 | 0.891 | 212.6 | 0.918 |
+| clken_x1 | typ_1p20V_25C | fall | 64.8 | 374.4 | 0.931 | 379.9 | 0.945 |
+| c2r_x1 | slow_1p08V_125C | rise | 1 | 276.7 | 1.120 | 276.7 | 1.120 |
+| c2r_x1 | slow_1p08V_125C | rise | 23.4 | 456.6 | 1.007 | 456.6 | 1.007 |
+| c2r_x1 | slow_1p08V_125C | rise | 64.8 | 747.6 | 0.903 | 747.6 | 0.903 |
+| c2r_x1 | slow_1p08V_125C | fall | 1 | 246.2 | 1.034 | 246.2 | 1.034 |
+| c2r_x1 | slow_1p08V_125C | fall | 23.4 | 356.7 | 1.052 | 356.7 | 1.052 |
+| c2r_x1 | slow_1p08V_125C | fall | 64.8 | 514.1 | 1.045 | 514.1 | 1.045 |
+| c2a_x1 | slow_1p08V_125C | rise | 1 | 171.7 | 0.970 | 167.2 | 0.945 |
+| c2a_x1 | slow_1p08V_125C | rise | 23.4 | 261.0 | 0.916 | 232.4 | 0.816 |
+| c2a_x1 | slow_1p08V_125C | rise | 64.8 | 408.1 | 0.879 | 334.9 | 0.721 |
+| c2a_x1 | slow_1p08V_125C | fall | 1 | 170.7 | 0.777 | 125.8 | 0.573 |
+| c2a_x1 | slow_1p08V_125C | fall | 23.4 | 231.8 | 0.714 | 175.8 | 0.542 |
+| c2a_x1 | slow_1p08V_125C | fall | 64.8 | 312.8 | 0.655 | 253.7 | 0.531 |
+| xnr2_x1 | slow_1p08V_125C | rise | 1 | 150.7 | 1.005 | 146.9 | 0.979 |
+| xnr2_x1 | slow_1p08V_125C | rise | 23.4 | 343.7 | 1.062 | 296.0 | 0.915 |
+| xnr2_x1 | slow_1p08V_125C | rise | 64.8 | 758.8 | 1.084 | 617.4 | 0.882 |
+| xnr2_x1 | slow_1p08V_125C | fall | 1 | 150.7 | 1.025 | 149.1 | 1.014 |
+| xnr2_x1 | slow_1p08V_125C | fall | 23.4 | 303.6 | 0.991 | 298.4 | 0.974 |
+| xnr2_x1 | slow_1p08V_125C | fall | 64.8 | 581.5 | 0.989 | 575.0 | 0.978 |
+| clken_x1 | slow_1p08V_125C | rise | 1 | 229.9 | 0.929 | 173.1 | 0.700 |
+| clken_x1 | slow_1p08V_125C | rise | 23.4 | 736.4 | 1.499 | 414.1 | 0.843 |
+| clken_x1 | slow_1p08V_125C | rise | 64.8 | 1656.6 | 1.781 | 856.3 | 0.920 |
+| clken_x1 | slow_1p08V_125C | fall | 1 | 158.3 | 0.799 | 170.3 | 0.859 |
+| clken_x1 | slow_1p08V_125C | fall | 23.4 | 312.7 | 0.874 | 321.3 | 0.898 |
+| clken_x1 | slow_1p08V_125C | fall | 64.8 | 592.3 | 0.921 | 601.2 | 0.935 |
+
+The C-elements are also set beside the paths of their composition that the closed loop exercises (Delay against
+the kit, section 5), as given in the following table.
+
+| cell | corner | edge | load (fF) | kit, exercised (ps) | before (ps) | ratio before | after (ps) | ratio after |
+|---|---|---|---|---|---|---|---|---|
+| c2r_x1 | typ_1p20V_25C | rise | 1 | 165.3 | 179.2 | 1.084 | 179.2 | 1.084 |
+| c2r_x1 | typ_1p20V_25C | rise | 23.4 | 299.8 | 293.7 | 0.980 | 293.7 | 0.980 |
+| c2r_x1 | typ_1p20V_25C | rise | 64.8 | 538.2 | 479.7 | 0.891 | 479.7 | 0.891 |
+| c2r_x1 | typ_1p20V_25C | fall | 1 | 142.4 | 161.8 | 1.136 | 161.8 | 1.136 |
+| c2r_x1 | typ_1p20V_25C | fall | 23.4 | 202.7 | 229.8 | 1.133 | 229.8 | 1.133 |
+| c2r_x1 | typ_1p20V_25C | fall | 64.8 | 295.8 | 324.8 | 1.098 | 324.8 | 1.098 |
+| c2a_x1 | typ_1p20V_25C | rise | 1 | 120.0 | 117.3 | 0.978 | 114.0 | 0.950 |
+| c2a_x1 | typ_1p20V_25C | rise | 23.4 | 190.7 | 174.3 | 0.914 | 155.1 | 0.814 |
+| c2a_x1 | typ_1p20V_25C | rise | 64.8 | 305.8 | 268.3 | 0.877 | 220.2 | 0.720 |
+| c2a_x1 | typ_1p20V_25C | fall | 1 | 92.6 | 121.8 | 1.316 | 91.7 | 0.991 |
+| c2a_x1 | typ_1p20V_25C | fall | 23.4 | 151.3 | 159.9 | 1.057 | 122.6 | 0.810 |
+| c2a_x1 | typ_1p20V_25C | fall | 64.8 | 243.8 | 209.4 | 0.859 | 169.3 | 0.695 |
+| c2r_x1 | slow_1p08V_125C | rise | 1 | 244.3 | 276.7 | 1.133 | 276.7 | 1.133 |
+| c2r_x1 | slow_1p08V_125C | rise | 23.4 | 453.3 | 456.6 | 1.007 | 456.6 | 1.007 |
+| c2r_x1 | slow_1p08V_125C | rise | 64.8 | 828.4 | 747.6 | 0.903 | 747.6 | 0.903 |
+| c2r_x1 | slow_1p08V_125C | fall | 1 | 204.4 | 246.2 | 1.204 | 246.2 | 1.204 |
+| c2r_x1 | slow_1p08V_125C | fall | 23.4 | 299.1 | 356.7 | 1.193 | 356.7 | 1.193 |
+| c2r_x1 | slow_1p08V_125C | fall | 64.8 | 451.9 | 514.1 | 1.138 | 514.1 | 1.138 |
+| c2a_x1 | slow_1p08V_125C | rise | 1 | 176.9 | 171.7 | 0.970 | 167.2 | 0.945 |
+| c2a_x1 | slow_1p08V_125C | rise | 23.4 | 284.9 | 261.0 | 0.916 | 232.4 | 0.816 |
+| c2a_x1 | slow_1p08V_125C | rise | 64.8 | 464.2 | 408.1 | 0.879 | 334.9 | 0.721 |
+| c2a_x1 | slow_1p08V_125C | fall | 1 | 129.0 | 170.7 | 1.323 | 125.8 | 0.975 |
+| c2a_x1 | slow_1p08V_125C | fall | 23.4 | 222.2 | 231.8 | 1.043 | 175.8 | 0.791 |
+| c2a_x1 | slow_1p08V_125C | fall | 64.8 | 374.8 | 312.8 | 0.835 | 253.7 | 0.677 |
+
+c2r_x1's misses stand in signoff/pending (part:delay:c2r_x1) with their figures.

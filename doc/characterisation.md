@@ -116,6 +116,8 @@ the state that the previous edge left in the stacks' inner nodes. clken_x1's A t
 (18.6 ps, 39 fF) then came out 613.6 ps against signoff's 640.4 ps, 4.2% apart. Each step now starts from its
 own operating point, and the largest difference is the one in the table above.
 
+xnr2_x1, c2a_x1 and clken_x1 were redrawn after that run (Cells, section 9), so the figures of this section are those of the cells of commit 8d9a7ed.
+
 ## 6. Run time
 
 `make lib` ran whole, with an empty cache, in `.ci/run` on clean clones of commit 8d9a7ed on 2026-12-20, once
