@@ -197,21 +197,21 @@ share that signoff's logic check uses. A glitch is a pair of crossings of half t
 change of output needs. A glitch where a single input changed fails the bench, and one where several changed at
 once is counted and reported.
 
-The bench was run as `build/venv/bin/python -m benches.function` on a clean clone of commit 8772bd8, 2026-12-20
-(function bench: PASS, 4 cells x 2 corners, 258 steps). xnr2_x1 walked 12 steps, 4 with both inputs changing at
-once, and clken_x1 walked 56, 32 with several inputs at once. xnr2_x1's rows are those of its second B finger,
-from the same command on commit 7f47e57 (function bench: PASS, 4 cells x 2 corners, 258 steps), which gave the
-other cells' rows unchanged. The glitch report is given in the following table.
+The bench was run as `build/venv/bin/python -m benches.function` on commit 66a16fb, 2026-12-20 (function bench:
+PASS, 4 cells x 2 corners, 258 steps), with xnr2_x1, c2a_x1 and clken_x1 as redrawn in the delay repair (section 9).
+xnr2_x1 walked 12 steps, 4 with both inputs changing at once, and clken_x1 walked 56, 32 with several inputs at
+once. The glitch report is given in the following table.
 
 | cell | corner | glitches | farthest a held output strays from its rail |
 |---|---|---|---|
 | xnr2_x1 | typ_1p20V_25C | 0 | 14% of the supply, at AB 00 -> 11 |
 | xnr2_x1 | slow_1p08V_125C | 0 | 14%, at AB 00 -> 11 |
-| clken_x1 | typ_1p20V_25C | 0 | 14%, at ABC 011 -> 100 |
-| clken_x1 | slow_1p08V_125C | 0 | 15%, at ABC 011 -> 100 |
+| clken_x1 | typ_1p20V_25C | 0 | 28%, at ABC 011 -> 100 |
+| clken_x1 | slow_1p08V_125C | 0 | 31%, at ABC 011 -> 100 |
 
-The C-elements, walked through single-input changes only, give no glitch, and their held outputs stray 1% at
-most. The bench's count is held to a planted cell whose one glitch, and the step it falls in, follow from its
+clken_x1's held output strays about twice as far as before its fingers (14% and 15% on commit 8772bd8), at
+the step where all three inputs change at once. The C-elements, walked through single-input changes only, give
+no glitch, and their held outputs stray 1% at most. The bench's count is held to a planted cell whose one glitch, and the step it falls in, follow from its
 circuit as a comment in its CDL works it out (tests/cases/function/cells/glitch2, tests/test_function_bench.py).
 
 ## 9. Delay repair
@@ -219,7 +219,7 @@ circuit as a comment in its CDL works it out (tests/cases/function/cells/glitch2
 Each drawn cell with a kit neighbour or composition is held to 1.05 x its delay on both edges at the kit's
 points and both corners (Delay against the kit). The sizing alternatives of each cell were first compared as
 schematics by benches/sizing.py, with estimated junction areas and no wiring (Sizing alternatives, which lists
-every alternative with its ratios). Extracted figures ran 1.10 to 1.26 times the schematic ones at 1 fF, so an
+every alternative with its ratios). Extracted figures ran 1.12 to 1.27 times the schematic ones at 1 fF, so an
 alternative was drawn only where its schematic ratios left that much room. The alternatives and the form drawn
 are summarised in the following table, with the schematic ratios of Sizing alternatives.
 

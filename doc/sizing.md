@@ -3,13 +3,13 @@
 
 The sizing alternatives of each logic cell were characterised as schematics before layout and set beside the kit at the points of the delay document (Delay against the kit, sections 1 to 5). The figures below are schematic figures, with estimated junction areas and no wiring, and extracted figures run higher. They choose between alternatives and do not stand for a drawn cell, whose figures are those of the delay document.
 
-Run: `build/venv/bin/python -m benches.sizing` at commit 4eba894.
+Run: `build/venv/bin/python -m benches.sizing` at commit 83a11c3.
 
 ## 1. Method
 
 An alternative is the cell's CDL, or a CDL of benches/sizing/, with every PMOS set to the width WP where one is given and each named device's width multiplied. A finger is a multiplier of 2 on both devices of a gate column. A multiplied device is written as one device of that multiple width, not as several devices, so its junction estimate is that of one wide device. Each device is written as an X call of the kit's sg13_lv_nmos or sg13_lv_pmos with ad = as = 0.29 um x W and pd = ps = 2 (W + 0.29 um), as if 0.29 um of diffusion lay on each side of the gate, and no wiring capacitance is added. The netlist is characterised by the project's characteriser at both corners (Characterisation), and its Liberty is read with the kit comparison's own functions at an input slew of 96.6 ps and loads of 1, 23.4 and 64.8 fF. The delay of an output edge is the greatest over all arcs. The ratio is ours over the kit's, whose figure is the kit neighbour's or, for a composition, its slowest path. The C-elements also give the ratio over the paths that the closed loop exercises (Delay against the kit, section 5).
 
-Extracted figures of the drawn cells ran 1.10 to 1.26 times the pre-layout figures at 1 fF in this run (section 6).
+Extracted figures of the drawn cells ran 1.12 to 1.27 times the pre-layout figures at 1 fF in this run (section 6).
 
 ## 2. c2r_x1
 
@@ -74,11 +74,12 @@ The alternatives of c2a_x1 (benches/sizing/c2a_x1.toml) are given in the followi
 
 | alternative | description | CDL | PMOS width (um) | fingers (width multipliers) |
 |---|---|---|---|---|
-| a0 | as drawn | cells/c2a_x1/c2a_x1.cdl | 0.69 | none |
-| a1 | every PMOS at 1.01 um | cells/c2a_x1/c2a_x1.cdl | 1.01 | none |
-| a2 | A column of the pull-up and pull-down in two fingers | cells/c2a_x1/c2a_x1.cdl | 0.69 | MNA, MPA x2 |
-| a3 | every PMOS at 1.01 um, A column in two fingers | cells/c2a_x1/c2a_x1.cdl | 1.01 | MNA, MPA x2 |
-| a5 | A column in three fingers | cells/c2a_x1/c2a_x1.cdl | 0.69 | MNA, MPA x3 |
+| a0 | as drawn at 855ed60 | benches/sizing/c2a_x1_a0.cdl | 0.69 | none |
+| a1 | every PMOS at 1.01 um | benches/sizing/c2a_x1_a0.cdl | 1.01 | none |
+| a2 | A column of the pull-up and pull-down in two fingers | benches/sizing/c2a_x1_a0.cdl | 0.69 | MNA, MPA x2 |
+| a3 | every PMOS at 1.01 um, A column in two fingers | benches/sizing/c2a_x1_a0.cdl | 1.01 | MNA, MPA x2 |
+| a5 | A column in three fingers | benches/sizing/c2a_x1_a0.cdl | 0.69 | MNA, MPA x3 |
+| drawn | as drawn, A in two fingers of the pull-up and pull-down, every PMOS at 1.01 um | cells/c2a_x1/c2a_x1.cdl | 1.01 | none |
 
 The ratios to the kit are given in the following table, over all paths and over the exercised paths.
 
@@ -104,6 +105,10 @@ The ratios to the kit are given in the following table, over all paths and over 
 | a5 | typ_1p20V_25C | fall | 0.473 | 0.466 | 0.474 | 0.778 | 0.676 | 0.610 |
 | a5 | slow_1p08V_125C | rise | 0.679 | 0.714 | 0.751 | 0.679 | 0.714 | 0.751 |
 | a5 | slow_1p08V_125C | fall | 0.445 | 0.449 | 0.466 | 0.757 | 0.656 | 0.594 |
+| drawn | typ_1p20V_25C | rise | 0.765 | 0.686 | 0.635 | 0.765 | 0.686 | 0.635 |
+| drawn | typ_1p20V_25C | fall | 0.501 | 0.487 | 0.489 | 0.825 | 0.707 | 0.630 |
+| drawn | slow_1p08V_125C | rise | 0.742 | 0.677 | 0.633 | 0.742 | 0.677 | 0.633 |
+| drawn | slow_1p08V_125C | fall | 0.471 | 0.470 | 0.480 | 0.802 | 0.686 | 0.612 |
 
 ## 4. xnr2_x1
 
@@ -143,19 +148,24 @@ The alternatives of clken_x1 (benches/sizing/clken_x1.toml) are given in the fol
 
 | alternative | description | CDL | PMOS width (um) | fingers (width multipliers) |
 |---|---|---|---|---|
-| v0 | as drawn | cells/clken_x1/clken_x1.cdl | 0.69 | none |
-| v1 | every column of Y's stacks in two fingers | cells/clken_x1/clken_x1.cdl | 0.69 | MNA, MPA, MNB, MPB, MNC, MPC, MNAB, MPAB, MNN, MPN x2 |
-| v2 | every PMOS at 1.01 um | cells/clken_x1/clken_x1.cdl | 1.01 | none |
-| v3 | every PMOS at 1.01 um, B and C of Y's stacks in two fingers | cells/clken_x1/clken_x1.cdl | 1.01 | MNB, MPB, MNC, MPC x2 |
-| v4 | B, C, Ab and nd of Y's stacks in two fingers | cells/clken_x1/clken_x1.cdl | 0.69 | MNB, MPB, MNC, MPC, MNAB, MPAB, MNN, MPN x2 |
-| v5 | B and C of Y's stacks in three fingers, A, Ab and nd in two | cells/clken_x1/clken_x1.cdl | 0.69 | MNA, MPA, MNAB, MPAB, MNN, MPN x2; MNB, MPB, MNC, MPC x3 |
-| v6 | every PMOS at 1.01 um, every column of Y's stacks in two fingers | cells/clken_x1/clken_x1.cdl | 1.01 | MNA, MPA, MNB, MPB, MNC, MPC, MNAB, MPAB, MNN, MPN x2 |
-| v7 | B and C of Y's stacks in three fingers, Ab and nd in two | cells/clken_x1/clken_x1.cdl | 0.69 | MNAB, MPAB, MNN, MPN x2; MNB, MPB, MNC, MPC x3 |
-| v8 | the same devices as v5 | cells/clken_x1/clken_x1.cdl | 0.69 | MNA, MPA, MNAB, MPAB, MNN, MPN x2; MNB, MPB, MNC, MPC x3 |
-| v9 | Ab of Y's stacks in three fingers, A, B, C and nd in two | cells/clken_x1/clken_x1.cdl | 0.69 | MNA, MPA, MNB, MPB, MNC, MPC, MNN, MPN x2; MNAB, MPAB x3 |
+| v0 | as drawn at 855ed60 | benches/sizing/clken_x1_v0.cdl | 0.69 | none |
+| v1 | every column of Y's stacks in two fingers | benches/sizing/clken_x1_v0.cdl | 0.69 | MNA, MPA, MNB, MPB, MNC, MPC, MNAB, MPAB, MNN, MPN x2 |
+| v2 | every PMOS at 1.01 um | benches/sizing/clken_x1_v0.cdl | 1.01 | none |
+| v3 | every PMOS at 1.01 um, B and C of Y's stacks in two fingers | benches/sizing/clken_x1_v0.cdl | 1.01 | MNB, MPB, MNC, MPC x2 |
+| v4 | B, C, Ab and nd of Y's stacks in two fingers | benches/sizing/clken_x1_v0.cdl | 0.69 | MNB, MPB, MNC, MPC, MNAB, MPAB, MNN, MPN x2 |
+| v5 | B and C of Y's stacks in three fingers, A, Ab and nd in two | benches/sizing/clken_x1_v0.cdl | 0.69 | MNA, MPA, MNAB, MPAB, MNN, MPN x2; MNB, MPB, MNC, MPC x3 |
+| v6 | every PMOS at 1.01 um, every column of Y's stacks in two fingers | benches/sizing/clken_x1_v0.cdl | 1.01 | MNA, MPA, MNB, MPB, MNC, MPC, MNAB, MPAB, MNN, MPN x2 |
+| v7 | B and C of Y's stacks in three fingers, Ab and nd in two | benches/sizing/clken_x1_v0.cdl | 0.69 | MNAB, MPAB, MNN, MPN x2; MNB, MPB, MNC, MPC x3 |
+| v8 | the same devices as v5 | benches/sizing/clken_x1_v0.cdl | 0.69 | MNA, MPA, MNAB, MPAB, MNN, MPN x2; MNB, MPB, MNC, MPC x3 |
+| v9 | Ab of Y's stacks in three fingers, A, B, C and nd in two | benches/sizing/clken_x1_v0.cdl | 0.69 | MNA, MPA, MNB, MPB, MNC, MPC, MNN, MPN x2; MNAB, MPAB x3 |
 | o1 | 20 devices with o = B + C from a NOR and inverter, Y's PMOS at 1.01 um | benches/sizing/clken_x1_o.cdl | 0.69, 1.01 | none |
 | o2 | o1 with every PMOS at 1.01 um | benches/sizing/clken_x1_o.cdl | 1.01 | none |
 | o3 | o1 with every PMOS at 0.69 um | benches/sizing/clken_x1_o.cdl | 0.69 | none |
+| v10 | A, nd and Ab PMOS at 1.01 um, B and C in three fingers | benches/sizing/clken_x1_v10.cdl | 0.69, 1.01, 2.07 | none |
+| v11 | A, nd and Ab PMOS at 1.01 um, B and C in two fingers | benches/sizing/clken_x1_v11.cdl | 0.69, 1.01, 1.38 | none |
+| v15 | A and nd PMOS at 1.01 um, B and C in three fingers | benches/sizing/clken_x1_v15.cdl | 0.69, 1.01, 2.07 | none |
+| v16 | v15 with Ab in two fingers | benches/sizing/clken_x1_v16.cdl | 0.69, 1.01, 1.38, 2.07 | none |
+| drawn | as drawn, B and C in three fingers, PMOS at 1.01 um where the gate is on row L or uncontacted | cells/clken_x1/clken_x1.cdl | 0.69, 1.01 | none |
 
 The ratios to the kit are given in the following table.
 
@@ -213,6 +223,26 @@ The ratios to the kit are given in the following table.
 | o3 | typ_1p20V_25C | fall | 0.766 | 0.789 | 0.872 |
 | o3 | slow_1p08V_125C | rise | 1.058 | 1.211 | 1.290 |
 | o3 | slow_1p08V_125C | fall | 0.762 | 0.784 | 0.870 |
+| v10 | typ_1p20V_25C | rise | 0.625 | 0.771 | 0.842 |
+| v10 | typ_1p20V_25C | fall | 0.766 | 0.845 | 0.902 |
+| v10 | slow_1p08V_125C | rise | 0.627 | 0.789 | 0.861 |
+| v10 | slow_1p08V_125C | fall | 0.728 | 0.827 | 0.893 |
+| v11 | typ_1p20V_25C | rise | 0.674 | 0.903 | 1.020 |
+| v11 | typ_1p20V_25C | fall | 0.768 | 0.850 | 0.906 |
+| v11 | slow_1p08V_125C | rise | 0.678 | 0.927 | 1.046 |
+| v11 | slow_1p08V_125C | fall | 0.731 | 0.832 | 0.897 |
+| v15 | typ_1p20V_25C | rise | 0.680 | 0.898 | 1.005 |
+| v15 | typ_1p20V_25C | fall | 0.758 | 0.840 | 0.899 |
+| v15 | slow_1p08V_125C | rise | 0.688 | 0.923 | 1.031 |
+| v15 | slow_1p08V_125C | fall | 0.719 | 0.822 | 0.890 |
+| v16 | typ_1p20V_25C | rise | 0.651 | 0.780 | 0.848 |
+| v16 | typ_1p20V_25C | fall | 0.776 | 0.761 | 0.754 |
+| v16 | slow_1p08V_125C | rise | 0.659 | 0.799 | 0.868 |
+| v16 | slow_1p08V_125C | fall | 0.738 | 0.734 | 0.736 |
+| drawn | typ_1p20V_25C | rise | 0.616 | 0.797 | 0.884 |
+| drawn | typ_1p20V_25C | fall | 0.756 | 0.836 | 0.897 |
+| drawn | slow_1p08V_125C | rise | 0.623 | 0.819 | 0.907 |
+| drawn | slow_1p08V_125C | fall | 0.717 | 0.817 | 0.887 |
 
 ## 6. Drawn cells after extraction
 
@@ -224,22 +254,22 @@ Where an alternative is the cell's CDL as it stands, its pre-layout delay is set
 | c2r_x1 | r0 | typ_1p20V_25C | fall | 1.210 | 1.159 | 1.114 |
 | c2r_x1 | r0 | slow_1p08V_125C | rise | 1.184 | 1.106 | 1.062 |
 | c2r_x1 | r0 | slow_1p08V_125C | fall | 1.226 | 1.165 | 1.115 |
-| c2a_x1 | a0 | typ_1p20V_25C | rise | 1.173 | 1.121 | 1.080 |
-| c2a_x1 | a0 | typ_1p20V_25C | fall | 1.159 | 1.120 | 1.095 |
-| c2a_x1 | a0 | slow_1p08V_125C | rise | 1.193 | 1.130 | 1.082 |
-| c2a_x1 | a0 | slow_1p08V_125C | fall | 1.183 | 1.130 | 1.098 |
+| c2a_x1 | drawn | typ_1p20V_25C | rise | 1.242 | 1.187 | 1.134 |
+| c2a_x1 | drawn | typ_1p20V_25C | fall | 1.201 | 1.146 | 1.103 |
+| c2a_x1 | drawn | slow_1p08V_125C | rise | 1.274 | 1.206 | 1.140 |
+| c2a_x1 | drawn | slow_1p08V_125C | fall | 1.216 | 1.153 | 1.106 |
 | xnr2_x1 | x3 | typ_1p20V_25C | rise | 1.186 | 1.042 | 1.021 |
 | xnr2_x1 | x3 | typ_1p20V_25C | fall | 1.258 | 1.127 | 1.062 |
 | xnr2_x1 | x3 | slow_1p08V_125C | rise | 1.205 | 1.044 | 1.021 |
 | xnr2_x1 | x3 | slow_1p08V_125C | fall | 1.264 | 1.120 | 1.059 |
-| clken_x1 | v0 | typ_1p20V_25C | rise | 1.105 | 1.034 | 1.015 |
-| clken_x1 | v0 | typ_1p20V_25C | fall | 1.137 | 1.075 | 1.040 |
-| clken_x1 | v0 | slow_1p08V_125C | rise | 1.104 | 1.033 | 1.015 |
-| clken_x1 | v0 | slow_1p08V_125C | fall | 1.151 | 1.075 | 1.039 |
+| clken_x1 | drawn | typ_1p20V_25C | rise | 1.125 | 1.033 | 1.017 |
+| clken_x1 | drawn | typ_1p20V_25C | fall | 1.177 | 1.098 | 1.054 |
+| clken_x1 | drawn | slow_1p08V_125C | rise | 1.123 | 1.029 | 1.015 |
+| clken_x1 | drawn | slow_1p08V_125C | fall | 1.199 | 1.099 | 1.053 |
 
 The committed Liberty files were those below.
 
 | file | sha256 |
 |---|---|
-| lib/ichor7t_typ_1p20V_25C.lib | 7fe7f85610e36bea |
-| lib/ichor7t_slow_1p08V_125C.lib | 02fb181373eb9718 |
+| lib/ichor7t_typ_1p20V_25C.lib | 021641af2ff78255 |
+| lib/ichor7t_slow_1p08V_125C.lib | f2f4b87387c046f0 |
