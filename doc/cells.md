@@ -131,7 +131,7 @@ The devices are listed in the following table.
 
 | device | W (um) | L (um) |
 |---|---|---|
-| 14 x sg13_lv_nmos (the inverter, the NAND's B, C stack, the output stage's A, Ab and nd devices and three B and three C fingers) | 0.74 | 0.13 |
+| 12 x sg13_lv_nmos (the inverter, the NAND's B, C stack, the output stage's A, Ab and nd devices and three B and three C fingers) | 0.74 | 0.13 |
 | 7 x sg13_lv_pmos (the output stage's A and nd devices, B fingers 1 and 2, C fingers 1 to 3) | 1.01 | 0.13 |
 | 5 x sg13_lv_pmos (the inverter, the NAND's B || C pair, the output stage's Ab device and B finger 3) | 0.69 | 0.13 |
 
@@ -139,18 +139,19 @@ The layout is one row of 26 columns with one diffusion break, NMOS Ab -IA- VSS |
 VSS -B3- k -C1- VSS -C2- k -C3- VSS -NB- g -NC- nd and PMOS Ab -IA- VDD | VDD -A- u -Ab- Y -N- u -B1- h -B2- u -B3-
 h -C1- VDD -C2- h -C3- VDD -NB- nd -NC- VDD. The three fingers of B are joined in poly by a strip midway between
 rows L and H and carry one gate contact, on row H at B3, and so do those of C, on row L at C3 (JOIN, section 7).
-A, N, IA and NC are contacted on row L, Ab and NB on row H. A PMOS whose gate is contacted on row L, or that has
-no contact of its own, is 1.01 um wide, and one contacted on row H is 0.69 um (WP_GATES, section 7). The 1.01 um
+A, N, IA and NC are contacted on row L, Ab and NB on row H. The output stage's PMOS is 1.01 um wide where its
+gate is contacted on row L or has no contact of its own (A, nd, B1, B2 and the C fingers) and 0.69 um where it is
+contacted on row H (Ab, B3), and the inverter and the NAND keep 0.69 um (WP_GATES, section 7). The 1.01 um
 Activ reaches Act.c past its gate, so a 0.69 um gate beyond it that has a pad on row H keeps Gat.d from that
 step. Columns 14, 16 and 22 carry 0.005 um of space for it. A is pinned on row L over columns 1 to 4, B on row H,
 C on row L, and Y on rows N1 to P1 over columns 5 to 7 (build/gds/clken_x1.json lists every access point; A has
 one). The columns and Metal1 rows are those of `python3 tools/plan_cell.py clken_x1`, with A's wire on row L
 carried on to its own gate. The cell is 17 sites, 23.99 um2, 0.778 x the kit composition's 30.84 um2.
 
-The rising output runs through A and nd, or through the B fingers, the C fingers and Ab, so every device of the
-pull-up paths is wide or fingered. The earlier form, 16 transistors with every PMOS 0.69 um in 13 sites, rose
-1.44 to 1.78 x slower than the kit composition at 23.4 and 64.8 fF. The alternatives tried on the way and the
-delay before and after are in section 8.
+The rising output runs through A and nd, or through the B fingers, the C fingers and Ab, and every device of the
+pull-up paths but Ab is 1.01 um wide or in three fingers. The earlier form, 16 transistors with every PMOS
+0.69 um in 13 sites, rose 1.44 to 1.78 x slower than the kit composition at 23.4 and 64.8 fF. The alternatives
+tried on the way and the delay before and after are in section 9.
 
 ## 6. tap and fill1
 
