@@ -90,5 +90,5 @@ def test_committed_tables_load():
     found = {t["cell"]: [a["name"] for a in t["alternatives"]] for t in sizing.tables()}
     assert found["xnr2_x1"][:3] == ["x0", "x1", "x2"]
     assert found["c2a_x1"] == ["a0", "a1", "a2", "a3", "a5", "drawn"]
-    assert found["c2r_x1"] == [f"r{k}" for k in range(9)]
+    assert found["c2r_x1"] == [f"r{k}" for k in range(11)]
     assert found["clken_x1"] == [f"v{k}" for k in range(10)] + ["o1", "o2", "o3", "v10", "v11", "v15", "v16", "drawn"]
