@@ -12,19 +12,22 @@ that signoff gives each check.
 
 ## 2. Current landing
 
-The characteriser's landing adds `make lib` (both corners of the six drawn cells) and signoff's Liberty checks
-(liberty, arcs, and a second rebuilt entry and fault), and about a hundred pytest cases. Its runs, on
+The delay repair redraws xnr2_x1, c2a_x1 and clken_x1 (clken_x1 from 16 to 24 transistors), adds the builder's
+poly joins and PMOS widths by gate column with their tests, and the sizing tables' tests. Its runs, on
 2026-12-20, are given in the following table.
 
 | run | commit | time | make lib | pytest | signoff run signoff/ichor.toml |
 |---|---|---|---|---|---|
-| 8 cores | 8d9a7ed | 417 s, 35.1 core-minutes | 85.7 s, 10.2 core-minutes | 616 passed in 130 s | SIGNOFF OPEN; drc 72 s, arcs 75 s, logic 77 s, spec 94 s, abutment 96 s, faults 60 s |
-| `taskset -c 0,1` (2 cores) | 8d9a7ed | 1026 s | 299.4 s, 10.0 core-minutes | 616 passed in 174 s | SIGNOFF OPEN; drc 84 s, abutment 101 s, logic 305 s, spec 317 s, arcs 321 s, faults 186 s |
+| 8 cores | ab22797 | 493 s, 36.5 core-minutes | 131.9 s, 16.0 core-minutes | 643 passed in 154 s | SIGNOFF OPEN; abutment 84 s, drc 85 s, logic 94 s, arcs 96 s, spec 101 s, faults 53 s |
+| `taskset -c 0,1` (2 cores) | 5998b8b | 1186 s | 394.5 s, 13.2 core-minutes | 643 passed in 204 s | SIGNOFF OPEN; abutment 243 s, drc 270 s, spec 337 s, logic 337 s, arcs 348 s, faults 177 s |
 
-The core-minutes of .ci/run are its user and system time (2107 s on 8 cores, 1910 s under `taskset -c 0,1`),
+The core-minutes of .ci/run are its user and system time (2193 s on 8 cores, 2136 s under `taskset -c 0,1`),
 those of make lib the characteriser's sessions added up. Both runs end in SIGNOFF OPEN with 13 checks passed,
-routed and goals open, and their rebuilt check found the rebuilt Liberty equal to the committed lib/*.lib.
-The 2-core run takes 17.1 of the 60 minutes, and the work 35 of the 100 core-minutes.
+routed and goals open, and their rebuilt check found the rebuilt Liberty equal to the committed lib/*.lib. The
+two commits differ in doc/cells.md alone. Both runs shared the machine with other work: the 8-core run with a
+one-core routing search, the 2-core run also with two pre-layout characterisations of about two minutes each on
+all cores during its make lib, so its make lib time is high by an unknown share. The 2-core run takes 19.8 of
+the 60 minutes, and the work 36 of the 100 core-minutes.
 
 ## 3. Earlier landings
 
@@ -32,6 +35,7 @@ The earlier records are listed in the following table.
 
 | commit | date | 8 cores | `taskset -c 0,1` | pytest |
 |---|---|---|---|---|
+| 8d9a7ed | 2026-12-20 | 417 s, 35.1 core-minutes, make lib 85.7 s, 10.2 core-minutes (drc 72 s, arcs 75 s, logic 77 s, spec 94 s, abutment 96 s, faults 60 s) | 1026 s, make lib 299.4 s, 10.0 core-minutes (drc 84 s, abutment 101 s, logic 305 s, spec 317 s, arcs 321 s, faults 186 s) | 616 passed, 130 s and 174 s |
 | 2095593, b7afdbd | 2026-12-20 | 251 s, 21.9 core-minutes (drc 54 s, abutment 52 s, logic 62 s, spec 86 s, faults 52 s) | 649 s (drc 186 s, abutment 276 s, logic 282 s, spec 264 s, faults 182 s) | 508 passed, 95 s and 165 s |
 | 8772bd8 | 2026-12-20 | 183 s (drc 43 s, abutment 50 s, logic 56 s, spec 65 s, faults 33 s) | 391 s (drc 134 s, abutment 170 s, logic 173 s, spec 166 s, faults 117 s) | 507 passed, 81 s and 98 s |
 | 657cab3 | 2026-12-19 | 102 s (drc 18 s, abutment 20 s, logic 21 s, spec 35 s, faults 22 s) | 266 s | 463 passed, 38 s and 55 s |

@@ -3,7 +3,7 @@
 
 The sizing alternatives of each logic cell were characterised as schematics before layout and set beside the kit at the points of the delay document (Delay against the kit, sections 1 to 5). The figures below are schematic figures, with estimated junction areas and no wiring, and extracted figures run higher. They choose between alternatives and do not stand for a drawn cell, whose figures are those of the delay document.
 
-Run: `build/venv/bin/python -m benches.sizing` at commit 83a11c3.
+Run: `build/venv/bin/python -m benches.sizing` at commit 937479c.
 
 ## 1. Method
 
@@ -26,6 +26,8 @@ The alternatives of c2r_x1 (benches/sizing/c2r_x1.toml) are given in the followi
 | r6 | A.B stack, reset and output inverter in two fingers | cells/c2r_x1/c2r_x1.cdl | 0.69 | MNA1, MPA1, MNB1, MPB1, MNR, MPR, MNN, MPN x2 |
 | r7 | A.B stack and reset in two fingers | cells/c2r_x1/c2r_x1.cdl | 0.69 | MNA1, MPA1, MNB1, MPB1, MNR, MPR x2 |
 | r8 | every PMOS at 1.01 um, A.B stack, reset and output inverter in two fingers | cells/c2r_x1/c2r_x1.cdl | 1.01 | MNA1, MPA1, MNB1, MPB1, MNR, MPR, MNN, MPN x2 |
+| r9 | reset in two columns, B1, A2, Q1 and the first reset PMOS at 1.01 um | benches/sizing/c2r_x1_r9.cdl | 0.69, 1.01 | none |
+| r10 | reset in two columns | benches/sizing/c2r_x1_r10.cdl | 0.69 | none |
 
 The ratios to the kit are given in the following table, over all paths and over the exercised paths.
 
@@ -67,6 +69,14 @@ The ratios to the kit are given in the following table, over all paths and over 
 | r8 | typ_1p20V_25C | fall | 0.642 | 0.608 | 0.574 | 0.744 | 0.688 | 0.627 |
 | r8 | slow_1p08V_125C | rise | 0.710 | 0.548 | 0.427 | 0.717 | 0.548 | 0.427 |
 | r8 | slow_1p08V_125C | fall | 0.649 | 0.615 | 0.576 | 0.756 | 0.697 | 0.627 |
+| r9 | typ_1p20V_25C | rise | 0.886 | 0.866 | 0.828 | 0.913 | 0.875 | 0.832 |
+| r9 | typ_1p20V_25C | fall | 0.781 | 0.840 | 0.886 | 0.905 | 0.951 | 0.967 |
+| r9 | slow_1p08V_125C | rise | 0.932 | 0.894 | 0.840 | 0.942 | 0.894 | 0.840 |
+| r9 | slow_1p08V_125C | fall | 0.821 | 0.885 | 0.925 | 0.957 | 1.003 | 1.007 |
+| r10 | typ_1p20V_25C | rise | 0.837 | 0.836 | 0.810 | 0.862 | 0.845 | 0.815 |
+| r10 | typ_1p20V_25C | fall | 0.840 | 0.893 | 0.925 | 0.974 | 1.010 | 1.010 |
+| r10 | slow_1p08V_125C | rise | 0.874 | 0.860 | 0.820 | 0.884 | 0.860 | 0.820 |
+| r10 | slow_1p08V_125C | fall | 0.879 | 0.936 | 0.962 | 1.025 | 1.062 | 1.047 |
 
 ## 3. c2a_x1
 
