@@ -229,7 +229,7 @@ are summarised in the following table, with the schematic ratios of Sizing alter
 | xnr2_x1 | x1 (B doubled in the output stage), x2 (A doubled) | x3, B in two fingers with A at VDD | x1 rose 0.81 x at 64.8 fF, and the planner's only 10-site plan puts A at VDD (x3 rose 0.86 x) |
 | c2a_x1 | a1 (every PMOS 1.01 um), a2 (A doubled), a3 (both), a5 (A tripled) | a3 | the exercised-path fall at 1 fF was 0.82 x for a3 and 0.88 x for a2, which extraction would have brought to about 1.05 |
 | clken_x1 | v1 to v9 (fingers at 0.69 um), v3 and v10 (1.01 um output PMOS), v11, v15 and v16, o1 to o3 (a 20-transistor form with a NOR) | B and C in three poly-joined fingers, mixed PMOS widths | v1, v4 and v7 (fingers at 0.69 um, up to twelve gate columns) rose 0.99 x at 64.8 fF slow; v5 (fifteen) was not drawn, since a partial search of its column orders found no plan; the forms with every output gate on row L found no plan |
-| c2r_x1 | r1 to r8 (reset, stack and output fingers, 1.01 um PMOS), r9 and r10 (reset in two columns, with and without the 1.01 um PMOS that a routed plan allows) | none yet | r7 (reset and A.B stack in two fingers) met every point by 0.91 x, but no plan of it was routed in this repair; r9, which routed, still fell 1.00 x at 23.4 and 64.8 fF slow and rose 0.94 x at 1 fF slow on the exercised paths, which extraction (1.17 to 1.23 x at 1 fF) would carry past the target |
+| c2r_x1 | r1 to r8 (reset, stack and output fingers, 1.01 um PMOS), r9 and r10 (reset in two columns, with and without the 1.01 um PMOS that a routed plan allows) | none yet | r7 (reset and A.B stack in two fingers) met every point by 0.91 x, but no plan of it was routed in this repair; r9, whose columns routed in the planner, still fell 1.00 x at 23.4 and 64.8 fF slow and rose 0.94 x at 1 fF slow on the exercised paths, which extraction (1.17 to 1.23 x at 1 fF) would carry past the target |
 
 The clken_x1 forms with every output gate contacted on row L, which their 1.01 um PMOS needs, were put through
 the planner's negotiated router in several hundred column orders (with and without finger joins), and none
