@@ -88,7 +88,7 @@ class Source:
 
     def diffusion_wp(self, c):
         """PMOS width of diffusion column c, that of its narrower gate neighbour."""
-        # The wider gate's own Activ reaches the column's centre, so the step in the Activ edge lies there.
+        # The wider gate's own Activ reaches Act.c past its gate edge, beyond the column's centre (Built._step).
         ws = []
         if c > 0 and self.cols[c - 1][0] == "G" and (c - 1) not in self.breaks:
             ws.append(self.gate_wp(c - 1))
