@@ -67,11 +67,12 @@ lib: lef
 	$(PY) -m ichor.char $(if $(CELL),--cell $(CELL))
 
 # committed Liberty, held equal to build/lib by signoff's rebuilt check, and what is read from it: the specify
-# blocks and doc/delay.md
+# blocks, the walk spreads of doc/characterisation.md and doc/delay.md
 lib-update: lib
 	mkdir -p lib
 	cp build/lib/*.lib lib/
 	$(PY) -m ichor.char.specify
+	$(PY) -m ichor.char.report
 	$(PY) -m benches.kit_compare
 
 # --------------------------------------------------------------------------------------------------

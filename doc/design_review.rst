@@ -69,7 +69,7 @@ survey and the kit. Its findings and their state are listed in the following tab
    * - D8. A sequential cell does not fit one issue
      - low
      - dlh_x1 and dfrq_x1 have issues of their own; make lib CELL= with a cache
-     - the filed parts for dlh_x1 and dfrq_x1; make lib CELL= and its cache (doc/characterisation.md, section 4)
+     - the filed parts for dlh_x1 and dfrq_x1; make lib CELL= and its cache (doc/characterisation.md, section 5)
      - open for dlh_x1 and dfrq_x1
    * - D9. A cut keeper holds its state in a short extracted simulation
      - high
@@ -336,8 +336,13 @@ trial platform folder. Its findings are listed in the following table.
      - State
    * - P5-1. clken_x1 A to Y rising with B = C = 1 takes 137.0 or 154.5 ps by the walk into that state (inner node m floats); the Liberty gives 146.5 ps
      - high
-     - Each arc after its slowest walk, a spread above 3% fixed in the circuit
-     - part:char:walks
+     - Every table starts from the state of its slowest walk of up to three changes, searched at 96.6 ps and 23.4 fF at both corners; the redraw of clken_x1 that removes the spread found no Metal1 plan within 21 sites
+     - tests/test_walks.py (both walks simulated, the Liberty within 3% of the slower, failing on the Liberty of dfa6593); part:walks:clken_x1:a_rise_bc
+     - open
+   * - Also found. clken_x1 A to Y rising with B = C = 0 spreads 22% over its walks (node k floats), xnr2_x1 B to Y falling with A = 1 by 3.7 to 4.6%, c2r_x1 reset release by 4.9%
+     - high
+     - Slowest walk in each table, the fastest beside it; xnr2_x1's fix needs an eleventh site and c2r_x1's tried one does not work
+     - Characterisation, section 3; part:walks:clken_x1:a_rise_nbnc, part:walks:xnr2_x1:b_fall_a, part:walks:c2r_x1:reset_rise
      - open
    * - P5-2. clken_x1 A to Y falling is 9.5% optimistic between grid points at typ, 150 ps and 10 fF
      - high
@@ -376,8 +381,8 @@ trial platform folder. Its findings are listed in the following table.
      - open
    * - R5-2 to R5-4. A slowest-walk table can fail signoff's re-simulation, makes early paths optimistic, and its pick can be wrong and still pass
      - high
-     - A spread above 3% fixed in the circuit, the fastest figure written beside a kept spread, both review walks kept and simulated
-     - part:char:walks
+     - The fastest walk's delay and walk beside every kept spread (ichor_fastest_cell_rise, _fall); both review walks kept and simulated; each edge its own walk, an empty walk set an error; the spreads above 3% not yet fixed in the circuit
+     - tests/test_walks.py (selection with unequal delays in both orders, a table start state against its walk in full); signoff arcs, 173 of 173 with the slowest-walk tables; part:walks
      - open
    * - R5-5. The dense region of the grid leaves out the Click CLK nets
      - medium

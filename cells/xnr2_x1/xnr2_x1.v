@@ -16,7 +16,7 @@ module xnr2_x1 (A, B, Y);
   specify
     if (B == 1'b1) (A => Y) = (0.173, 0.170);
     if (B == 1'b0) (A => Y) = (0.199, 0.176);
-    if (A == 1'b1) (B => Y) = (0.171, 0.194);
+    if (A == 1'b1) (B => Y) = (0.171, 0.196);
     if (A == 1'b0) (B => Y) = (0.189, 0.132);
   endspecify
   // end of generated specify

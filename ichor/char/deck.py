@@ -6,6 +6,7 @@ import re
 
 from ichor import spice
 from ichor.spice import SpiceError
+from .walks import Walk
 
 # thresholds of the kit Liberty, shares of the supply
 DELAY_AT = 0.5
@@ -24,8 +25,9 @@ SETTLED   = 0.02        # output within this share of its rail at the end of eve
 # pin capacitance point: second slew and second load of the grid
 CAP_POINT = (1, 1)
 
-# names printed by the table decks: quantity, point, step
-NAME = re.compile(r"^\s*([dsevcu])_(\d+)_(\d+)\s*=\s*(\S+)")
+# names printed by the decks: quantity, then point and step (walk index in a search deck), then a walk's change
+# or a state node
+NAME = re.compile(r"^\s*([dsevcuwx])((?:_\d+)+)\s*=\s*(\S+)")
 
 
 def node(pin):
@@ -83,6 +85,147 @@ def _instance(cell, netlist):
     return f"xdut {' '.join(nets)} {cell.name}"
 
 
+SLOTS = 4               # input moves a transient can hold: a walk of up to three, then the measured step
+IDLE  = 1e-12           # time of an unused slot, before the walk's first move
+
+
+def internal_nodes(cell, netlist):
+    """Nets of the cell's elements that are not ports, in order of first use; these and the output make up
+    the state that a walk leaves."""
+    joined = re.sub(r"\n\+", " ", netlist)
+    m = re.search(r"^\.subckt\s+%s\b[^\n]*\n(.*?)^\.ends\b" % re.escape(cell.name), joined, re.M | re.I | re.S)
+    if not m:
+        raise SpiceError(f"{cell.name}: no .subckt {cell.name} ... .ends in the netlist")
+    ports = {p.upper() for p in _subckt(netlist, cell.name)}
+    out = []
+    for line in m.group(1).splitlines():
+        words = line.split()
+        if not words or words[0][0] in "*.":
+            continue
+        kind = words[0][0].upper()
+        if kind in "RCB":
+            nets = words[1:3]
+        elif kind in "XE":
+            nets = words[1:5]
+        else:
+            raise SpiceError(f"{cell.name}: can't take the nets of netlist line {line.strip()!r}")
+        for n in nets:
+            if n.upper() not in ports and n not in out and n != "0":
+                out.append(n)
+    return out
+
+
+# --------------------------------------------------------------------------------------------------
+#  Transients
+# --------------------------------------------------------------------------------------------------
+
+def zero_walk(level, q):
+    """The walk of no changes: the transient starts at the operating point of (level, q)."""
+    return Walk(tuple(level.items()), q, ())
+
+
+def _moves(cell, walk, pin, v):
+    """Input levels of each slot, the unused slots first, and the output level after each used one."""
+    steps = list(walk.steps) + [(pin, v, None)]
+    if len(steps) > SLOTS:
+        raise SpiceError(f"{cell.name}: a walk of {len(steps) - 1} changes; a transient holds {SLOTS - 1}")
+    level = walk.levels()
+    slots = [dict(level)] * (SLOTS - len(steps))
+    for p, lv, _ in steps:
+        if p not in level:
+            raise SpiceError(f"{cell.name}: the walk moves {p}, which is not an input")
+        if level[p] == lv:
+            raise SpiceError(f"{cell.name}: the walk leaves {p} at {lv}")
+        level = dict(level, **{p: lv})
+        slots.append(level)
+    return slots, [after for _, _, after in walk.steps]
+
+
+def _level(pin, slot):
+    return f"lv_{pin.lower()}_{slot}"
+
+
+def transient(cell, walk, pin, v, tr, tp, load, vdd, tag, measure, state=None):
+    """Control lines of one transient: the operating point of the walk's start (held at state, node -> volts,
+    where one is given), its changes each tp apart, then pin moved to v at t0. measure(t0, t1) gives the
+    step's measures; the output is read at the end of every change of the walk. Returns (lines, t0, t1)."""
+    slots, afters = _moves(cell, walk, pin, v)
+    used = len(afters) + 1
+
+    # slot times: unused slots an IDLE apart, then the walk's changes and the step each tp apart
+    starts, ramps = [], []
+    for n in range(SLOTS):
+        if n < SLOTS - used:
+            starts.append((2 * n + 1) * IDLE)
+            ramps.append(IDLE)
+        else:
+            starts.append(LEAD + (n - (SLOTS - used)) * tp)
+            ramps.append(tr)
+    t0 = starts[-1]
+    t1 = t0 + tp
+
+    lines = [f"alterparam cl={load:.6g}", f"alterparam qs={vdd * walk.q0:g}"]
+    for n in range(SLOTS):
+        lines += [f"alterparam st{n + 1}={starts[n]:.6g}", f"alterparam sr{n + 1}={ramps[n]:.6g}"]
+    for name in cell.inputs:
+        levels = [walk.levels()[name]] + [s[name] for s in slots]
+        lines += [f"alterparam {_level(name, n)}={vdd * lv:g}" for n, lv in enumerate(levels)]
+    if state is not None:
+        lines += [f"alterparam ic{n}={volts:.6g}" for n, volts in enumerate(state)]
+    step = max_step(load)
+    lines += ["reset", f"tran {step:.4g} {t1 + TAIL:.6g} 0 {step:.4g}"]
+    for m, after in enumerate(afters):
+        end = starts[SLOTS - used + m] + tp
+        lines.append(f"meas tran w_{tag}_{m} find v({node(cell.output)}) at={end:.6g}")
+    lines += measure(t0, t1)
+    lines.append("destroy all")
+    return lines, t0, t1
+
+
+def _sources(cell):
+    """Input sources of SLOTS moves, their levels and times set by alterparam."""
+    lines = [".param cl=0 qs=0 " + " ".join(f"st{n + 1}={(2 * n + 1) * IDLE:g} sr{n + 1}={IDLE:g}"
+                                           for n in range(SLOTS)),
+             ".param " + " ".join(f"{_level(p, k)}=0" for p in cell.inputs for k in range(SLOTS + 1))]
+    for p in cell.inputs:
+        points = [f"0 {{{_level(p, 0)}}}"]
+        for k in range(1, SLOTS + 1):
+            points += [f"{{st{k}}} {{{_level(p, k - 1)}}}", f"{{st{k}+sr{k}}} {{{_level(p, k)}}}"]
+        lines.append(f"v_{p.lower()} {node(p)} 0 pwl({' '.join(points)})")
+    return lines
+
+
+def state_probes(cell, nodes):
+    """ngspice vector of each state node in order, the output last."""
+    return [f"v(xdut.{n.lower()})" for n in nodes] + [f"v({node(cell.output)})"]
+
+
+def _head(cell, netlist, corner, title, nodes=None):
+    """Title, models, netlist, sources and load; with nodes, an initial condition on every state node."""
+    out = node(cell.output)
+    lines = [title, spice.header(corner), netlist.strip(), "", *_sources(cell), "vvdd vdd 0 {vdd}",
+             _instance(cell, netlist), f"cl {out} 0 {{cl}}", f".nodeset v({out})={{qs}}"]
+    if nodes is not None:
+        probes = state_probes(cell, nodes)
+        lines += [".param " + " ".join(f"ic{n}=0" for n in range(len(probes))),
+                  ".ic " + " ".join(f"{v}={{ic{n}}}" for n, v in enumerate(probes))]
+    return lines
+
+
+def _edge_measures(cell, pin, e_in, e_out, tag, vdd):
+    out = node(cell.output)
+    lo, hi = (SLEW_LO, SLEW_HI) if e_out == "rise" else (SLEW_HI, SLEW_LO)
+
+    def measure(t0, t1):
+        return [f"meas tran d_{tag} trig v({node(pin)}) val={DELAY_AT * vdd:.6g} {e_in}=1 td={t0:.6g}"
+                f" targ v({out}) val={DELAY_AT * vdd:.6g} {e_out}=1 td={t0:.6g}",
+                f"meas tran s_{tag} trig v({out}) val={lo * vdd:.6g} {e_out}=1 td={t0:.6g}"
+                f" targ v({out}) val={hi * vdd:.6g} {e_out}=1 td={t0:.6g}",
+                f"meas tran e_{tag} integ i(vvdd) from={t0:.6g} to={t1:.6g}",
+                f"meas tran u_{tag} find v({out}) at={t0:.6g}"]
+    return measure
+
+
 # --------------------------------------------------------------------------------------------------
 #  Table deck
 # --------------------------------------------------------------------------------------------------
@@ -91,63 +234,49 @@ def points(slews, loads):
     return [(i, j) for i in range(len(slews)) for j in range(len(loads))]
 
 
-def table_deck(cell, session, netlist, corner, slews, loads):
-    """One session over the whole slew and load grid. Every step is a transient of its own from the operating
-    point of the state before it, the output guessed at its level there; a step that leaves the output where
-    it was is simulated at CAP_POINT only, for its pin's charge."""
+def table_deck(cell, session, netlist, corner, slews, loads, states=None):
+    """One session over the whole slew and load grid. Each step that moves the output is a transient of its
+    own; a step that leaves the output where it was is simulated at CAP_POINT only, for its pin's charge.
+    With states ({step: volts of every state node}), each step starts held at its state, which the walk search
+    or the leakage deck found; without, at the operating point of the state before it."""
     c = spice.corners()[corner]
     vdd, vdd_typ = c["vdd"], typical_vdd()
     out = node(cell.output)
-    names = [p.lower() for p in cell.inputs]
-
-    lines = [f"* {cell.name} {session.name} at {corner}: table deck of ichor/char",
-             spice.header(corner), netlist.strip(), "",
-             f".param tr={ramp_time(slews[0]):.6g} tp=1n cl={loads[0]:.6g} qs=0",
-             ".param " + " ".join(f"{n}0=0 {n}1=0" for n in names),
-             "vvdd vdd 0 {vdd}",
-             _instance(cell, netlist),
-             f"cl {out} 0 {{cl}}"]
-    for n in names:
-        lines.append(f"v_{n} p_{n} 0 pwl(0 {{{n}0}} {LEAD:g} {{{n}0}} {{{LEAD:g}+tr}} {{{n}1}})")
-    lines.append(f".nodeset v({out})={{qs}}")
-
     edges = {k: (e_in, e_out) for k, e_in, e_out in session.edges()}
+    nodes = None
+    if states is not None:
+        nodes = internal_nodes(cell, netlist)
+        for k in range(len(session.steps)):
+            if k not in states:
+                raise SpiceError(f"{cell.name} {session.name}: no start state for step {k}")
+            if len(states[k]) != len(nodes) + 1:
+                raise SpiceError(f"{cell.name} {session.name}: step {k} has {len(states[k])} state volts for "
+                                 f"{len(nodes)} nodes and the output")
+    lines = _head(cell, netlist, corner, f"* {cell.name} {session.name} at {corner}: table deck of ichor/char",
+                  nodes)
+
     before = states_before(session)
     lines += [".control"]
     for p, (i, j) in enumerate(points(slews, loads)):
         tr, tp = ramp_time(slews[i]), step_time(slews[i], loads[j], vdd, vdd_typ)
-        t0, t1 = LEAD, LEAD + tp
         for k, (pin, v, _) in enumerate(session.steps):
             if k not in edges and (i, j) != CAP_POINT:
                 continue
-            level, q = before[k]
-            moved = dict(level, **{pin: v})
-            lines += [f"alterparam tr={tr:.6g}", f"alterparam tp={tp:.6g}", f"alterparam cl={loads[j]:.6g}",
-                      f"alterparam qs={vdd * q:g}"]
-            for name, n in zip(cell.inputs, names):
-                lines += [f"alterparam {n}0={vdd * level[name]:g}", f"alterparam {n}1={vdd * moved[name]:g}"]
-            lines += ["reset", f"tran {max_step(loads[j]):.4g} {t1 + TAIL:.6g} 0 {max_step(loads[j]):.4g}",
-                      f"meas tran v_{p}_{k} find v({out}) at={t1:.6g}",
-                      f"meas tran c_{p}_{k} integ i(v_{pin.lower()}) from={t0:.6g} to={t1:.6g}"]
-            if k in edges:
-                e_in, e_out = edges[k]
-                lo, hi = (SLEW_LO, SLEW_HI) if e_out == "rise" else (SLEW_HI, SLEW_LO)
-                lines += [
-                    f"meas tran d_{p}_{k} trig v({node(pin)}) val={DELAY_AT * vdd:.6g} {e_in}=1 td={t0:.6g}"
-                    f" targ v({out}) val={DELAY_AT * vdd:.6g} {e_out}=1 td={t0:.6g}",
-                    f"meas tran s_{p}_{k} trig v({out}) val={lo * vdd:.6g} {e_out}=1 td={t0:.6g}"
-                    f" targ v({out}) val={hi * vdd:.6g} {e_out}=1 td={t0:.6g}",
-                    f"meas tran e_{p}_{k} integ i(vvdd) from={t0:.6g} to={t1:.6g}",
-                    f"meas tran u_{p}_{k} find v({out}) at={t0:.6g}",
-                ]
-            lines.append("destroy all")
+            edge = _edge_measures(cell, pin, *edges[k], f"{p}_{k}", vdd) if k in edges else None
+
+            def measure(t0, t1, p=p, k=k, pin=pin, edge=edge):
+                got = [f"meas tran v_{p}_{k} find v({out}) at={t1:.6g}",
+                       f"meas tran c_{p}_{k} integ i(v_{pin.lower()}) from={t0:.6g} to={t1:.6g}"]
+                return got + (edge(t0, t1) if edge else [])
+            lines += transient(cell, zero_walk(*before[k]), pin, v, tr, tp, loads[j], vdd, f"{p}_{k}", measure,
+                               None if states is None else states[k])[0]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def read_table_log(text, cell, session, corner, slews, loads, where):
-    """Delay, slew, supply energy and output swing of every measured step, and pin charge, from a table
-    deck's log."""
+def read_values(text, where):
+    """Every measure of a table or search deck's log by (quantity, index, ...); an error line, a name
+    printed twice or a value that is not a number fails."""
     for i, line in enumerate(text.splitlines(), 1):
         if spice.ERROR.search(line):
             raise SpiceError(f"{where}: line {i}: {line.strip()}")
@@ -157,27 +286,48 @@ def read_table_log(text, cell, session, corner, slews, loads, where):
         m = NAME.match(line)
         if not m:
             continue
-        key = (m.group(1), int(m.group(2)), int(m.group(3)))
+        key = (m.group(1), *(int(n) for n in m.group(2)[1:].split("_")))
         if key in values:
-            raise SpiceError(f"{where}: {m.group(1)}_{m.group(2)}_{m.group(3)} printed twice")
+            raise SpiceError(f"{where}: {m.group(1)}{m.group(2)} printed twice")
         try:
-            values[key] = float(m.group(4))
+            values[key] = float(m.group(3))
         except ValueError:
             raise SpiceError(f"{where}: {line.strip()}: not a number")
+    return values
 
+
+def _getter(values, where, at):
+    def get(q, *index):
+        name = "_".join([q, *map(str, index)])
+        if (q, *index) not in values:
+            raise SpiceError(f"{where}: no {name} in the log ({at(index)})")
+        v = values[(q, *index)]
+        if v != v or v in (float("inf"), float("-inf")):
+            raise SpiceError(f"{where}: {name} = {v} is not finite")
+        return v
+    return get
+
+
+def _check_walk(get, walk, output, tag, vdd, where, at):
+    """The output at the end of each of the walk's changes, within SETTLED of its rail."""
+    for m, (pin, level, after) in enumerate(walk.steps):
+        v = get("w", *tag, m)
+        rail = vdd if after else 0.0
+        if abs(v - rail) > SETTLED * vdd:
+            raise SpiceError(f"{where}: after change {m} of walk {walk.text(output)} ({at(tag)}) the output is "
+                             f"{v:.4g} V, not within {SETTLED:.0%} of {rail:g} V")
+
+
+def read_table_log(text, cell, session, corner, slews, loads, where):
+    """Delay, slew, supply energy and output swing of every measured step, and pin charge, from a table
+    deck's log."""
+    values = read_values(text, where)
     c = spice.corners()[corner]
     vdd, vdd_typ = c["vdd"], typical_vdd()
     edges = session.edges()
     grid = points(slews, loads)
     out = {"delay": {}, "slew": {}, "supply": {}, "swing": {}, "charge": {}, "step": {}}
-
-    def get(q, p, k):
-        if (q, p, k) not in values:
-            raise SpiceError(f"{where}: no {q}_{p}_{k} in the log (point {grid[p]}, step {k})")
-        v = values[(q, p, k)]
-        if v != v or v in (float("inf"), float("-inf")):
-            raise SpiceError(f"{where}: {q}_{p}_{k} = {v} is not finite")
-        return v
+    get = _getter(values, where, lambda index: f"point {grid[index[0]]}, step {index[1]}")
 
     edge_steps = {k for k, _, _ in edges}
     for p, (i, j) in enumerate(grid):
@@ -213,12 +363,70 @@ def read_table_log(text, cell, session, corner, slews, loads, where):
 
 
 # --------------------------------------------------------------------------------------------------
+#  Walk search deck
+# --------------------------------------------------------------------------------------------------
+
+def search_deck(cell, side, walks, netlist, corner, slew, load):
+    """Every walk into one side state (levels, q, pin, level), then that step, at one slew and load. Each
+    walk's state (the volts of every state node) is read where the step starts."""
+    levels, q, pin, v = side
+    probes = state_probes(cell, internal_nodes(cell, netlist))
+    c = spice.corners()[corner]
+    vdd, vdd_typ = c["vdd"], typical_vdd()
+    out = node(cell.output)
+    tr, tp = ramp_time(slew), step_time(slew, load, vdd, vdd_typ)
+    e_in, e_out = ("rise" if v else "fall"), ("fall" if q else "rise")
+    state = " ".join(f"{p}{lv}" for p, lv in levels) + f" {cell.output}{q}"
+    lines = _head(cell, netlist, corner, f"* {cell.name} walks into {state}, then {pin}{v}, at {corner}: "
+                                         f"search deck of ichor/char")
+    lines.append(".control")
+    for w, walk in enumerate(walks):
+        end_q = walk.steps[-1][2] if walk.steps else walk.q0
+        if dict(levels) != _moves(cell, walk, pin, v)[0][-2] or end_q != q:
+            raise SpiceError(f"{cell.name}: walk {walk.text(cell.output)} does not end at {state}")
+        edge = _edge_measures(cell, pin, e_in, e_out, str(w), vdd)
+
+        def measure(t0, t1, w=w, edge=edge):
+            return ([f"meas tran v_{w} find v({out}) at={t1:.6g}"] + edge(t0, t1) +
+                    [f"meas tran x_{w}_{n} find {probe} at={t0:.6g}" for n, probe in enumerate(probes)])
+        lines += transient(cell, walk, pin, v, tr, tp, load, vdd, str(w), measure)[0]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def read_search_log(text, cell, side, walks, corner, n_probes, where):
+    """Delay, slew and start state of the step after each walk, in the walks' order."""
+    values = read_values(text, where)
+    _, q, _, _ = side
+    vdd = spice.corners()[corner]["vdd"]
+    get = _getter(values, where, lambda index: f"walk {index[0]}")
+    out = []
+    for w, walk in enumerate(walks):
+        _check_walk(get, walk, cell.output, (w,), vdd, where, lambda index: f"walk {index[0]}")
+        for name, rail in (("u", q), ("v", 1 - q)):
+            got = get(name, w)
+            if abs(got - vdd * rail) > SETTLED * vdd:
+                raise SpiceError(f"{where}: {'before' if name == 'u' else 'after'} the step of walk {w} "
+                                 f"({walk.text(cell.output)}) the output is {got:.4g} V, not within "
+                                 f"{SETTLED:.0%} of {vdd * rail:g} V")
+        delay, slew = get("d", w), get("s", w)
+        if slew <= 0:
+            raise SpiceError(f"{where}: slew {slew:.4g} s after walk {w} is not positive")
+        state = [get("x", w, n) for n in range(n_probes)]
+        if (state[-1] > vdd / 2) != bool(q):
+            raise SpiceError(f"{where}: walk {w} ({walk.text(cell.output)}) leaves the output at "
+                             f"{state[-1]:.4g} V")
+        out.append({"delay": delay, "slew": slew, "state": state})
+    return out
+
+
+# --------------------------------------------------------------------------------------------------
 #  Leakage deck
 # --------------------------------------------------------------------------------------------------
 
-def leakage_deck(cell, netlist, corner, states, q_guess):
+def leakage_deck(cell, netlist, corner, states, q_guess, nodes=None):
     """Power drawn from every source in each state at the operating point, the output guessed at q_guess
-    first."""
+    first; with nodes, also the volts of every state node there."""
     c = spice.corners()[corner]
     vdd = c["vdd"]
     out = node(cell.output)
@@ -237,6 +445,8 @@ def leakage_deck(cell, netlist, corner, states, q_guess):
         drawn = " + ".join([f"v(vdd) * i(vvdd)"] + [f"v({node(p)}) * i(v_{p.lower()})" for p in cell.inputs])
         lines += ["op", f"let l_{n} = -({drawn})", f"let q_{n} = v({out})",
                   f"echo l_{n} = $&l_{n}", f"echo q_{n} = $&q_{n}"]
+        for m, probe in enumerate(state_probes(cell, nodes) if nodes is not None else []):
+            lines += [f"let x_{n}_{m} = {probe}", f"echo x_{n}_{m} = $&x_{n}_{m}"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -257,4 +467,17 @@ def read_leakage_log(text, cell, corner, states, where):
         if power < 0:
             raise SpiceError(f"{where}: state {n} {levels} draws {power:.4g} W from its sources, less than zero")
         out.append(power)
+    return out
+
+
+def read_leakage_states(text, states, n_probes, where):
+    """Volts of every state node at the operating point of each state."""
+    figures = spice.read_log(text, where)
+    out = []
+    for n in range(len(states)):
+        names = [f"x_{n}_{m}" for m in range(n_probes)]
+        missing = [name for name in names if name not in figures]
+        if missing:
+            raise SpiceError(f"{where}: no {missing[0]} in the log")
+        out.append([figures[name] for name in names])
     return out

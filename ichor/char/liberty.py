@@ -6,6 +6,8 @@ from liberty.types import Attribute, Define, EscapedString, Group
 
 LIBRARY   = "ichor7t"
 HASH_ATTR = "ichor_netlist_sha256"
+FAST_ATTR = "ichor_fastest_cell_{edge}"         # fastest walk's delay at the search point, in ns
+WALK_ATTR = "ichor_fastest_walk_{edge}"
 DELAY     = "TIMING_DELAY_7x7"
 POWER     = "POWER_7x7"
 
@@ -107,6 +109,11 @@ def cell_group(cell, data, slews, loads):
                   Attribute("timing_type", "combinational")]
         if arc["when"]:
             timing += [Attribute("when", _q(arc["when"])), Attribute("sdf_cond", _q(_sdf_cond(arc["when"])))]
+        for edge in ("rise", "fall"):
+            if edge in arc.get("early", {}):
+                delay, walk = arc["early"][edge]
+                timing += [Attribute(FAST_ATTR.format(edge=edge), _num(delay * NS)),
+                           Attribute(WALK_ATTR.format(edge=edge), _q(walk))]
         tables, power = [], []
         for edge in ("rise", "fall"):
             if edge not in arc["tables"]:
@@ -175,8 +182,11 @@ def library(corner, vdd, temp, slews, loads, cells):
             Attribute("index_2", _index(loads, PF))]),
     ]
     groups += cells
-    return Group("library", [name], attributes=attrs, groups=groups,
-                 defines=[Define(HASH_ATTR, "cell", "string")])
+    defines = [Define(HASH_ATTR, "cell", "string")]
+    for edge in ("rise", "fall"):
+        defines += [Define(FAST_ATTR.format(edge=edge), "timing", "float"),
+                    Define(WALK_ATTR.format(edge=edge), "timing", "string")]
+    return Group("library", [name], attributes=attrs, groups=groups, defines=defines)
 
 
 def text(lib, corner, generator):

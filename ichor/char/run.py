@@ -13,7 +13,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 from ichor import spice
 from ichor.spice import SpiceError
-from . import deck, liberty
+from . import deck, liberty, walks
 from .cells import CELLS
 
 ROOT      = spice.ROOT
@@ -23,6 +23,7 @@ WORK      = os.path.join(ROOT, "build", "char")
 OUT       = os.path.join(ROOT, "build", "lib")
 KIT_LIB   = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{corner}.lib"
 TEMPLATE  = "TIMING_DELAY_7x7ds1"
+SEARCH    = deck.CAP_POINT          # slew and load index of the walk searches
 MODELS    = ("libs.tech/ngspice/models/cornerMOSlv.lib", "libs.tech/ngspice/models/sg13g2_moslv_mod.lib",
              "libs.tech/ngspice/models/sg13g2_moslv_parm.lib")
 
@@ -112,17 +113,68 @@ def leakage_groups(cell):
     return {q: s for q, s in groups.items() if s}
 
 
-def jobs_of(cell, corner, slews, loads, models, extracted=None, work=None):
+def side_name(side):
+    """Job name of a walk search: the step, then the side state it starts from."""
+    levels, q, pin, v = side
+    return f"walks_{pin.lower()}{v}_" + "".join(f"{p.lower()}{lv}" for p, lv in levels) + f"_q{q}"
+
+
+def first_jobs(cell, corner, slews, loads, models, extracted=None, work=None):
+    """Walk searches at SEARCH of every measured side state, and the leakage decks, which also give the
+    operating point of every state."""
+    text = netlist(cell.name, extracted)
+    nodes = deck.internal_nodes(cell, text)
+    i, j = SEARCH
+    jobs = []
+    for side in walks.side_states(cell):
+        levels, q, _, _ = side
+        found = walks.walks_into(cell, dict(levels), q)
+        jobs.append(Job(cell.name, corner, "search", side_name(side),
+                        deck.search_deck(cell, side, found, text, corner, slews[i], loads[j]), models, work))
+        jobs[-1].side, jobs[-1].walks, jobs[-1].probes = side, found, len(nodes) + 1
+    for q, states in leakage_groups(cell).items():
+        jobs.append(Job(cell.name, corner, "leakage", f"leak_q{q}",
+                        deck.leakage_deck(cell, text, corner, states, q, nodes), models, work))
+        jobs[-1].states, jobs[-1].probes = states, len(nodes) + 1
+    for job in jobs:
+        job.transients = sum(1 for line in job.text.splitlines() if line.startswith("tran "))
+    return jobs
+
+
+def state_key(levels, q):
+    return tuple(sorted(levels.items())), q
+
+
+def table_jobs(cell, corner, slews, loads, models, starts, extracted=None, work=None):
+    """One table deck a session, each step held at its start state: starts[(levels, q, pin, level)] after
+    the slowest walk for a step that moves the output, starts[(levels, q)] at the operating point for one
+    that does not."""
     text = netlist(cell.name, extracted)
     jobs = []
     for s in cell.sessions:
+        edges = {k for k, _, _ in s.edges()}
+        states = {}
+        for k, ((level, q), (pin, v, _)) in enumerate(zip(deck.states_before(s), s.steps)):
+            key = (tuple((p, level[p]) for p in cell.inputs), q, pin, v) if k in edges else state_key(level, q)
+            if key not in starts:
+                raise CharError(f"{cell.name} {s.name} at {corner}: no start state for step {k}")
+            states[k] = starts[key]
         jobs.append(Job(cell.name, corner, "table", s.name,
-                        deck.table_deck(cell, s, text, corner, slews, loads), models, work))
+                        deck.table_deck(cell, s, text, corner, slews, loads, states), models, work))
         jobs[-1].transients = sum(1 for line in jobs[-1].text.splitlines() if line.startswith("tran "))
-    for q, states in leakage_groups(cell).items():
-        jobs.append(Job(cell.name, corner, "leakage", f"leak_q{q}",
-                        deck.leakage_deck(cell, text, corner, states, q), models, work))
     return jobs
+
+
+def pick(job, log, corner):
+    """The search's walks with their delays, the slowest (to 0.1 ps, the first of equals) and the fastest."""
+    where = f"{job.cell} {job.name} at {corner}"
+    found = deck.read_search_log(log, CELLS[job.cell], job.side, job.walks, corner, job.probes, where)
+    delays = [round(f["delay"], 13) for f in found]
+    slow = walks.slowest(delays)
+    fast = min(range(len(delays)), key=lambda n: (delays[n], n))
+    return {"walks": [w.text(CELLS[job.cell].output) for w in job.walks], "delays": [f["delay"] for f in found],
+            "slowest": slow, "fastest": fast, "spread": walks.spread([f["delay"] for f in found]),
+            "state": found[slow]["state"]}
 
 
 def run_job(job):
@@ -200,8 +252,18 @@ def leakage_of(cell, corner, logs):
     return [(levels, q, found[(tuple(sorted(levels.items())), q)]) for levels, q in cell.leakage]
 
 
-def assemble(cell, corner, logs, slews, loads):
-    """Arcs, pin capacitance and leakage of one cell at one corner from its jobs' logs."""
+def side_of(cell, session, k):
+    """Side state and step of a session's step k, as the walk searches key it."""
+    s = next(x for x in cell.sessions if x.name == session)
+    level, q = deck.states_before(s)[k]
+    pin, v, _ = s.steps[k]
+    return tuple((p, level[p]) for p in cell.inputs), q, pin, v
+
+
+def assemble(cell, corner, logs, slews, loads, picks=None):
+    """Arcs, pin capacitance and leakage of one cell at one corner from its jobs' logs. With the walk
+    searches (picks), an arc edge whose delay spreads over its walks by more than walks.SPREAD also gets its
+    fastest delay at the search point, for early paths."""
     vdd = spice.corners()[corner]["vdd"]
     leak = leakage_of(cell, corner, logs)
     leak_at = {(tuple(sorted(levels.items())), q): p for levels, q, p in leak}
@@ -240,7 +302,7 @@ def assemble(cell, corner, logs, slews, loads):
 
     arcs = []
     for (pin, when), edges in cell.arcs().items():
-        arc = {"pin": pin, "when": when, "tables": {}, "sense": None}
+        arc = {"pin": pin, "when": when, "tables": {}, "sense": None, "early": {}}
         pairs = []
         for edge_out, steps in edges.items():
             if not steps:
@@ -248,6 +310,11 @@ def assemble(cell, corner, logs, slews, loads):
             arc["tables"][edge_out] = slowest([measured[n][k]["table"] for n, k, _ in steps],
                                               len(slews), len(loads))
             pairs += [(e_in, edge_out) for _, _, e_in in steps]
+            if picks is not None:
+                found = [picks[side_of(cell, n, k)] for n, k, _ in steps]
+                if max(f["spread"] for f in found) > walks.SPREAD:
+                    arc["early"][edge_out] = min((f["delays"][f["fastest"]], f["walks"][f["fastest"]])
+                                                 for f in found)
         if not arc["tables"]:
             raise CharError(f"{cell.name}: arc {pin} {when or '(no when)'} has no measured step")
         arc["sense"] = sense(pairs)
@@ -271,6 +338,35 @@ def workers():
     return len(os.sched_getaffinity(0))
 
 
+def _run_phase(jobs, only, corners, what):
+    """Logs of the jobs as {index: (text, cached)}, the wall time, longest first: the lowest supply first."""
+    missing = [j for j in jobs if only and j.cell not in only and not os.path.isfile(j.cached)]
+    if missing:
+        raise CharError(f"{missing[0].cell} at {missing[0].corner} has no cached {what} ({missing[0].name}); "
+                        f"run make lib for the whole library first")
+    order = sorted(range(len(jobs)), key=lambda n: (jobs[n].kind == "leakage", corners[jobs[n].corner]["vdd"], n))
+    start = time.monotonic()
+    logs = dict(zip(order, run_all([jobs[n] for n in order], workers())))
+    return logs, time.monotonic() - start
+
+
+def starts_of(cell, corner, first, logs):
+    """Start state of every step (after its slowest walk, or at the operating point) and the searches."""
+    starts, picks = {}, {}
+    for n, job in enumerate(first):
+        if job.cell != cell.name or job.corner != corner:
+            continue
+        if job.kind == "search":
+            picks[job.side] = pick(job, logs[n][0], corner)
+            starts[job.side] = picks[job.side]["state"]
+        else:
+            where = f"{cell.name} {job.name} at {corner}"
+            found = deck.read_leakage_states(logs[n][0], job.states, job.probes, where)
+            for (levels, q), state in zip(job.states, found):
+                starts[state_key(levels, q)] = state
+    return starts, picks
+
+
 def characterise(names, only, out, log=print, extracted=None, work=None):
     corners = spice.corners()
     models = model_hash()
@@ -278,33 +374,32 @@ def characterise(names, only, out, log=print, extracted=None, work=None):
     unknown = [n for n in names + only if n not in CELLS]
     if unknown:
         raise CharError(f"no characterisation of {', '.join(unknown)} (there are: {', '.join(CELLS)})")
+    logic = [n for n in names if CELLS[n].logic]
 
-    # every job of the library; with --cell, cells outside it must be in the cache
-    jobs = []
-    for name in names:
-        for corner in corners:
-            jobs += jobs_of(CELLS[name], corner, *grids[corner], models, extracted, work)
-    missing = [j for j in jobs if only and j.cell not in only and not os.path.isfile(j.cached)]
-    if missing:
-        raise CharError(f"{missing[0].cell} at {missing[0].corner} has no cached run ({missing[0].name}); "
-                        f"run make lib for the whole library first")
-
-    # longest first: tables before leakage, the lowest supply first
-    order = sorted(range(len(jobs)), key=lambda n: (jobs[n].kind != "table", corners[jobs[n].corner]["vdd"], n))
-    start = time.monotonic()
-    logs_in_order = run_all([jobs[n] for n in order], workers())
-    logs = {}
-    for n, (text, cached) in zip(order, logs_in_order):
-        logs[n] = (text, cached)
-    wall = time.monotonic() - start
+    # walk searches and leakage, then the tables from the states they leave; with --cell, cells outside it
+    # must be in the cache
+    first = [j for name in logic for corner in corners
+             for j in first_jobs(CELLS[name], corner, *grids[corner], models, extracted, work)]
+    first_logs, wall = _run_phase(first, only, corners, "walk search or leakage run")
+    found = {(name, corner): starts_of(CELLS[name], corner, first, first_logs)
+             for name in logic for corner in corners}
+    tables = [j for name in logic for corner in corners
+              for j in table_jobs(CELLS[name], corner, *grids[corner], models, found[(name, corner)][0],
+                                  extracted, work)]
+    table_logs, more = _run_phase(tables, only, corners, "table run")
 
     # report
-    ran = [(j, logs[n][1]) for n, j in enumerate(jobs)]
+    ran = ([(j, first_logs[n][1]) for n, j in enumerate(first)] +
+           [(j, table_logs[n][1]) for n, j in enumerate(tables)])
     fresh = [j for j, cached in ran if not cached]
     transients = sum(j.transients for j in fresh)
     seconds = sum(j.seconds for j in fresh)
-    log(f"ichor.char: {len(jobs)} sessions, {len(fresh)} run and {len(jobs) - len(fresh)} from the cache; "
-        f"{transients} transients; {seconds / 60:.2f} core-minutes on {workers()} workers; {wall:.1f} s wall")
+    searches = sum(1 for j in first if j.kind == "search")
+    log(f"ichor.char: {len(ran)} sessions ({searches} walk searches, {len(tables)} tables, "
+        f"{len(first) - searches} leakage), {len(fresh)} run and {len(ran) - len(fresh)} from the cache; "
+        f"{transients} transients; {seconds / 60:.2f} core-minutes on {workers()} workers; "
+        f"{wall + more:.1f} s wall")
+    write_walks(found, work)
 
     # Liberty of each corner
     os.makedirs(out, exist_ok=True)
@@ -314,10 +409,12 @@ def characterise(names, only, out, log=print, extracted=None, work=None):
         groups = []
         for name in names:
             cell = CELLS[name]
-            by_name = {j.name: logs[n][0] for n, j in enumerate(jobs) if j.cell == name and j.corner == corner}
             data = {"area": area(name), "netlist_sha256": sha256(netlist(name, extracted))}
             if cell.logic:
-                data.update(assemble(cell, corner, by_name, slews, loads))
+                mine = lambda j: j.cell == name and j.corner == corner
+                by_name = {j.name: first_logs[n][0] for n, j in enumerate(first) if mine(j)}
+                by_name.update({j.name: table_logs[n][0] for n, j in enumerate(tables) if mine(j)})
+                data.update(assemble(cell, corner, by_name, slews, loads, found[(name, corner)][1]))
             groups.append(liberty.cell_group(cell, data, slews, loads))
         lib = liberty.library(corner, c["vdd"], c["temp"], slews, loads, groups)
         path = os.path.join(out, f"{liberty.library_name(corner)}.lib")
@@ -325,6 +422,20 @@ def characterise(names, only, out, log=print, extracted=None, work=None):
             f.write(liberty.text(lib, corner, "python -m ichor.char"))
         written.append(path)
     return written
+
+
+def write_walks(found, work=None):
+    """Every search's walks and delays, for the report of doc/characterisation.md."""
+    rows = []
+    for (name, corner), (_, picks) in found.items():
+        for side, p in picks.items():
+            levels, q, pin, v = side
+            rows.append({"cell": name, "corner": corner, "side": [list(levels), q], "pin": pin, "level": v,
+                         **{k: p[k] for k in ("walks", "delays", "slowest", "fastest", "spread")}})
+    path = os.path.join(work or WORK, "walks.json")
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    with open(path, "w") as f:
+        json.dump(rows, f, indent=1)
 
 
 def main(argv=None):
@@ -338,7 +449,7 @@ def main(argv=None):
     args = ap.parse_args(argv)
     try:
         paths = characterise(list(CELLS), args.cell, args.out, extracted=args.extracted, work=args.work)
-    except (CharError, SpiceError) as e:
+    except (CharError, SpiceError, walks.WalkError) as e:
         print(f"ichor.char: {e}", file=sys.stderr)
         return 1
     for p in paths:

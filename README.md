@@ -47,7 +47,7 @@ The other targets are listed in the following table.
 | `make gds`, `make lef` | the layouts and LEF abstracts in build/ |
 | `make lef-update` | copies build/lef/*.lef to the committed lef/ |
 | `make lib` | extracts every cell and writes build/lib/*.lib at both corners; `CELL=NAME` characterises one cell and takes the others from the cache |
-| `make lib-update` | copies build/lib/*.lib to the committed lib/, rewrites the Verilog specify blocks from the typical Liberty and writes doc/delay.md (`python -m benches.kit_compare`) |
+| `make lib-update` | copies build/lib/*.lib to the committed lib/, rewrites the Verilog specify blocks from the typical Liberty, writes the walk spreads into doc/characterisation.md (`python -m ichor.char.report`) and doc/delay.md (`python -m benches.kit_compare`) |
 | `make platform` | the flow's technology LEF, build/platform/ichor7t_tech.lef (the kit's, with only the pin-access Via1 definitions) |
 | `make flow` | demo/cells through ORFS on the ichor7t platform into build/flow/cells, its floorplan DEF, and the picture build/cells.png |
 | `make signoff` | the sign-off alone, on what build/ holds |

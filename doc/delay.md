@@ -51,9 +51,9 @@ The delays at typ_1p20V_25C are given in the table below, ours from the project'
 
 | cell | neighbour | edge | load (fF) | ours (ps) | kit (ps) | ratio |
 |---|---|---|---|---|---|---|
-| c2r_x1 | a21oi_1 + nor2_1 + o21ai_1 | rise | 1 | 179.2 | 170.4 | 1.052 |
-| c2r_x1 | a21oi_1 + nor2_1 + o21ai_1 | rise | 23.4 | 293.7 | 303.0 | 0.969 |
-| c2r_x1 | a21oi_1 + nor2_1 + o21ai_1 | rise | 64.8 | 479.7 | 541.3 | 0.886 |
+| c2r_x1 | a21oi_1 + nor2_1 + o21ai_1 | rise | 1 | 180.4 | 170.4 | 1.059 |
+| c2r_x1 | a21oi_1 + nor2_1 + o21ai_1 | rise | 23.4 | 294.9 | 303.0 | 0.973 |
+| c2r_x1 | a21oi_1 + nor2_1 + o21ai_1 | rise | 64.8 | 480.9 | 541.3 | 0.889 |
 | c2r_x1 | a21oi_1 + nor2_1 + o21ai_1 | fall | 1 | 161.8 | 165.1 | 0.980 |
 | c2r_x1 | a21oi_1 + nor2_1 + o21ai_1 | fall | 23.4 | 229.8 | 229.4 | 1.001 |
 | c2r_x1 | a21oi_1 + nor2_1 + o21ai_1 | fall | 64.8 | 324.8 | 322.9 | 1.006 |
@@ -66,12 +66,12 @@ The delays at typ_1p20V_25C are given in the table below, ours from the project'
 | xnr2_x1 | sg13g2_xnor2_1 | rise | 1 | 101.0 | 103.9 | 0.972 |
 | xnr2_x1 | sg13g2_xnor2_1 | rise | 23.4 | 199.0 | 218.6 | 0.911 |
 | xnr2_x1 | sg13g2_xnor2_1 | rise | 64.8 | 402.9 | 457.7 | 0.880 |
-| xnr2_x1 | sg13g2_xnor2_1 | fall | 1 | 103.7 | 106.7 | 0.972 |
-| xnr2_x1 | sg13g2_xnor2_1 | fall | 23.4 | 194.4 | 203.7 | 0.955 |
-| xnr2_x1 | sg13g2_xnor2_1 | fall | 64.8 | 360.5 | 374.1 | 0.964 |
+| xnr2_x1 | sg13g2_xnor2_1 | fall | 1 | 104.0 | 106.7 | 0.975 |
+| xnr2_x1 | sg13g2_xnor2_1 | fall | 23.4 | 195.6 | 203.7 | 0.960 |
+| xnr2_x1 | sg13g2_xnor2_1 | fall | 64.8 | 362.2 | 374.1 | 0.968 |
 | clken_x1 | nand2b_1 + nand3b_1 + o21ai_1 | rise | 1 | 117.3 | 169.2 | 0.693 |
-| clken_x1 | nand2b_1 + nand3b_1 + o21ai_1 | rise | 23.4 | 270.3 | 328.5 | 0.823 |
-| clken_x1 | nand2b_1 + nand3b_1 + o21ai_1 | rise | 64.8 | 551.4 | 613.3 | 0.899 |
+| clken_x1 | nand2b_1 + nand3b_1 + o21ai_1 | rise | 23.4 | 271.0 | 328.5 | 0.825 |
+| clken_x1 | nand2b_1 + nand3b_1 + o21ai_1 | rise | 64.8 | 552.1 | 613.3 | 0.900 |
 | clken_x1 | nand2b_1 + nand3b_1 + o21ai_1 | fall | 1 | 120.7 | 135.5 | 0.890 |
 | clken_x1 | nand2b_1 + nand3b_1 + o21ai_1 | fall | 23.4 | 212.6 | 231.6 | 0.918 |
 | clken_x1 | nand2b_1 + nand3b_1 + o21ai_1 | fall | 64.8 | 379.9 | 402.1 | 0.945 |
@@ -82,9 +82,9 @@ The delays at slow_1p08V_125C are given in the table below, ours from the projec
 
 | cell | neighbour | edge | load (fF) | ours (ps) | kit (ps) | ratio |
 |---|---|---|---|---|---|---|
-| c2r_x1 | a21oi_1 + nor2_1 + o21ai_1 | rise | 1 | 276.7 | 247.0 | 1.120 |
-| c2r_x1 | a21oi_1 + nor2_1 + o21ai_1 | rise | 23.4 | 456.6 | 453.5 | 1.007 |
-| c2r_x1 | a21oi_1 + nor2_1 + o21ai_1 | rise | 64.8 | 747.6 | 828.4 | 0.903 |
+| c2r_x1 | a21oi_1 + nor2_1 + o21ai_1 | rise | 1 | 279.4 | 247.0 | 1.131 |
+| c2r_x1 | a21oi_1 + nor2_1 + o21ai_1 | rise | 23.4 | 459.3 | 453.5 | 1.013 |
+| c2r_x1 | a21oi_1 + nor2_1 + o21ai_1 | rise | 64.8 | 750.4 | 828.4 | 0.906 |
 | c2r_x1 | a21oi_1 + nor2_1 + o21ai_1 | fall | 1 | 246.2 | 238.2 | 1.034 |
 | c2r_x1 | a21oi_1 + nor2_1 + o21ai_1 | fall | 23.4 | 356.7 | 339.1 | 1.052 |
 | c2r_x1 | a21oi_1 + nor2_1 + o21ai_1 | fall | 64.8 | 514.1 | 492.0 | 1.045 |
@@ -97,13 +97,13 @@ The delays at slow_1p08V_125C are given in the table below, ours from the projec
 | xnr2_x1 | sg13g2_xnor2_1 | rise | 1 | 146.9 | 150.0 | 0.979 |
 | xnr2_x1 | sg13g2_xnor2_1 | rise | 23.4 | 296.0 | 323.7 | 0.915 |
 | xnr2_x1 | sg13g2_xnor2_1 | rise | 64.8 | 617.4 | 699.8 | 0.882 |
-| xnr2_x1 | sg13g2_xnor2_1 | fall | 1 | 149.1 | 147.1 | 1.014 |
-| xnr2_x1 | sg13g2_xnor2_1 | fall | 23.4 | 298.4 | 306.3 | 0.974 |
-| xnr2_x1 | sg13g2_xnor2_1 | fall | 64.8 | 575.0 | 588.2 | 0.978 |
+| xnr2_x1 | sg13g2_xnor2_1 | fall | 1 | 149.7 | 147.1 | 1.018 |
+| xnr2_x1 | sg13g2_xnor2_1 | fall | 23.4 | 300.6 | 306.3 | 0.981 |
+| xnr2_x1 | sg13g2_xnor2_1 | fall | 64.8 | 577.9 | 588.2 | 0.983 |
 | clken_x1 | nand2b_1 + nand3b_1 + o21ai_1 | rise | 1 | 173.1 | 247.4 | 0.700 |
-| clken_x1 | nand2b_1 + nand3b_1 + o21ai_1 | rise | 23.4 | 414.1 | 491.4 | 0.843 |
-| clken_x1 | nand2b_1 + nand3b_1 + o21ai_1 | rise | 64.8 | 856.3 | 930.3 | 0.920 |
-| clken_x1 | nand2b_1 + nand3b_1 + o21ai_1 | fall | 1 | 170.3 | 198.3 | 0.859 |
+| clken_x1 | nand2b_1 + nand3b_1 + o21ai_1 | rise | 23.4 | 415.9 | 491.4 | 0.846 |
+| clken_x1 | nand2b_1 + nand3b_1 + o21ai_1 | rise | 64.8 | 858.1 | 930.3 | 0.922 |
+| clken_x1 | nand2b_1 + nand3b_1 + o21ai_1 | fall | 1 | 168.6 | 198.3 | 0.851 |
 | clken_x1 | nand2b_1 + nand3b_1 + o21ai_1 | fall | 23.4 | 321.3 | 357.7 | 0.898 |
 | clken_x1 | nand2b_1 + nand3b_1 + o21ai_1 | fall | 64.8 | 601.2 | 643.4 | 0.935 |
 
@@ -121,9 +121,9 @@ The kit's figure over the exercised paths, with all arcs and `when` conditions o
 
 | cell | corner | edge | load (fF) | ours (ps) | kit, all paths (ps) | kit, exercised (ps) | ratio |
 |---|---|---|---|---|---|---|---|
-| c2r_x1 | typ_1p20V_25C | rise | 1 | 179.2 | 170.4 | 165.3 | 1.084 |
-| c2r_x1 | typ_1p20V_25C | rise | 23.4 | 293.7 | 303.0 | 299.8 | 0.980 |
-| c2r_x1 | typ_1p20V_25C | rise | 64.8 | 479.7 | 541.3 | 538.2 | 0.891 |
+| c2r_x1 | typ_1p20V_25C | rise | 1 | 180.4 | 170.4 | 165.3 | 1.091 |
+| c2r_x1 | typ_1p20V_25C | rise | 23.4 | 294.9 | 303.0 | 299.8 | 0.984 |
+| c2r_x1 | typ_1p20V_25C | rise | 64.8 | 480.9 | 541.3 | 538.2 | 0.894 |
 | c2r_x1 | typ_1p20V_25C | fall | 1 | 161.8 | 165.1 | 142.4 | 1.136 |
 | c2r_x1 | typ_1p20V_25C | fall | 23.4 | 229.8 | 229.4 | 202.7 | 1.133 |
 | c2r_x1 | typ_1p20V_25C | fall | 64.8 | 324.8 | 322.9 | 295.8 | 1.098 |
@@ -134,14 +134,14 @@ The kit's figure over the exercised paths, with all arcs and `when` conditions o
 | c2a_x1 | typ_1p20V_25C | fall | 23.4 | 122.6 | 219.7 | 151.3 | 0.810 |
 | c2a_x1 | typ_1p20V_25C | fall | 64.8 | 169.3 | 313.6 | 243.8 | 0.695 |
 | clken_x1 | typ_1p20V_25C | rise | 1 | 117.3 | 169.2 | 169.2 | 0.693 |
-| clken_x1 | typ_1p20V_25C | rise | 23.4 | 270.3 | 328.5 | 328.5 | 0.823 |
-| clken_x1 | typ_1p20V_25C | rise | 64.8 | 551.4 | 613.3 | 613.3 | 0.899 |
+| clken_x1 | typ_1p20V_25C | rise | 23.4 | 271.0 | 328.5 | 328.5 | 0.825 |
+| clken_x1 | typ_1p20V_25C | rise | 64.8 | 552.1 | 613.3 | 613.3 | 0.900 |
 | clken_x1 | typ_1p20V_25C | fall | 1 | 120.7 | 135.5 | 135.5 | 0.890 |
 | clken_x1 | typ_1p20V_25C | fall | 23.4 | 212.6 | 231.6 | 231.6 | 0.918 |
 | clken_x1 | typ_1p20V_25C | fall | 64.8 | 379.9 | 402.1 | 402.1 | 0.945 |
-| c2r_x1 | slow_1p08V_125C | rise | 1 | 276.7 | 247.0 | 244.3 | 1.133 |
-| c2r_x1 | slow_1p08V_125C | rise | 23.4 | 456.6 | 453.5 | 453.3 | 1.007 |
-| c2r_x1 | slow_1p08V_125C | rise | 64.8 | 747.6 | 828.4 | 828.4 | 0.903 |
+| c2r_x1 | slow_1p08V_125C | rise | 1 | 279.4 | 247.0 | 244.3 | 1.144 |
+| c2r_x1 | slow_1p08V_125C | rise | 23.4 | 459.3 | 453.5 | 453.3 | 1.013 |
+| c2r_x1 | slow_1p08V_125C | rise | 64.8 | 750.4 | 828.4 | 828.4 | 0.906 |
 | c2r_x1 | slow_1p08V_125C | fall | 1 | 246.2 | 238.2 | 204.4 | 1.204 |
 | c2r_x1 | slow_1p08V_125C | fall | 23.4 | 356.7 | 339.1 | 299.1 | 1.193 |
 | c2r_x1 | slow_1p08V_125C | fall | 64.8 | 514.1 | 492.0 | 451.9 | 1.138 |
@@ -152,9 +152,9 @@ The kit's figure over the exercised paths, with all arcs and `when` conditions o
 | c2a_x1 | slow_1p08V_125C | fall | 23.4 | 175.8 | 324.6 | 222.2 | 0.791 |
 | c2a_x1 | slow_1p08V_125C | fall | 64.8 | 253.7 | 477.9 | 374.8 | 0.677 |
 | clken_x1 | slow_1p08V_125C | rise | 1 | 173.1 | 247.4 | 247.4 | 0.700 |
-| clken_x1 | slow_1p08V_125C | rise | 23.4 | 414.1 | 491.4 | 491.4 | 0.843 |
-| clken_x1 | slow_1p08V_125C | rise | 64.8 | 856.3 | 930.3 | 930.3 | 0.920 |
-| clken_x1 | slow_1p08V_125C | fall | 1 | 170.3 | 198.3 | 198.3 | 0.859 |
+| clken_x1 | slow_1p08V_125C | rise | 23.4 | 415.9 | 491.4 | 491.4 | 0.846 |
+| clken_x1 | slow_1p08V_125C | rise | 64.8 | 858.1 | 930.3 | 930.3 | 0.922 |
+| clken_x1 | slow_1p08V_125C | fall | 1 | 168.6 | 198.3 | 198.3 | 0.851 |
 | clken_x1 | slow_1p08V_125C | fall | 23.4 | 321.3 | 357.7 | 357.7 | 0.898 |
 | clken_x1 | slow_1p08V_125C | fall | 64.8 | 601.2 | 643.4 | 643.4 | 0.935 |
 
@@ -207,7 +207,7 @@ The figures come from the Liberty files below, the project's committed lib/ and 
 
 | file | library | revision | sha256 |
 |---|---|---|---|
-| lib/ichor7t_typ_1p20V_25C.lib | ichor7t_typ_1p20V_25C | n/a | 021641af2ff78255 |
+| lib/ichor7t_typ_1p20V_25C.lib | ichor7t_typ_1p20V_25C | n/a | 5c7b034c46d64bb7 |
 | $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib | sg13g2_stdcell_typ_1p20V_25C | Revision: 0.1.4 | 7677a8918689f452 |
-| lib/ichor7t_slow_1p08V_125C.lib | ichor7t_slow_1p08V_125C | n/a | f2f4b87387c046f0 |
+| lib/ichor7t_slow_1p08V_125C.lib | ichor7t_slow_1p08V_125C | n/a | 940671956a50bea7 |
 | $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib | sg13g2_stdcell_slow_1p08V_125C | Revision: 0.1.4 | 1ac6a0301184b3a8 |
