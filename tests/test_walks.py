@@ -244,7 +244,8 @@ def test_the_review_walks_on_the_committed_clken_x1(tmp_path):
 
 
 # A table entry away from the search point, which starts from the slowest walk's state, against the same
-# walk simulated in full at that point (xnr2_x1 B falling with A = 1 keeps a spread over its walks).
+# walk simulated in full at that point, and the fastest figure beside the table against its walk run alone
+# (xnr2_x1 B falling with A = 1 keeps a spread over its walks).
 def test_a_table_start_state_matches_its_walk_in_full(tmp_path):
     corner = "slow_1p08V_125C"
     netlist = os.path.join(EXTRACTED, "xnr2_x1.spice")
@@ -268,6 +269,17 @@ def test_a_table_start_state_matches_its_walk_in_full(tmp_path):
                         slews[i], loads[j])
     assert other < 0.97 * full
     assert table == pytest.approx(full, rel=0.005)
+
+    # the fastest walk alone at the search point against the figure written beside the table
+    i, j = run.SEARCH
+    log = spice.run(deck.search_deck(XNR2, side, [fast], text, corner, slews[i], loads[j]), str(tmp_path / "e")).log
+    alone = deck.read_search_log(log, XNR2, side, [fast], corner, probes, "fastest")[0]["delay"]
+    lib = parse_liberty(open(os.path.join(ROOT, "lib", f"ichor7t_{corner}.lib")).read())
+    group = next(c for c in lib.get_groups("cell") if str(c.args[0]) == "xnr2_x1")
+    timing = [t for p in group.get_groups("pin") for t in p.get_groups("timing")
+              if str(t["related_pin"]).strip('"') == "B" and str(t["when"]).strip('"') == "A"][0]
+    assert timing["ichor_fastest_cell_fall"] * 1e-9 == pytest.approx(alone, rel=0.005)
+    assert str(timing["ichor_fastest_walk_fall"]).strip('"') == fast.text(XNR2.output)
 
 
 # --------------------------------------------------------------------------------------------------
@@ -305,3 +317,60 @@ def test_report_needs_one_marked_block(text):
     text = text.format(begin=report.BEGIN, end=report.END)
     with pytest.raises(report.ReportError):
         report.update(text, ["x"])
+
+
+# --------------------------------------------------------------------------------------------------
+#  Fastest figure beside a kept spread
+# --------------------------------------------------------------------------------------------------
+
+def xnr2_picks(spread_of):
+    """Searches of every xnr2_x1 side state, each with spread_of(side) and a fastest walk named after it."""
+    out = {}
+    for side in walks.side_states(XNR2):
+        s = spread_of(side)
+        out[side] = {"walks": ["slow", f"fast {side[2]}{side[3]}"], "delays": [1e-10 * (1 + s), 1e-10],
+                     "slowest": 0, "fastest": 1, "spread": s}
+    return out
+
+
+@pytest.mark.parametrize("spread, kept", [(0.0299, False), (0.0301, True)])
+def test_the_fastest_walk_is_written_only_past_the_limit(spread, kept):
+    from liberty.parser import parse_liberty as parse
+    from tests.test_char import grid, xnr2_logs
+    from ichor.char import liberty
+    slews, loads = grid()
+    target = ((("A", 1), ("B", 1)), 1, "B", 0)                 # B falling with A = 1, Y falling
+    picks = xnr2_picks(lambda side: spread if side == target else 0.01)
+    got = run.assemble(XNR2, CORNER, xnr2_logs(lambda s, k: 1e-15), slews, loads, picks)
+    early = {(a["pin"], a["when"]): a["early"] for a in got["arcs"]}
+    assert early[("B", "A")] == ({"fall": (1e-10, "fast B0")} if kept else {})
+    assert all(not e for key, e in early.items() if key != ("B", "A"))
+
+    data = dict(got, area=1.0, netlist_sha256="0" * 64)
+    group = parse(str(liberty.cell_group(XNR2, data, slews, loads)))
+    timing = [t for p in group.get_groups("pin") for t in p.get_groups("timing")
+              if str(t["related_pin"]).strip('"') == "B" and str(t["when"]).strip('"') == "A"][0]
+    if kept:
+        assert timing["ichor_fastest_cell_fall"] == pytest.approx(0.1)
+        assert str(timing["ichor_fastest_walk_fall"]).strip('"') == "fast B0"
+    else:
+        assert timing["ichor_fastest_cell_fall"] is None
+    assert timing["ichor_fastest_cell_rise"] is None
+
+
+def search(delays, walk_names):
+    fast = min(range(len(delays)), key=lambda n: delays[n])
+    return {"delays": delays, "walks": walk_names, "fastest": fast}
+
+
+# c2r_x1's RESET_B falling is timed from three side states; the least over all of them is written.
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0), (1, 2, 0)])
+def test_fastest_over_side_states(order):
+    found = [search([3e-10, 2.5e-10], ["a0", "a1"]), search([2.2e-10, 2.4e-10], ["b0", "b1"]),
+             search([2.6e-10], ["c0"])]
+    assert run.fastest([found[n] for n in order]) == (2.2e-10, "b0")
+
+
+def test_fastest_of_no_search_fails():
+    with pytest.raises(run.CharError):
+        run.fastest([])

@@ -252,6 +252,13 @@ def leakage_of(cell, corner, logs):
     return [(levels, q, found[(tuple(sorted(levels.items())), q)]) for levels, q in cell.leakage]
 
 
+def fastest(found):
+    """(delay, walk) of the fastest walk over the searches of an arc edge's side states, the first of equals."""
+    if not found:
+        raise CharError("an arc edge with no walk search")
+    return min(((f["delays"][f["fastest"]], n, f["walks"][f["fastest"]]) for n, f in enumerate(found)))[::2]
+
+
 def side_of(cell, session, k):
     """Side state and step of a session's step k, as the walk searches key it."""
     s = next(x for x in cell.sessions if x.name == session)
@@ -313,8 +320,7 @@ def assemble(cell, corner, logs, slews, loads, picks=None):
             if picks is not None:
                 found = [picks[side_of(cell, n, k)] for n, k, _ in steps]
                 if max(f["spread"] for f in found) > walks.SPREAD:
-                    arc["early"][edge_out] = min((f["delays"][f["fastest"]], f["walks"][f["fastest"]])
-                                                 for f in found)
+                    arc["early"][edge_out] = fastest(found)
         if not arc["tables"]:
             raise CharError(f"{cell.name}: arc {pin} {when or '(no when)'} has no measured step")
         arc["sense"] = sense(pairs)

@@ -180,41 +180,42 @@ fail that check.
 ## 6. Agreement with signoff
 
 signoff's arcs check simulates the extracted netlists again with its own decks and compares them with the
-committed Liberty. In the sign-off run of `.ci/run` on a clean clone of commit 8d9a7ed (2026-12-20, 8 cores), its
+committed Liberty. In the sign-off run of `.ci/run` on a clean clone of commit e1b3db6 (2026-12-20, 8 cores), its
 173 items passed, with the agreement given in the following table.
 
 | figure | items | agreement with signoff's ngspice |
 |---|---|---|
-| delay | 58 | within 0.75% or 1.2 ps (c2r_x1, B to Q falling, 161.8 against 160.6 ps) |
-| slew | 58 | within 0.77% (xnr2_x1 at slow_1p08V_125C, B to Y rising into 300 fF, 2073 against 2089 ps) |
-| pin capacitance | 20 | Liberty 1.00 to 1.09 x the greatest charge over swing that signoff finds over its side states (xnr2_x1's A highest, 6.15 against 5.44 to 5.62 fF) |
-| leakage by state | 21 | equal to the figure shown (four digits) |
-| rise plus fall energy | 8 | 0.98 to 1.01 x |
+| delay | 58 | within 0.95% of the slowest side state (clken_x1 at slow_1p08V_125C, A to Y rising with B = C = 1, 18.6 ps and 39 fF, 458.4 against 454.1 ps) |
+| slew | 58 | within 2.4% (c2a_x1 at typ_1p20V_25C, A to Q falling, 1263 ps and 1 fF, 58.66 against 57.12 to 57.29 ps over its side states) |
+| pin capacitance | 20 | Liberty 0.98 to 1.08 x the greatest charge over swing that signoff finds over its side states (xnr2_x1's A at slow_1p08V_125C highest, 5.064 against 4.618 to 4.702 fF) |
+| leakage by state | 29 | equal to the figure shown (four digits) |
+| rise plus fall energy | 8 | 1.00 to 1.04 x |
 
-The same run's rebuilt check found no entry of build/lib/*.lib apart from lib/*.lib, and its faults check caught
-liberty_rise_fall_swap through rebuilt (84 entries differ at slow_1p08V_125C alone).
+Each table now starts from the state of its slowest walk, while signoff starts from its own choice of side state,
+so a spread kept in the Liberty shows as the table lying above signoff's figure. The largest such case is the
+delay above, 0.95% at a point where clken_x1's walks spread by about 8%. The same run's rebuilt check found no
+entry of build/lib/*.lib apart from lib/*.lib, and its faults check caught liberty_rise_fall_swap through rebuilt.
 
 A first version ran the steps of a session one after another in a single transient, so each edge started from
 the state that the previous edge left in the stacks' inner nodes. clken_x1's A to Y rise at slow_1p08V_125C
-(18.6 ps, 39 fF) then came out 613.6 ps against signoff's 640.4 ps, 4.2% apart. Each step now starts from its
-own operating point, and the largest difference is the one in the table above.
-
-xnr2_x1, c2a_x1 and clken_x1 were redrawn after that run (Cells, section 9), so the figures of this section are those of the cells of commit 8d9a7ed.
+(18.6 ps, 39 fF) then came out 613.6 ps against signoff's 640.4 ps, 4.2% apart. The walk search of section 3
+replaced that by the slowest of all such histories.
 
 ## 7. Run time
 
-`make lib` ran whole, with an empty cache, in `.ci/run` on clean clones of commit 8d9a7ed on 2026-12-20, once
-on the machine's 8 cores and once under `taskset -c 0,1`. The characteriser's own summary line of each run is
-given in the following table, where core-minutes are the sessions' run times added up.
+`make lib` ran whole, with an empty cache, before and after the walk search of section 3, on this project's
+8-core machine. The characteriser's own summary line of each run is given in the following table, where
+core-minutes are the sessions' run times added up.
 
 | run | sessions | transients | core-minutes | wall time |
 |---|---|---|---|---|
-| 8 cores, 8 workers | 52 (36 tables, 16 leakage) | 3154 | 10.21 | 85.7 s |
-| `taskset -c 0,1`, 2 workers | 52 | 3154 | 9.98 | 299.4 s |
+| commit 0f0fb54, 8 workers (`make lib`, 2026-12-20) | 52 (36 tables, 16 leakage) | 3154 | 8.93 | 76.9 s |
+| commit e1b3db6, 8 workers (`.ci/run` on a clean clone) | 116 (64 walk searches, 36 tables, 16 leakage) | 4912 | 20.47 | 165.8 s |
 
-The bound for the whole library of 12 cells at both corners is 30 core-minutes and 6,000 transients (ICHOR
-architecture, section 13). The four logic cells drawn so far take 34% of the time and 53% of the transients,
-because every measured edge is a transient of its own (98 for a session with both edges). The six cells still to
-come add dlh_x1 and dfrq_x1 with their setup, hold, recovery, removal and pulse-width searches, which at this rate
-would pass 6,000 transients; that projection is a row of signoff/pending (part:budget:char_transients), to be
-met or revised with those cells.
+The 1758 walk transients are each up to four steps long, so the searches take about 11 of the 20.5
+core-minutes. The bound for the whole library of 12 cells at both corners is 30 core-minutes and 6,000
+transients (ICHOR architecture, section 13). At these rates the row cells add about 50 walks, dlh_x1 about 160
+and dfrq_x1 about 400, so the twelve cells would take about 2,400 walk transients (15 core-minutes) before their
+tables and the sequential cells' constraint searches, about 10,000 transients and 39 core-minutes in all. The
+bound therefore needs the characteriser's means of section 7.8 of the architecture, and the projection stands as
+a row of signoff/pending (part:budget:char_transients).
