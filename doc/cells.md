@@ -52,6 +52,12 @@ The PMOS is 0.69 um wide because rows L and H sit between the NMOS and PMOS Acti
 the rising output is slower than a kit inv_1 output stage would give. Its delay, energy and leakage are in the
 Liberty (doc/characterisation.md), and its delay beside its kit composition in doc/delay.md.
 
+While RESET_B is held low with A = B = 1, the pull-down nodes F, x and y charge from n through NMOS only, to a
+level that depends on how long reset was held and on the coupling of the last input change. Reset release then
+takes 279.4 to 293.0 ps at typ_1p20V_25C (96.6 ps, 23.4 fF) by the walk into that state, a spread of 4.86%
+(4.90% at slow_1p08V_125C). The Liberty holds the slowest walk and writes the fastest beside it
+(Characterisation, section 3).
+
 ## 3. c2a_x1
 
 c2a_x1 is an asymmetric C-element. The state node n is the output of an AND-OR-invert gate, n = NOT(A.(B + Q)),
@@ -120,6 +126,11 @@ The second finger raises B's input capacitance to 8.31 fF at typ_1p20V_25C, agai
 7f47e57). Its delay beside sg13g2_xnor2_1, from the Liberty, is in doc/delay.md. It is within 1.05 x at every
 point of both corners, and the highest ratio is 1.014 x, falling at 1 fF at slow_1p08V_125C.
 
+Node p between the series PMOS floats with A = B = 1, so B falling with A = 1 takes 188.7 to 195.6 ps at
+typ_1p20V_25C (96.6 ps, 23.4 fF) by the walk into that state, a spread of 3.67% (4.58% at slow_1p08V_125C). The
+Liberty holds the slowest walk and writes the fastest beside it (Characterisation, section 3). A PMOS from p to
+VDD on nd would hold p, but its gate column takes the cell to 11 sites, above the kit cell's area.
+
 ## 5. clken_x1
 
 clken_x1 is the Click enable gate. Y = 1 exactly when B and C agree and A differs from them. It is one cell of
@@ -152,6 +163,14 @@ The rising output runs through A and nd, or through the B fingers, the C fingers
 pull-up paths but Ab is 1.01 um wide or in three fingers. The earlier form, 16 transistors with every PMOS
 0.69 um in 13 sites, rose 1.44 to 1.78 x slower than the kit composition at 23.4 and 64.8 fF. The alternatives
 tried on the way and the delay before and after are in section 9.
+
+Two inner nodes float in states that start a rising edge, so A to Y rising depends on the input history. Node m
+floats with A = B = C = 1 (a spread of 8.30% over the walks into that state at typ_1p20V_25C, 96.6 ps and 23.4 fF)
+and node k with A = B = C = 0 (22.08%). The Liberty holds the slowest walk and writes the fastest beside it
+(Characterisation, section 3). A pull-down of (A + nd).(Ab + B + C), which removes m and ties k whenever A = 0,
+with an NMOS on A beside the Ab PMOS that holds u, brings every spread to 2.97% or less on the schematic. Its
+devices need Metal1 runs of u and Y from the NMOS to the PMOS rows that block each other, and no plan of it was
+found in the six rows within 21 sites (signoff/pending, part:walks:clken_x1).
 
 ## 6. tap and fill1
 
