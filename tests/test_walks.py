@@ -6,8 +6,8 @@ import os
 import tomllib
 
 import pytest
-from liberty.parser import parse_liberty
 
+from benches import kit_compare
 from ichor import spice
 from ichor.char import deck, run, walks
 from ichor.char.cells import CELLS, Cell
@@ -198,24 +198,21 @@ def test_a_table_deck_lacking_a_step_state_fails():
 # --------------------------------------------------------------------------------------------------
 
 def interpolate(lib_path, cell, pin, when, kind, slew, load):
-    """Bilinear value of a Liberty table, in s, at slew (s) and load (F)."""
-    lib = parse_liberty(open(lib_path).read())
-    group = next(c for c in lib.get_groups("cell") if str(c.args[0]) == cell)
-    for p in group.get_groups("pin"):
-        for t in p.get_groups("timing"):
-            got_when = str(t["when"]).strip('"') if t["when"] else ""
-            if str(t["related_pin"]).strip('"') == pin and got_when == when:
-                table = t.get_groups(kind)[0]
-                xs = [float(v) * 1e-9 for v in str(table["index_1"][0]).strip('"').split(",")]
-                ys = [float(v) * 1e-12 for v in str(table["index_2"][0]).strip('"').split(",")]
-                values = table.get_array("values")
-                i = max(n for n in range(len(xs) - 1) if xs[n] <= slew)
-                j = max(n for n in range(len(ys) - 1) if ys[n] <= load)
-                a, b = (slew - xs[i]) / (xs[i + 1] - xs[i]), (load - ys[j]) / (ys[j + 1] - ys[j])
-                v = ((1 - a) * (1 - b) * values[i][j] + a * (1 - b) * values[i + 1][j]
-                     + (1 - a) * b * values[i][j + 1] + a * b * values[i + 1][j + 1])
-                return v * 1e-9
-    raise AssertionError(f"{lib_path}: no {kind} of {cell} {pin} when {when!r}")
+    """Bilinear value of a Liberty table, in s, at slew (s) and load (F), read as benches/kit_compare.py does."""
+    library, _ = kit_compare.load(lib_path)
+    found = [a for a in kit_compare.arcs(library, cell) if a.pin == pin and (a.when or "") == when]
+    assert len(found) == 1, f"{lib_path}: {len(found)} arcs of {cell} from {pin} when {when!r}"
+    return found[0].table(kind).interpolate(slew * 1e9, load * 1e12) * 1e-9
+
+
+def timing_group(lib_path, cell, pin, when):
+    """The timing group of one arc, as liberty-parser gives it."""
+    library, _ = kit_compare.load(lib_path)
+    pin_group = kit_compare.output_pin(kit_compare.cell_group(library, cell))
+    found = [t for t in pin_group.get_groups("timing")
+             if str(t["related_pin"]).strip('"') == pin and str(t["when"]).strip('"') == when]
+    assert len(found) == 1, f"{lib_path}: {len(found)} timing groups of {cell} from {pin} when {when!r}"
+    return found[0]
 
 
 def review_case(lib_path, netlist_path, folder):
@@ -274,10 +271,7 @@ def test_a_table_start_state_matches_its_walk_in_full(tmp_path):
     i, j = run.SEARCH
     log = spice.run(deck.search_deck(XNR2, side, [fast], text, corner, slews[i], loads[j]), str(tmp_path / "e")).log
     alone = deck.read_search_log(log, XNR2, side, [fast], corner, probes, "fastest")[0]["delay"]
-    lib = parse_liberty(open(os.path.join(ROOT, "lib", f"ichor7t_{corner}.lib")).read())
-    group = next(c for c in lib.get_groups("cell") if str(c.args[0]) == "xnr2_x1")
-    timing = [t for p in group.get_groups("pin") for t in p.get_groups("timing")
-              if str(t["related_pin"]).strip('"') == "B" and str(t["when"]).strip('"') == "A"][0]
+    timing = timing_group(os.path.join(ROOT, "lib", f"ichor7t_{corner}.lib"), "xnr2_x1", "B", "A")
     assert timing["ichor_fastest_cell_fall"] * 1e-9 == pytest.approx(alone, rel=0.005)
     assert str(timing["ichor_fastest_walk_fall"]).strip('"') == fast.text(XNR2.output)
 

@@ -103,7 +103,7 @@ class Job:
         self.folder = os.path.join(work or WORK, "run", cell, corner, name)
         self.cached = os.path.join(work or WORK, "cache", self.key + ".log")
         self.seconds = 0.0
-        self.transients = 0
+        self.transients = sum(1 for line in text.splitlines() if line.startswith("tran "))
 
 
 def leakage_groups(cell):
@@ -136,8 +136,6 @@ def first_jobs(cell, corner, slews, loads, models, extracted=None, work=None):
         jobs.append(Job(cell.name, corner, "leakage", f"leak_q{q}",
                         deck.leakage_deck(cell, text, corner, states, q, nodes), models, work))
         jobs[-1].states, jobs[-1].probes = states, len(nodes) + 1
-    for job in jobs:
-        job.transients = sum(1 for line in job.text.splitlines() if line.startswith("tran "))
     return jobs
 
 
@@ -161,7 +159,6 @@ def table_jobs(cell, corner, slews, loads, models, starts, extracted=None, work=
             states[k] = starts[key]
         jobs.append(Job(cell.name, corner, "table", s.name,
                         deck.table_deck(cell, s, text, corner, slews, loads, states), models, work))
-        jobs[-1].transients = sum(1 for line in jobs[-1].text.splitlines() if line.startswith("tran "))
     return jobs
 
 
