@@ -1,6 +1,6 @@
 # ==================================================================================================
 #  kit_compare.py
-#  Delay of the drawn cells beside the kit cells
+#  Delay, energy and leakage beside the kit cells
 # ==================================================================================================
 import argparse
 import bisect
@@ -9,6 +9,7 @@ import hashlib
 import itertools
 import math
 import os
+import re
 import sys
 
 import sympy
@@ -23,14 +24,18 @@ OURS     = "lib/ichor7t_{corner}.lib"
 KIT      = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{corner}.lib"
 
 # kit grid points, in the Liberty units (ns, pF)
-SLEW     = 0.0966
-LOADS    = (0.001, 0.0234, 0.0648)
-EDGES    = ("rise", "fall")
-LIMIT    = 1.05
+SLEW         = 0.0966
+LOADS        = (0.001, 0.0234, 0.0648)
+ENERGY_LOAD  = 0.0234
+EDGES        = ("rise", "fall")
+LIMIT        = 1.05
+POWER_LIMIT  = 1.0
 
-FLIP     = {"rise": "fall", "fall": "rise"}
-SLEW_VAR = "input_net_transition"
-LOAD_VAR = "total_output_net_capacitance"
+FLIP         = {"rise": "fall", "fall": "rise"}
+SLEW_VAR     = "input_net_transition"
+LOAD_VAR     = "total_output_net_capacitance"
+POWER_VAR    = "input_transition_time"
+POWER_TABLES = ("rise_power", "fall_power")
 
 NEIGHBOURS = {
     "c2r_x1":   "composition",
@@ -141,14 +146,17 @@ def pin_cap(cell, name, edge):
 
 
 class Table:
-    """One 2-D table of an arc, held as values[slew][load]."""
+    """One 2-D table of an arc, held as values[slew][load]. Energy tables (rise_power, fall_power) name a
+    power_lut_template, whose slew variable is input_transition_time; all others name a lu_table_template."""
 
     def __init__(self, group, library, where):
         self.where = where
-        templates = {_text(t.args[0]): t for t in library.get_groups("lu_table_template")}
+        power = group.group_name in POWER_TABLES
+        kind, slew_var = ("power_lut_template", POWER_VAR) if power else ("lu_table_template", SLEW_VAR)
+        templates = {_text(t.args[0]): t for t in library.get_groups(kind)}
         name = _text(group.args[0]) if group.args else ""
         if name not in templates:
-            raise CompareError(f"{where}: no lu_table_template {name!r}")
+            raise CompareError(f"{where}: no {kind} {name!r}")
         template = templates[name]
         variables = (template["variable_1"], template["variable_2"])
 
@@ -164,9 +172,9 @@ class Table:
         if len(values) != len(first) or any(len(row) != len(second) for row in values):
             raise CompareError(f"{where}: values do not match the index sizes {len(first)} x {len(second)}")
 
-        if variables == (SLEW_VAR, LOAD_VAR):
+        if variables == (slew_var, LOAD_VAR):
             self.slews, self.loads, self.values = first, second, values
-        elif variables == (LOAD_VAR, SLEW_VAR):
+        elif variables == (LOAD_VAR, slew_var):
             self.slews, self.loads = second, first
             self.values = [list(column) for column in zip(*values)]
         else:
@@ -248,6 +256,57 @@ def arcs(library, cell_name):
     return [Arc(t, library, where) for t in pin.get_groups("timing")]
 
 
+class Power:
+    """One internal_power group of an output pin."""
+
+    def __init__(self, group, library, where):
+        self.pin  = _text(group["related_pin"]) if group["related_pin"] is not None else None
+        self.when = _text(group["when"]) if group["when"] is not None else None
+        self.where = f"{where} internal_power from {self.pin}" + (f" when {self.when}" if self.when else "")
+        self.tables = {}
+        for name in POWER_TABLES:
+            found = group.get_groups(name)
+            if len(found) > 1:
+                raise CompareError(f"{self.where}: {len(found)} {name} tables")
+            if found:
+                self.tables[name] = Table(found[0], library, f"{self.where} {name}")
+
+    def table(self, name):
+        if name not in self.tables:
+            raise CompareError(f"{self.where}: no {name}")
+        return self.tables[name]
+
+
+def energy_arcs(library, cell_name):
+    """(arc, internal_power group) of every timing arc of the output, matched on related_pin and when. An arc
+    with no such group, or whose group lacks the energy table of an edge the arc times, fails."""
+    supply(library)
+    cell = cell_group(library, cell_name)
+    pin = output_pin(cell)
+    where = f"{cell_name}.{_text(pin.args[0])}"
+    groups = [Power(g, library, where) for g in pin.get_groups("internal_power")]
+    found = []
+    for arc in arcs(library, cell_name):
+        same = [g for g in groups if (g.pin, g.when) == (arc.pin, arc.when)]
+        if len(same) != 1:
+            raise CompareError(f"{arc.where}: {len(same)} internal_power groups of the same related_pin and when")
+        for edge in EDGES:
+            if f"cell_{edge}" in arc.tables:
+                same[0].table(f"{edge}_power")
+        found.append((arc, same[0]))
+    return found
+
+
+def supply(library):
+    """Nominal supply (V) of a library, in which 1 V and 1 pF make the energy unit 1 pJ."""
+    unit = library["voltage_unit"]
+    if unit is None or _text(unit) != "1V":
+        raise CompareError(f"library {_text(library.args[0])}: voltage_unit is {unit}, not 1V")
+    if library["nom_voltage"] is None:
+        raise CompareError(f"library {_text(library.args[0])}: no nom_voltage")
+    return float(library["nom_voltage"])
+
+
 # --------------------------------------------------------------------------------------------------
 #  Single cells
 # --------------------------------------------------------------------------------------------------
@@ -258,6 +317,95 @@ def worst_arc(library, cell_name, edge, load):
     if not found:
         raise CompareError(f"{cell_name}: no arc with cell_{edge}")
     return max(arc.tables[f"cell_{edge}"].at_grid(SLEW, load) for arc in found)
+
+
+def arc_text(arc):
+    return arc.pin + (f" when `{arc.when}`" if arc.when else "")
+
+
+def cycle_energy(library, cell_name, load=ENERGY_LOAD):
+    """Internal energy of one output cycle (pJ) at SLEW and a load on the index: the greatest rise_power plus
+    fall_power over the output's arcs. An arc that times one output edge only is completed by the other edge's
+    greatest over the arcs. Returns {energy, rise, fall, arc, rise_arc, fall_arc}."""
+    found = energy_arcs(library, cell_name)
+    edges = {}
+    for edge in EDGES:
+        edges[edge] = [(power.table(f"{edge}_power").at_grid(SLEW, load), arc) for arc, power in found
+                       if f"cell_{edge}" in arc.tables]
+        if not edges[edge]:
+            raise CompareError(f"{cell_name}: no arc times a {edge} output")
+    best = {edge: max(edges[edge], key=lambda e: e[0]) for edge in EDGES}
+
+    cycles = []
+    for arc, _ in found:
+        parts = {}
+        for edge in EDGES:
+            own = [e for e in edges[edge] if e[1] is arc]
+            parts[edge] = own[0] if own else best[edge]
+        if parts["rise"][1] is parts["fall"][1]:
+            text = arc_text(arc)
+        else:
+            text = f"{arc_text(parts['rise'][1])} rise, {arc_text(parts['fall'][1])} fall"
+        cycles.append({"energy": parts["rise"][0] + parts["fall"][0], "rise": parts["rise"][0],
+                       "fall": parts["fall"][0], "arc": text, "rise_arc": arc_text(parts["rise"][1]),
+                       "fall_arc": arc_text(parts["fall"][1])})
+    return max(cycles, key=lambda c: c["energy"])
+
+
+# --------------------------------------------------------------------------------------------------
+#  Leakage
+# --------------------------------------------------------------------------------------------------
+
+def state(when, where):
+    """A when that is a product of literals, as {pin: level}."""
+    found = {}
+    for literal in when.split("&"):
+        m = re.fullmatch(r"\s*(!?)\s*([A-Za-z_][A-Za-z0-9_]*)\s*", literal)
+        if not m or m.group(2) in found:
+            raise CompareError(f"{where}: when {when!r} is not a product of distinct literals")
+        found[m.group(2)] = not m.group(1)
+    return found
+
+
+def leakage(library, cell_name):
+    """(cell_leakage_power pW, [(state, pW)] of its leakage_power groups). The cell's figure must be the mean
+    of its states' figures, as both libraries write it."""
+    where = f"{cell_name} in library {_text(library.args[0])}"
+    unit = library["leakage_power_unit"]
+    if unit is None or _text(unit) != "1pW":
+        raise CompareError(f"library {_text(library.args[0])}: leakage_power_unit is {unit}, not 1pW")
+    cell = cell_group(library, cell_name)
+    if cell["cell_leakage_power"] is None:
+        raise CompareError(f"{where}: no cell_leakage_power")
+    total = float(cell["cell_leakage_power"])
+    states = []
+    for group in cell.get_groups("leakage_power"):
+        if group["when"] is None or group["value"] is None:
+            raise CompareError(f"{where}: a leakage_power group without when or value")
+        states.append((state(_text(group["when"]), where), float(group["value"])))
+    if not states:
+        raise CompareError(f"{where}: no leakage_power groups")
+    mean = sum(v for _, v in states) / len(states)
+    if not math.isclose(total, mean, rel_tol=1e-4):
+        raise CompareError(f"{where}: cell_leakage_power {total:g} is not the mean {mean:g} of its "
+                           f"{len(states)} leakage_power groups")
+    return total, states
+
+
+def state_leakage(library, cell_name, levels):
+    """Leakage (pW) of the one leakage_power group whose when holds at levels, the pins by name."""
+    _, states = leakage(library, cell_name)
+    found = []
+    for literals, value in states:
+        unknown = [p for p in literals if p not in levels]
+        if unknown:
+            raise CompareError(f"{cell_name}: a leakage_power when names {', '.join(unknown)}, not given")
+        if all(levels[p] == v for p, v in literals.items()):
+            found.append(value)
+    if len(found) != 1:
+        text = " ".join(f"{p}={v:d}" for p, v in levels.items())
+        raise CompareError(f"{cell_name}: {len(found)} leakage_power groups hold at {text}")
+    return found[0]
 
 
 # --------------------------------------------------------------------------------------------------
@@ -405,6 +553,69 @@ def exercised(kit, name):
     return keep
 
 
+def stage_arc(kit, cell, pin, when):
+    found = [(arc, power) for arc, power in energy_arcs(kit, cell) if (arc.pin, arc.when) == (pin, when)]
+    if len(found) != 1:
+        raise CompareError(f"{cell}: {len(found)} arcs from {pin}" + (f" when {when}" if when else ""))
+    return found[0]
+
+
+def path_energy(kit, name, steps, load=ENERGY_LOAD):
+    """Internal energy (pJ) of the kit cells along one path: each stage's rise_power or fall_power at its input
+    slew and the load on the net it drives, found as paths() finds them."""
+    output, _ = COMPOSITIONS[name]
+    slew, energy = SLEW, 0.0
+    for _, cell, pin, when, net, edge in steps[1:]:
+        arc, power = stage_arc(kit, cell, pin, when)
+        cap = net_load(kit, name, net, edge, load)
+        energy += power.table(f"{edge}_power").interpolate(slew, cap)
+        if net != output:
+            slew = arc.table(f"{edge}_transition").interpolate(slew, cap)
+    return energy
+
+
+def net_energy(kit, name, net):
+    """C*V^2 (pJ) of the kit pins on a net, C their rise_capacitance, the external load left out."""
+    return net_load(kit, name, net, "rise", 0.0) * supply(kit) ** 2
+
+
+def composition_energy(kit, name, keep, load=ENERGY_LOAD):
+    """Energy of one output cycle of a composition (pJ): the internal energy along the slowest exercised path
+    to each output edge, and C*V^2 of every net that either path moves, its pins only. Returns {energy,
+    internal, inner, fed_back, nets, paths}."""
+    output, _ = COMPOSITIONS[name]
+    chosen = {edge: worst_path(kit, name, edge, load, keep)[1] for edge in EDGES}
+    internal = sum(path_energy(kit, name, chosen[edge], load) for edge in EDGES)
+    nets = []
+    for edge in EDGES:
+        for *_, net, _ in chosen[edge][1:]:
+            if net != output and net not in nets:
+                nets.append(net)
+    inner = sum(net_energy(kit, name, net) for net in nets)
+    fed_back = net_energy(kit, name, output)
+    return {"energy": internal + inner + fed_back, "internal": internal, "inner": inner, "fed_back": fed_back,
+            "nets": nets, "paths": {edge: path_text(chosen[edge]) for edge in EDGES}}
+
+
+def composition_leakage(kit, name, levels):
+    """Leakage (pW) of a composition's kit cells in one held state of the drawn cell (inputs and output)."""
+    output, stages = COMPOSITIONS[name]
+    inputs = composition_inputs(name)
+    missing = [n for n in inputs + [output] if n not in levels]
+    if missing:
+        raise CompareError(f"{name}: a state without {', '.join(missing)}")
+    nets = evaluate(kit, name, {n: levels[n] for n in inputs})
+    if nets[output] != levels[output]:
+        raise CompareError(f"{name}: the composition gives {output}={nets[output]:d} in the held state "
+                           + " ".join(f"{n}={v:d}" for n, v in levels.items()))
+    total = 0.0
+    for cell, connections, driven in stages:
+        pin_levels = {pin: nets[net] for pin, net in connections.items()}
+        pin_levels[_text(output_pin(cell_group(kit, cell)).args[0])] = nets[driven]
+        total += state_leakage(kit, cell, pin_levels)
+    return total
+
+
 # --------------------------------------------------------------------------------------------------
 #  Comparison
 # --------------------------------------------------------------------------------------------------
@@ -444,6 +655,70 @@ def compare(ours, kit, corner, cells=None):
     return rows
 
 
+def _checked(cells):
+    cells = list(NEIGHBOURS) if cells is None else cells
+    unknown = [c for c in cells if c not in NEIGHBOURS]
+    if unknown or not cells:
+        raise CompareError(f"no kit neighbour for {', '.join(unknown) or 'an empty list of cells'}")
+    return cells
+
+
+def compare_energy(ours, kit, corner, cells=None):
+    """Energy of one output cycle of each cell beside its kit neighbour's, at SLEW and ENERGY_LOAD."""
+    if not math.isclose(supply(ours), supply(kit), rel_tol=1e-9):
+        raise CompareError(f"{corner}: nom_voltage {supply(ours):g} V here and {supply(kit):g} V in the kit")
+    rows = []
+    for cell in _checked(cells):
+        row = {"cell": cell, "corner": corner, **{"our_" + k: v for k, v in cycle_energy(ours, cell).items()}}
+        if NEIGHBOURS[cell] == "composition":
+            check_function(kit, cell)
+            row.update(composition_energy(kit, cell, exercised(kit, cell)))
+        else:
+            found = cycle_energy(kit, NEIGHBOURS[cell])
+            row.update(energy=found["energy"], internal=found["energy"], inner=0.0, fed_back=0.0, nets=[],
+                       paths={edge: found[f"{edge}_arc"] for edge in EDGES})
+        if min(row["our_energy"], row["energy"]) <= 0:
+            raise CompareError(f"{cell} {corner}: an energy of zero or less")
+        row["ratio"] = row["our_energy"] / row["energy"]
+        rows.append(row)
+    return rows
+
+
+def compare_leakage(ours, kit, corner, cells=None):
+    """Leakage of each cell beside the sum of its kit cells' cell_leakage_power, and beside their per-state
+    leakage in each of the cell's own states, averaged."""
+    rows = []
+    for cell in _checked(cells):
+        total, states = leakage(ours, cell)
+        output = _text(output_pin(cell_group(ours, cell)).args[0])
+        if NEIGHBOURS[cell] == "composition":
+            kit_cells = [c for c, _, _ in COMPOSITIONS[cell][1]]
+            if COMPOSITIONS[cell][0] != output:
+                raise CompareError(f"{cell}: output {output}, the composition's {COMPOSITIONS[cell][0]}")
+            per_state = [composition_leakage(kit, cell, levels) for levels, _ in states]
+        else:
+            kit_cells = [NEIGHBOURS[cell]]
+            kit_cell = cell_group(kit, NEIGHBOURS[cell])
+            names = sorted(_text(p.args[0]) for p in pins(kit_cell, "input"))
+            drawn = sorted(_text(p.args[0]) for p in pins(cell_group(ours, cell), "input"))
+            if names != drawn:
+                raise CompareError(f"{cell}: inputs {drawn}, {NEIGHBOURS[cell]}'s {names}")
+            kit_output = _text(output_pin(kit_cell).args[0])
+            per_state = []
+            for levels, _ in states:
+                if output not in levels:
+                    raise CompareError(f"{cell}: a leakage_power state without {output}")
+                found = {p: v for p, v in levels.items() if p != output}
+                per_state.append(state_leakage(kit, NEIGHBOURS[cell], {**found, kit_output: levels[output]}))
+        row = {"cell": cell, "corner": corner, "ours": total, "states": len(states),
+               "kit": sum(leakage(kit, c)[0] for c in kit_cells), "kit_states": sum(per_state) / len(per_state)}
+        if min(row["ours"], row["kit"], row["kit_states"]) <= 0:
+            raise CompareError(f"{cell} {corner}: a leakage of zero or less")
+        row["ratio"], row["state_ratio"] = row["ours"] / row["kit"], row["ours"] / row["kit_states"]
+        rows.append(row)
+    return rows
+
+
 def timed_cells(library):
     return [_text(c.args[0]) for c in library.get_groups("cell")
             if any(p.get_groups("timing") for p in c.get_groups("pin"))]
@@ -457,7 +732,7 @@ def neighbour_text(cell):
 
 def run():
     kit_root = spice.kit_root()
-    rows, files, kits = [], [], {}
+    rows, files, kits, energy, leaks = [], [], {}, [], []
     corners = list(spice.corners())
     for corner in corners:
         ours, ours_hash = load(os.path.join(ROOT, OURS.format(corner=corner)))
@@ -469,8 +744,10 @@ def run():
         files.append(("$PDK_ROOT/ihp-sg13g2/" + KIT.format(corner=corner), _text(kit.args[0]),
                       _text(kit["revision"]).strip("$ ") if kit["revision"] is not None else "", kit_hash))
         rows += compare(ours, kit, corner)
+        energy += compare_energy(ours, kit, corner)
+        leaks += compare_leakage(ours, kit, corner)
         kits[corner] = kit
-    return corners, rows, files, kits
+    return corners, rows, files, kits, energy, leaks
 
 
 # --------------------------------------------------------------------------------------------------
@@ -485,12 +762,16 @@ def _ff(pf):
     return f"{pf * 1000:g}"
 
 
-def markdown(corners, rows, files, kits):
+def _fj(pj):
+    return f"{pj * 1000:.2f}"
+
+
+def markdown(corners, rows, files, kits, energy, leaks):
     lines = [
         f"<!-- Generated by `{COMMAND}` (benches/kit_compare.py); do not edit. -->",
-        "# Delay against the kit",
+        "# Delay, energy and leakage against the kit",
         "",
-        f"Run: `{COMMAND}` on the Liberty files of section {len(corners) + 5}. The figures are read from "
+        f"Run: `{COMMAND}` on the Liberty files of section {len(corners) + 7}. The figures are read from "
         "Liberty only, with no simulation.",
         "",
         "## 1. Points",
@@ -629,6 +910,86 @@ def markdown(corners, rows, files, kits):
 
     lines += [
         "",
+        f"## {number}. Energy per output cycle",
+        "",
+        "The energy of one output cycle, a rising and then a falling output, is compared at the kit's grid point "
+        f"of an input slew of {SLEW * 1000:g} ps and a load of {_ff(ENERGY_LOAD)} fF, at both corners. Liberty "
+        "holds the internal energy of each output edge in rise_power and fall_power, in pJ from the libraries' "
+        "1 V and 1 pF units. The charge of the external load is left out of both libraries' figures, so its "
+        "`C*V^2` is left out here as well. Our figure, and that of sg13g2_xnor2_1, is the greatest sum of "
+        "rise_power and fall_power over the timing arcs of the output, each arc read from the internal_power group "
+        "of the same related pin and `when`. A timing arc without that group stops the run. An arc that moves the "
+        "output one way only (c2a_x1 from B) takes the other edge from the arc with the greatest energy there. Both "
+        "libraries hold the point on their index values.",
+        "",
+        "A composition's figure is built on the slowest exercised path of section 5 to each output edge at "
+        f"{_ff(ENERGY_LOAD)} fF. Along each path, every kit cell adds the rise_power or fall_power of its arc, "
+        "interpolated at the slew on its input and the load on the net it drives, as for the delay. That load is "
+        f"the kit pins on the net, with the external {_ff(ENERGY_LOAD)} fF added on the output only. Every net "
+        "that either path moves then adds `C*V^2` once, since it is charged from the supply once in each output "
+        "cycle. C is the rise_capacitance of the kit pins on the net and V the corner's nom_voltage. This includes "
+        "the pins that a C-element's output feeds back to, which the drawn cell charges inside itself, but never "
+        "the external load. Energy that the kit cells draw off the two paths is not counted, for instance when an "
+        "input moves a kit cell whose output stays. The kit's figure of a composition is therefore a lower bound.",
+        "",
+        f"The ratio is ours over the kit's. A ratio above {POWER_LIMIT:g} is printed by the generator for the "
+        "pending list of sign-off. The two edges of xnr2_x1's arc from A when B are simulated again from the "
+        "extracted netlist by a testbench of its own in tests/test_kit_compare.py, which must agree with our "
+        "Liberty within 15% or 0.5 fJ. The energies are given in the table below.",
+        "",
+        "| cell | neighbour | corner | our arc | ours, rise (fJ) | ours, fall (fJ) | ours (fJ) | kit (fJ) | ratio |",
+        "|---|---|---|---|---|---|---|---|---|",
+    ]
+    for r in energy:
+        lines.append(f"| {r['cell']} | {neighbour_text(r['cell'])} | {r['corner']} | {r['our_arc']} | "
+                     f"{_fj(r['our_rise'])} | {_fj(r['our_fall'])} | {_fj(r['our_energy'])} | {_fj(r['energy'])} | "
+                     f"{r['ratio']:.3f} |")
+    lines += [
+        "",
+        "The kit's figures are made up as in the table below. The rising and falling outputs are the arcs of "
+        "sg13g2_xnor2_1 or the paths of a composition, written as in section 6. The nets are those that the paths "
+        "move inside the composition, and the fed-back pins are those on a C-element's output.",
+        "",
+        "| cell | corner | rising output | falling output | cells (fJ) | nets | nets (fJ) | fed-back pins (fJ) | "
+        "kit (fJ) |",
+        "|---|---|---|---|---|---|---|---|---|",
+    ]
+    for r in energy:
+        lines.append(f"| {r['cell']} | {r['corner']} | {r['paths']['rise']} | {r['paths']['fall']} | "
+                     f"{_fj(r['internal'])} | {', '.join(r['nets']) or 'none'} | {_fj(r['inner'])} | "
+                     f"{_fj(r['fed_back'])} | {_fj(r['energy'])} |")
+    number += 1
+
+    lines += [
+        "",
+        f"## {number}. Leakage",
+        "",
+        "In both libraries a cell's cell_leakage_power is the mean of its leakage_power values, one for each "
+        "state named by a `when`, with equal weights. The generator checks this on every cell it reads and stops "
+        "otherwise. Our states are the held states of the drawn cell, so a C-element lists only those in which Q "
+        "holds, and each value is the power of every source at the operating point, the inputs' gate leakage "
+        "with the supply's. The kit lists every input state of each of its cells.",
+        "",
+        "The kit's cell_leakage_power of a composition is the sum over its cells, each a mean over that cell's own "
+        "input states, some of which the composition never holds. Beside it is a like-for-like figure. In each of "
+        "our states the composition's nets are evaluated from the kit cells' functions, the leakage_power of each "
+        "kit cell in its state is summed, and the mean is taken over our states. For sg13g2_xnor2_1 the two kit "
+        "figures are the same, since both cells list the same four states. A ratio above "
+        f"{POWER_LIMIT:g} in either column is printed by the generator for the pending list. The leakage is "
+        "given in the table below.",
+        "",
+        "| cell | neighbour | corner | our states | ours (pW) | kit cell_leakage_power (pW) | ratio | "
+        "kit in our states (pW) | ratio |",
+        "|---|---|---|---|---|---|---|---|---|",
+    ]
+    for r in leaks:
+        lines.append(f"| {r['cell']} | {neighbour_text(r['cell'])} | {r['corner']} | {r['states']} | "
+                     f"{r['ours']:.1f} | {r['kit']:.1f} | {r['ratio']:.3f} | {r['kit_states']:.1f} | "
+                     f"{r['state_ratio']:.3f} |")
+    number += 1
+
+    lines += [
+        "",
         f"## {number}. Liberty files",
         "",
         "The figures come from the Liberty files below, the project's committed lib/ and the kit's sg13g2_stdcell.",
@@ -653,9 +1014,24 @@ def above(rows):
     return lines
 
 
+def misses(energy, leaks):
+    """One line for each energy or leakage ratio above POWER_LIMIT."""
+    lines = []
+    for r in energy:
+        if r["ratio"] > POWER_LIMIT:
+            lines.append(f"{r['cell']} {r['corner']} energy per cycle ours {_fj(r['our_energy'])} fJ ({r['our_arc']}) "
+                         f"kit {_fj(r['energy'])} fJ ratio {r['ratio']:.3f}")
+    for r in leaks:
+        for key, ratio, note in (("kit", "ratio", ""), ("kit_states", "state_ratio", " (kit in our states)")):
+            if r[ratio] > POWER_LIMIT:
+                lines.append(f"{r['cell']} {r['corner']} leakage ours {r['ours']:.1f} pW kit {r[key]:.1f} pW "
+                             f"ratio {r[ratio]:.3f}{note}")
+    return lines
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m benches.kit_compare",
-                                     description="Write doc/delay.md, the cells' delay beside the kit's.")
+                                     description="Write doc/delay.md, the cells' delay, energy and leakage beside the kit's.")
     parser.add_argument("--check", action="store_true", help="write nothing; exit 1 if doc/delay.md differs")
     parser.add_argument("--out", default=OUT, help="document to write or check")
     args = parser.parse_args(argv)
@@ -667,7 +1043,7 @@ def main(argv=None):
         print(f"kit compare: FAIL: {e}", file=sys.stderr)
         return 1
 
-    for line in above(result[1]):
+    for line in above(result[1]) + misses(result[4], result[5]):
         print(line)
 
     if args.check:

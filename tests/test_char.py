@@ -57,12 +57,14 @@ def figures(session, slews, loads, charge=lambda k, p: 2e-15 + 1e-16 * k):
                 out[f"d_{p}_{k}"] = 1e-11 * (p + 1) + 1e-12 * k
                 out[f"s_{p}_{k}"] = 3e-11 * (p + 1) + 1e-12 * k
                 out[f"e_{p}_{k}"] = -1e-15 * (p + 1) - 1e-16 * k
+                out[f"l_{p}_{k}"] = (3e-16 * (p + 1) + 1e-17 * k) * (1 if after else -1)
                 out[f"u_{p}_{k}"] = VDD * before[k][1]
     return out
 
 
 PLACE = {"d": " targ=  3.791665e-10 trig=  3.666665e-10", "s": " targ=  4.791664e-10 trig=  2.791457e-10",
-         "e": " from=  2.00000e-10 to=  1.78333e-09", "c": " from=  2.00000e-10 to=  1.78333e-09"}
+         "e": " from=  2.00000e-10 to=  1.78333e-09", "c": " from=  2.00000e-10 to=  1.78333e-09",
+         "l": " from=  2.00000e-10 to=  1.78333e-09"}
 
 
 def log(values, extra=""):
@@ -92,7 +94,7 @@ def test_a_good_table_log_gives_its_figures():
         assert res["delay"][(1, i, j)] == pytest.approx(values[f"d_{p}_1"], rel=1e-6)
         assert res["slew"][(1, i, j)] == pytest.approx(values[f"s_{p}_1"], rel=1e-6)
         assert res["supply"][(1, i, j)] == pytest.approx(-values[f"e_{p}_1"] * VDD, rel=1e-6)
-        assert res["swing"][(1, i, j)] == pytest.approx(-VDD, rel=1e-6)
+        assert res["load"][(1, i, j)] == pytest.approx(values[f"l_{p}_1"], rel=1e-6)
         assert res["step"][(i, j)] == deck.step_time(slews[i], loads[j], VDD, VDD)
         assert res["charge"][("A", "fall", 1, i, j)] == pytest.approx(2.1e-15, rel=1e-6)
     assert (0, *deck.CAP_POINT) not in res["delay"]
@@ -241,14 +243,16 @@ def candidate(name, delay, slew, energy):
 
 
 # the slower candidate has the smaller slew and energy at every point
-def test_slowest_takes_the_greater_delay_with_its_own_slew_and_energy():
+# the energy is the greatest of the candidates at each point, not the slowest one's: a table that switched
+# between candidates where their delays cross stepped by 1.2 fJ (c2r_x1 RESET_B fall_power, design review P5-3)
+def test_slowest_takes_the_greater_delay_with_its_own_slew_and_the_greatest_energy():
     a = candidate("a", [[1, 4], [6, 7]], [[90, 10], [10, 90]], [[900, 100], [100, 900]])
     b = candidate("b", [[2, 3], [5, 8]], [[20, 30], [50, 80]], [[200, 300], [500, 800]])
     for order in ([a, b], [b, a]):
         t = run.slowest(order, 2, 2)
         assert t["delay"] == [[2, 4], [6, 8]]
         assert t["slew"] == [[20, 10], [10, 80]]
-        assert t["energy"] == [[200, 100], [100, 800]]
+        assert t["energy"] == [[900, 300], [500, 900]]
         assert t["from"] == [["b", "a"], ["a", "b"]]
 
 
@@ -335,7 +339,7 @@ def test_internal_energy_less_leakage_and_load_charge():
     i, j = len(slews) - 1, len(loads) - 1
     p = deck.points(slews, loads).index((i, j))
     step = deck.step_time(slews[i], loads[j], VDD, VDD)
-    rise = -values[f"e_{p}_0"] * VDD - leak[((("A", 1), ("B", 1)), 1)] * step - loads[j] * VDD * VDD
+    rise = -values[f"e_{p}_0"] * VDD - leak[((("A", 1), ("B", 1)), 1)] * step - values[f"l_{p}_0"] * VDD
     fall = -values[f"e_{p}_1"] * VDD - leak[((("A", 0), ("B", 1)), 0)] * step
     assert arc["tables"]["rise"]["energy"][i][j] == pytest.approx(rise)
     assert arc["tables"]["fall"]["energy"][i][j] == pytest.approx(fall)
@@ -501,6 +505,40 @@ def test_a_missing_kit_liberty_fails(tmp_path, monkeypatch):
         run.kit_grid("nokit_corner")
 
 
+# --------------------------------------------------------------------------------------------------
+#  Library grid
+# --------------------------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("corner", list(spice.corners()))
+def test_the_library_grid_holds_the_kit_points_and_the_cap_point(corner):
+    slews, loads = run.grid(corner)
+    assert slews == pytest.approx([v * 1e-9 for v in run.SLEWS_NS], rel=1e-9)
+    assert loads == pytest.approx([v * 1e-12 for v in run.LOADS_PF], rel=1e-9)
+    i, j = deck.CAP_POINT
+    assert (slews[i], loads[j]) == (pytest.approx(96.6e-12), pytest.approx(23.4e-15))
+
+
+@pytest.mark.parametrize("slews_ns, loads_pf", [
+    (run.SLEWS_NS, tuple(v for v in run.LOADS_PF if v != 0.0648)),
+    (tuple(v for v in run.SLEWS_NS if v != 0.0966), run.LOADS_PF),
+    (run.SLEWS_NS, (0.001, 0.005, 0.0234, 0.039, 0.0648)),
+    (run.SLEWS_NS, run.LOADS_PF[:1] + (0.0011,) + run.LOADS_PF[1:]),
+    ((0.0,) + run.SLEWS_NS[1:], run.LOADS_PF),
+    (run.SLEWS_NS, (0.001, 0.0234, 0.012, 0.039, 0.0648)),
+    ((0.0966, 0.2), (0.001, 0.0234, 0.0648)),
+], ids=["no_64p8_ff", "no_96p6_ps", "cap_point_moved", "load_added_below", "zero_slew", "loads_out_of_order",
+        "two_slews"])
+def test_a_grid_without_a_kit_point_or_the_cap_point_fails(slews_ns, loads_pf):
+    with pytest.raises(run.CharError):
+        run.grid(CORNER, slews_ns, loads_pf)
+
+
+def test_a_kit_grid_without_a_compared_point_fails(tmp_path, monkeypatch):
+    fake_kit(tmp_path, monkeypatch, template(index_2=[0.001, 0.0234, 0.039, 0.07, 0.108, 0.18, 0.3]))
+    with pytest.raises(run.CharError):
+        run.grid(CORNER)
+
+
 def test_jobs_take_their_netlist_and_folders_from_the_arguments(tmp_path):
     with pytest.raises(run.CharError):
         run.netlist("c2a_x1", str(tmp_path))
@@ -656,7 +694,7 @@ def ramp_rc(tau, ramp, share):
 
 
 def test_delay_capacitance_leakage_and_energy_in_closed_form(tmp_path):
-    slews, loads = [0.05e-9, 0.2e-9], [0.005e-12, 0.02e-12]
+    slews, loads = [0.05e-9, 0.1e-9, 0.2e-9], [0.005e-12, 0.01e-12, 0.015e-12, 0.02e-12]
     assert deck.CAP_POINT in deck.points(slews, loads)
     netlist = open(os.path.join(CASES, "rcinv.spice")).read()
     s = RCINV.sessions[0]

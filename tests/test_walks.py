@@ -247,7 +247,7 @@ def test_a_table_start_state_matches_its_walk_in_full(tmp_path):
     corner = "slow_1p08V_125C"
     netlist = os.path.join(EXTRACTED, "xnr2_x1.spice")
     text = open(netlist).read()
-    slews, loads = run.kit_grid(corner)
+    slews, loads = run.grid(corner)
     side = ((("A", 1), ("B", 1)), 1, "B", 0)
     found = walks.walks_into(XNR2, {"A": 1, "B": 1}, 1)
     probes = len(deck.internal_nodes(XNR2, text)) + 1

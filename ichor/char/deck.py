@@ -22,16 +22,22 @@ TMAX      = 4e-12       # largest time step, at no load
 TMAX_PF   = 250e-12     # larger step for each pF of load
 SETTLED   = 0.02        # output within this share of its rail at the end of every step
 
-# pin capacitance point: second slew and second load of the grid
-CAP_POINT = (1, 1)
+# pin capacitance and walk search point: third slew and fourth load of the grid, 96.6 ps and 23.4 fF
+CAP_POINT = (2, 3)
+
 
 # names printed by the decks: quantity, then point and step (walk index in a search deck), then a walk's change
 # or a state node
-NAME = re.compile(r"^\s*([dsevcuwx])((?:_\d+)+)\s*=\s*(\S+)")
+NAME = re.compile(r"^\s*([dsevcuwxl])((?:_\d+)+)\s*=\s*(\S+)")
 
 
 def node(pin):
     return "p_" + pin.lower()
+
+
+def load_node(pin):
+    """Far side of the 0 V source through which the load takes its charge."""
+    return node(pin) + "_l"
 
 
 def ramp_time(slew):
@@ -201,10 +207,12 @@ def state_probes(cell, nodes):
 
 
 def _head(cell, netlist, corner, title, nodes=None):
-    """Title, models, netlist, sources and load; with nodes, an initial condition on every state node."""
+    """Title, models, netlist, sources and load, the load's charge read through vload; with nodes, an
+    initial condition on every state node."""
     out = node(cell.output)
-    lines = [title, spice.header(corner), netlist.strip(), "", *_sources(cell), "vvdd vdd 0 {vdd}",
-             _instance(cell, netlist), f"cl {out} 0 {{cl}}", f".nodeset v({out})={{qs}}"]
+    lines = [title, spice.header(corner), netlist.strip(), "", *_sources(cell),
+             "vvdd vdd 0 {vdd}", _instance(cell, netlist), f"vload {out} {load_node(cell.output)} 0",
+             f"cl {load_node(cell.output)} 0 {{cl}}", f".nodeset v({out})={{qs}}"]
     if nodes is not None:
         probes = state_probes(cell, nodes)
         lines += [".param " + " ".join(f"ic{n}=0" for n in range(len(probes))),
@@ -222,6 +230,7 @@ def _edge_measures(cell, pin, e_in, e_out, tag, vdd):
                 f"meas tran s_{tag} trig v({out}) val={lo * vdd:.6g} {e_out}=1 td={t0:.6g}"
                 f" targ v({out}) val={hi * vdd:.6g} {e_out}=1 td={t0:.6g}",
                 f"meas tran e_{tag} integ i(vvdd) from={t0:.6g} to={t1:.6g}",
+                f"meas tran l_{tag} integ i(vload) from={t0:.6g} to={t1:.6g}",
                 f"meas tran u_{tag} find v({out}) at={t0:.6g}"]
     return measure
 
@@ -319,14 +328,14 @@ def _check_walk(get, walk, output, tag, vdd, where, at):
 
 
 def read_table_log(text, cell, session, corner, slews, loads, where):
-    """Delay, slew, supply energy and output swing of every measured step, and pin charge, from a table
+    """Delay, slew, supply energy and the load's charge of every measured step, and pin charge, from a table
     deck's log."""
     values = read_values(text, where)
     c = spice.corners()[corner]
     vdd, vdd_typ = c["vdd"], typical_vdd()
     edges = session.edges()
     grid = points(slews, loads)
-    out = {"delay": {}, "slew": {}, "supply": {}, "swing": {}, "charge": {}, "step": {}}
+    out = {"delay": {}, "slew": {}, "supply": {}, "load": {}, "charge": {}, "step": {}}
     get = _getter(values, where, lambda index: f"point {grid[index[0]]}, step {index[1]}")
 
     edge_steps = {k for k, _, _ in edges}
@@ -357,7 +366,7 @@ def read_table_log(text, cell, session, corner, slews, loads, where):
             out["delay"][(k, i, j)] = delay
             out["slew"][(k, i, j)] = slew
             out["supply"][(k, i, j)] = -get("e", p, k) * vdd
-            out["swing"][(k, i, j)] = get("v", p, k) - u
+            out["load"][(k, i, j)] = get("l", p, k)
         out["step"][(i, j)] = step_time(slews[i], loads[j], vdd, vdd_typ)
     return out
 
@@ -369,18 +378,24 @@ def read_table_log(text, cell, session, corner, slews, loads, where):
 def search_deck(cell, side, walks, netlist, corner, slew, load):
     """Every walk into one side state (levels, q, pin, level), then that step, at one slew and load. Each
     walk's state (the volts of every state node) is read where the step starts."""
+    return runs_deck(cell, side, [(w, slew, load) for w in walks], netlist, corner, "search deck")
+
+
+def runs_deck(cell, side, runs, netlist, corner, what):
+    """Runs (walk, slew, load) into one side state, each a walk and then the step at its slew and load, with
+    the measures of a search deck; `what` names the deck in its title."""
     levels, q, pin, v = side
     probes = state_probes(cell, internal_nodes(cell, netlist))
     c = spice.corners()[corner]
     vdd, vdd_typ = c["vdd"], typical_vdd()
     out = node(cell.output)
-    tr, tp = ramp_time(slew), step_time(slew, load, vdd, vdd_typ)
     e_in, e_out = ("rise" if v else "fall"), ("fall" if q else "rise")
     state = " ".join(f"{p}{lv}" for p, lv in levels) + f" {cell.output}{q}"
     lines = _head(cell, netlist, corner, f"* {cell.name} walks into {state}, then {pin}{v}, at {corner}: "
-                                         f"search deck of ichor/char")
+                                         f"{what} of ichor/char")
     lines.append(".control")
-    for w, walk in enumerate(walks):
+    for w, (walk, slew, load) in enumerate(runs):
+        tr, tp = ramp_time(slew), step_time(slew, load, vdd, vdd_typ)
         end_q = walk.steps[-1][2] if walk.steps else walk.q0
         if dict(levels) != _moves(cell, walk, pin, v)[0][-2] or end_q != q:
             raise SpiceError(f"{cell.name}: walk {walk.text(cell.output)} does not end at {state}")
@@ -395,7 +410,8 @@ def search_deck(cell, side, walks, netlist, corner, slew, load):
 
 
 def read_search_log(text, cell, side, walks, corner, n_probes, where):
-    """Delay, slew and start state of the step after each walk, in the walks' order."""
+    """Delay, slew and start state of the step after each walk, in the walks' order (of a runs deck: the
+    walk of each run)."""
     values = read_values(text, where)
     _, q, _, _ = side
     vdd = spice.corners()[corner]["vdd"]

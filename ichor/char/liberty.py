@@ -8,8 +8,8 @@ LIBRARY   = "ichor7t"
 HASH_ATTR = "ichor_netlist_sha256"
 FAST_ATTR = "ichor_fastest_cell_{edge}"         # fastest walk's delay at the search point, in ns
 WALK_ATTR = "ichor_fastest_walk_{edge}"
-DELAY     = "TIMING_DELAY_7x7"
-POWER     = "POWER_7x7"
+DELAY     = "ichor_delay_{slews}x{loads}"
+POWER     = "ichor_power_{slews}x{loads}"
 
 # units of every figure written: ns, pF, pJ, pW
 NS, PF, PJ, PW = 1e9, 1e12, 1e12, 1e12
@@ -29,6 +29,11 @@ def _num(v):
 
 def _index(values, scale):
     return [_q(", ".join(f"{v * scale:.6g}" for v in values))]
+
+
+def templates(slews, loads):
+    """Names of the delay and power templates of a grid."""
+    return (DELAY.format(slews=len(slews), loads=len(loads)), POWER.format(slews=len(slews), loads=len(loads)))
 
 
 def _table(kind, template, slews, loads, grid, scale):
@@ -115,13 +120,14 @@ def cell_group(cell, data, slews, loads):
                 timing += [Attribute(FAST_ATTR.format(edge=edge), _num(delay * NS)),
                            Attribute(WALK_ATTR.format(edge=edge), _q(walk))]
         tables, power = [], []
+        delay_t, power_t = templates(slews, loads)
         for edge in ("rise", "fall"):
             if edge not in arc["tables"]:
                 continue
             t = arc["tables"][edge]
-            tables.append(_table(f"cell_{edge}", DELAY, slews, loads, t["delay"], NS))
-            tables.append(_table(f"{edge}_transition", DELAY, slews, loads, t["slew"], NS))
-            power.append(_table(f"{edge}_power", POWER, slews, loads, t["energy"], PJ))
+            tables.append(_table(f"cell_{edge}", delay_t, slews, loads, t["delay"], NS))
+            tables.append(_table(f"{edge}_transition", delay_t, slews, loads, t["slew"], NS))
+            power.append(_table(f"{edge}_power", power_t, slews, loads, t["energy"], PJ))
         out_groups.append(Group("timing", [], attributes=timing, groups=tables))
         head = [Attribute("related_pin", _q(arc["pin"]))]
         if arc["when"]:
@@ -170,12 +176,12 @@ def library(corner, vdd, temp, slews, loads, cells):
     groups = [
         Group("operating_conditions", [name], attributes=[
             Attribute("process", 1), Attribute("temperature", _num(temp)), Attribute("voltage", _num(vdd))]),
-        Group("lu_table_template", [DELAY], attributes=[
+        Group("lu_table_template", [templates(slews, loads)[0]], attributes=[
             Attribute("variable_1", "input_net_transition"),
             Attribute("variable_2", "total_output_net_capacitance"),
             Attribute("index_1", _index(slews, NS)),
             Attribute("index_2", _index(loads, PF))]),
-        Group("power_lut_template", [POWER], attributes=[
+        Group("power_lut_template", [templates(slews, loads)[1]], attributes=[
             Attribute("variable_1", "input_transition_time"),
             Attribute("variable_2", "total_output_net_capacitance"),
             Attribute("index_1", _index(slews, NS)),

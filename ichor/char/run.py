@@ -24,6 +24,14 @@ OUT       = os.path.join(ROOT, "build", "lib")
 KIT_LIB   = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{corner}.lib"
 TEMPLATE  = "TIMING_DELAY_7x7ds1"
 SEARCH    = deck.CAP_POINT          # slew and load index of the walk searches
+
+# the library's index grid (design review P5-2, R5-5), in ns and pF: the kit's slews up to 1.263 ns with 50 and
+# 460 ps added, and its loads up to 108 fF with 5 and 12 fF added, where the grid benchmark found boxes over 3%;
+# KIT_POINTS are the kit's points that doc/delay.md reads, on both grids, and CAP_POINT is 96.6 ps and 23.4 fF
+SLEWS_NS   = (0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.46, 0.6408, 1.263)
+LOADS_PF   = (0.001, 0.005, 0.012, 0.0234, 0.039, 0.0648, 0.108)
+KIT_POINTS = ((0.0966,), (0.001, 0.0234, 0.0648))
+CAP_AT     = (0.0966, 0.0234)
 MODELS    = ("libs.tech/ngspice/models/cornerMOSlv.lib", "libs.tech/ngspice/models/sg13g2_moslv_mod.lib",
              "libs.tech/ngspice/models/sg13g2_moslv_parm.lib")
 
@@ -60,6 +68,27 @@ def kit_grid(corner):
     if len(index["1"]) != 7 or len(index["2"]) != 7:
         raise CharError(f"{path}: {TEMPLATE} is not 7 x 7")
     return [v * 1e-9 for v in index["1"]], [v * 1e-12 for v in index["2"]]
+
+
+def grid(corner, slews_ns=SLEWS_NS, loads_pf=LOADS_PF):
+    """Input slews (s) and loads (F) of the library's tables at this corner, checked to hold the kit's
+    comparison points and the pin capacitance point."""
+    kit = kit_grid(corner)
+    slews, loads = [v * 1e-9 for v in slews_ns], [v * 1e-12 for v in loads_pf]
+    for name, axis in (("slew", slews), ("load", loads)):
+        if len(axis) < 3 or any(v <= 0 for v in axis) or any(b <= a for a, b in zip(axis, axis[1:])):
+            raise CharError(f"the {name} index {axis} is not three or more positive rising values")
+    for mine, theirs, points, scale, name in ((slews, kit[0], KIT_POINTS[0], 1e-9, "slew"),
+                                              (loads, kit[1], KIT_POINTS[1], 1e-12, "load")):
+        for v in points:
+            for axis, whose in ((mine, "the library's"), (theirs, "the kit's")):
+                if not any(abs(a - v * scale) <= 1e-9 * v * scale for a in axis):
+                    raise CharError(f"{name} {v:g} that doc/delay.md reads is not on {whose} grid at {corner}")
+    ci, cj = deck.CAP_POINT
+    if ci >= len(slews) or cj >= len(loads) or (abs(slews[ci] - CAP_AT[0] * 1e-9) > 1e-9 * slews[ci] or
+                                               abs(loads[cj] - CAP_AT[1] * 1e-12) > 1e-9 * loads[cj]):
+        raise CharError(f"CAP_POINT {deck.CAP_POINT} is not {CAP_AT[0]} ns and {CAP_AT[1]} pF on the grid")
+    return slews, loads
 
 
 def model_hash():
@@ -210,7 +239,8 @@ def run_all(jobs, workers, run=run_job):
 # --------------------------------------------------------------------------------------------------
 
 def slowest(candidates, n_slews, n_loads):
-    """Per grid point, the candidate with the greatest delay: its delay, slew and energy tables."""
+    """Per grid point, the delay and slew of the candidate with the greatest delay, and the greatest energy of
+    any candidate: the slowest one's energy would step where two candidates' delays cross."""
     if not candidates:
         raise CharError("an arc edge with no measured step")
     out = {"delay": [], "slew": [], "energy": [], "from": []}
@@ -218,8 +248,9 @@ def slowest(candidates, n_slews, n_loads):
         rows = {k: [] for k in out}
         for j in range(n_loads):
             best = max(candidates, key=lambda c: c["delay"][i][j])
-            for k in ("delay", "slew", "energy"):
+            for k in ("delay", "slew"):
                 rows[k].append(best[k][i][j])
+            rows["energy"].append(max(c["energy"][i][j] for c in candidates))
             rows["from"].append(best["name"])
         for k in out:
             out[k].append(rows[k])
@@ -297,7 +328,7 @@ def assemble(cell, corner, logs, slews, loads, picks=None):
                 for j in range(len(loads)):
                     d.append(res["delay"][(k, i, j)])
                     sl.append(res["slew"][(k, i, j)])
-                    load = loads[j] * vdd * res["swing"][(k, i, j)] if e_out == "rise" else 0.0
+                    load = vdd * res["load"][(k, i, j)] if e_out == "rise" else 0.0
                     en.append(res["supply"][(k, i, j)] - leak_at[end] * res["step"][(i, j)] - load)
                 tab["delay"].append(d)
                 tab["slew"].append(sl)
@@ -373,7 +404,7 @@ def starts_of(cell, corner, first, logs):
 def characterise(names, only, out, log=print, extracted=None, work=None):
     corners = spice.corners()
     models = model_hash()
-    grids = {c: kit_grid(c) for c in corners}
+    grids = {c: grid(c) for c in corners}
     unknown = [n for n in names + only if n not in CELLS]
     if unknown:
         raise CharError(f"no characterisation of {', '.join(unknown)} (there are: {', '.join(CELLS)})")

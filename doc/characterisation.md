@@ -15,9 +15,9 @@ listed in the following table.
 
 Delays are taken at 50% of the supply and slews from 20% to 80%, the kit Liberty's thresholds. Each input is
 driven by a straight ramp whose 20% to 80% time is the table's input slew, so its full swing takes slew / 0.6.
-The tables are 7 x 7 on the kit's own index values of its TIMING_DELAY_7x7ds1 template, read from the kit
-Liberty of the same corner (input slews 18.6 ps to 2.507 ns, loads 1 fF to 300 fF). The load is an ideal
-capacitor on the output.
+The tables are 8 x 7 on the library's own index (section 8), input slews 18.6 ps to 1.263 ns and loads 1 to
+108 fF, which holds the kit's points that doc/delay.md reads. The load is an ideal capacitor on the output, fed
+through a 0 V source that measures the charge it takes.
 
 ## 2. Sessions and arcs
 
@@ -32,7 +32,7 @@ once a session.
 
 Each Liberty arc is keyed by its related pin and its `when`. Where an output edge can be reached from more than
 one side state that the `when` allows, each such state has its own session and the arc takes, at each point,
-the slowest of them, with that state's slew and energy. The arcs of the drawn cells are listed in the following
+the slowest of them with that state's slew, and the greatest energy of them (section 9). The arcs of the drawn cells are listed in the following
 table.
 
 | cell | arc | when | sense | output edges | side states timed |
@@ -109,7 +109,7 @@ lib-update`) are given in the following table, where a spread above 3% is set in
 | clken_x1 | A to Y | !B&!C | rise | A0 B0 C0 Y0 | 40 | 218.9 | 267.2 | **22.08%** | 329.6 | 408.5 | **23.92%** | A0 B1 C0 Y0 > B0 |
 | clken_x1 | A to Y | !B&!C | fall | A1 B0 C0 Y1 | 40 | 187.5 | 187.5 | 0.01% | 284.2 | 284.2 | 0.02% | A1 B0 C0 Y1 |
 | clken_x1 | B to Y | !A&C | rise | A0 B0 C1 Y0 | 40 | 261.9 | 262.9 | 0.40% | 400.9 | 402.3 | 0.33% | A0 B0 C1 Y0 |
-| clken_x1 | B to Y | !A&C | fall | A0 B1 C1 Y1 | 40 | 207.0 | 212.6 | 2.72% | 312.1 | 321.2 | 2.90% | A0 B1 C1 Y1 |
+| clken_x1 | B to Y | !A&C | fall | A0 B1 C1 Y1 | 40 | 207.0 | 212.6 | 2.72% | 312.1 | 321.1 | 2.90% | A0 B1 C1 Y1 |
 | clken_x1 | B to Y | A&!C | fall | A1 B0 C0 Y1 | 40 | 122.2 | 124.8 | 2.13% | 188.9 | 192.2 | 1.71% | A1 B0 C0 Y1 |
 | clken_x1 | B to Y | A&!C | rise | A1 B1 C0 Y0 | 40 | 261.3 | 265.0 | 1.42% | 402.5 | 406.6 | 1.01% | A1 B1 C0 Y0 |
 | clken_x1 | C to Y | !A&B | rise | A0 B1 C0 Y0 | 40 | 261.3 | 261.3 | 0.00% | 396.0 | 396.0 | 0.00% | A0 B1 C0 Y0 |
@@ -143,13 +143,17 @@ The figures of each cell are defined in the following table.
 |---|---|---|
 | delay | cell_rise, cell_fall | input at 50% to output at 50%, per grid point |
 | slew | rise_transition, fall_transition | output from 20% to 80% (rise) or 80% to 20% (fall) |
-| internal energy | rise_power, fall_power of internal_power, per arc | supply energy over the step, less the leakage of the state after it over the step, less Cload x VDD x the output's own rise where the supply charged the load |
+| internal energy | rise_power, fall_power of internal_power, per arc | supply energy over the step, less the leakage of the state after it over the step, less VDD x the charge that the load took through its 0 V source where the supply charged it (a rising output); the greatest over the arc's side states |
 | pin capacitance | capacitance, rise_capacitance, fall_capacitance | the input source's charge over the supply, at 96.6 ps and 23.4 fF, the greatest over the steps that move the pin in that direction; capacitance is the greater edge |
 | leakage | leakage_power by state, cell_leakage_power | power drawn from the supply and from every input's source (gate leakage of the inputs held high) at the operating point of each input state and stored value; the cell's figure is the mean of its states |
 | area | area | build/gds/CELL.json, the layout's boundary |
 
 An input change that leaves the output still (B falling at c2a_x1, or an input of a C-element moving into a hold
-state) is given no internal power of its own.
+state) is given no internal power of its own. An entry may be negative where a falling output returns charge to
+the supply. The kit's tables split a cycle's energy between the edges in another way (sg13g2_xnor2_1 puts 7.9 fJ
+on a rising edge whose supply energy less CV^2 is 2.8 fJ in ngspice, design review P5-4), so only rise plus fall
+per output cycle is compared with the kit, in doc/delay.md. signoff's arcs check measures energy the same way,
+from the supplies less leakage and the load's CV^2 where they charge it.
 
 Each step's time is the input ramp plus 1 ns and 50 ns for each pF of load, and 1.4 times that settling time at
 a corner whose supply is below the typical one. The output must lie within 2% of its rail at the end of every
@@ -219,3 +223,77 @@ and dfrq_x1 about 400, so the twelve cells would take about 2,400 walk transient
 tables and the sequential cells' constraint searches, about 10,000 transients and 39 core-minutes in all. The
 bound therefore needs the characteriser's means of section 7.8 of the architecture, and the projection stands as
 a row of signoff/pending (part:budget:char_transients).
+
+## 8. Index grid
+
+The kit's 7 x 7 template left one box over 1 to 23.4 fF and 96.6 to 174 ps, where most FIFO nets lie, and
+clken_x1's A to Y fall (B = C = 1) was 9.5% optimistic at its centre while the box's corners agreed with ngspice
+within 0.1% (design review P5-2). The library therefore keeps its own index, given in the following table. The
+kit's 96.6 ps and 1, 23.4 and 64.8 fF stay on it, because doc/delay.md reads the kit's tables there, and
+ichor/char/run.py stops when either grid loses one of them.
+
+| index | values | beside the kit's TIMING_DELAY_7x7ds1 |
+|---|---|---|
+| input slew (ns) | 0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.46, 0.6408, 1.263 | 0.05 and 0.46 added, 2.5074 left out |
+| load (pF) | 0.001, 0.005, 0.012, 0.0234, 0.039, 0.0648, 0.108 | 0.005 and 0.012 added, 0.18 and 0.3 left out |
+
+The output's max_capacitance is the last load and the library's default_max_transition the last slew. An x1
+output at 108 fF and the slowest input reaches 1.12 ns at typ_1p20V_25C and 1.69 ns at slow_1p08V_125C
+(clken_x1 B to Y rising), so such a net is a max-transition violation in timing analysis rather than an
+extrapolation past the table. The FIFOs' nets lie far inside the grid (about 2 to 18 fF, slews up to about
+0.35 ns on a Click clock at the slow corner, design review R5-5).
+
+The grid benchmark (`build/venv/bin/python -m benches.grid_bench`, not run by CI) compares the Liberty with
+ngspice at the centre of every box up to 64.8 fF and 640.8 ps, for every arc edge of the drawn cells at both
+corners. At each centre it runs every side state of the arc edge on the extracted netlist, each after its own
+slowest walk from make lib's search (build/char/walks.json) at the centre's slew and load, takes the slowest
+side state's delay and slew, and compares them with the Liberty's bilinear interpolation. The target is 3% at
+every centre, and a centre past it is a row of signoff/pending. Points were added where the benchmark found
+boxes over 3%, in the following steps (each a `make lib` and a benchmark run of 2026-12-20 on the working tree,
+8 workers).
+
+| grid | centres | worst error | where |
+|---|---|---|---|
+| kit's 7 x 7 (lib/ of commit dbe01af) | 768 | -10.98% delay | 1 to 23.4 fF, every slew box; no other box over 3% |
+| 5 and 12 fF added, 2.5074 ns, 180 and 300 fF left out (6 x 7) | 1280 | +6.77% slew | 18.6 to 96.6 ps, 1 to 12 fF (clken_x1 A to Y falling) |
+| 50 ps added (7 x 7) | 1600 | -3.09% slew | 329.4 to 640.8 ps, 1 to 5 fF (clken_x1 A to Y falling) |
+| 460 ps added (8 x 7) | 1920 | -2.99% slew | none over 3% |
+
+The run of the committed Liberty is given below, per cell and corner (the error is the Liberty over ngspice, less
+one, so a negative error is optimistic).
+
+<!-- grid benchmark: generated by python -m benches.grid_bench; do not edit -->
+<!-- end of grid benchmark -->
+
+tests/test_grid.py runs the same comparison at two points, each within 3%: clken_x1 A to Y falling with
+B = C = 1 at typ_1p20V_25C, 150 ps and 10 fF, where the kit's box was 9.5% optimistic, and A to Y rising with
+B = C = 1 at slow_1p08V_125C, 350 ps and 15 fF, a Click clock net's slew and load. Run once on the Liberty of
+commit dfa6593, both points fail (-9.44% and -4.39%), and on the committed Liberty they read -1.76% and -0.15%.
+
+## 9. Energy tables
+
+At the fourth review xnr2_x1's A rise_power (when B) held 1.76 fJ at 174 ps and 300 fF between neighbours of
+about 4.0 fJ (design review P5-3). That point was simulated again alone on the kit's grid, from the same start
+state, and gave 1.763 fJ. The supply's charge is summed by ngspice over its time points, while the load's charge
+was taken as Cload x the output's swing. At the default reltol of 1e-3 the two differ by about 2 fC at 300 fF,
+or half a percent of the 432 fJ that the load draws, which is half of that edge's internal energy. With reltol
+1e-4 or 1e-5, a 4 ps largest step, or chgtol 1e-16, the point gave 4.07 to 4.09 fJ. With the load's charge
+measured through a 0 V source by the same integral as the supply's, the point gave 4.25 fJ at the default
+reltol, because most of the error is common to both integrals. A reltol of 1e-4 was not kept, because a grid
+benchmark deck (c2r_x1 at slow_1p08V_125C) then stopped with "Timestep too small" at a transient's end time,
+which reltol 1e-3 and 2e-4 both ran through. The characteriser therefore keeps ngspice's default tolerances and
+takes the load's charge through the 0 V source, and the 180 and 300 fF points, where the rest of the error lies,
+left the grid (section 8).
+
+c2r_x1's RESET_B fall_power stepped by about 1.2 fJ between neighbouring points. That arc edge has three side
+states (A B = 11, 10 and 01 holding 1), and the table took the energy of whichever was slowest at each point, so
+it switched where their delays crossed. Each point now takes the greatest energy of the arc edge's side states,
+which is continuous over the grid.
+
+A test of every rise_power and fall_power table of lib/ (tests/test_surface.py, with ichor/char/surface.py)
+compares each entry with the line through its two neighbours along the slew index and along the load index (the
+next two inward at an edge). An entry that strays from both lines by more than 0.5 fJ plus 0.1% of its load's
+CV^2 fails. The committed tables stray by at most 0.86 of that band (c2a_x1 A falling at typ_1p20V_25C, 18.6 ps
+and 108 fF, 0.56 fJ). The planted table tests/cases/char/power_outlier.lib, xnr2_x1's table of commit dfa6593,
+fails at 174 ps and 300 fF (2.2 fJ against a band of 0.93 fJ). A whole row or column off its neighbours is a
+bend of the surface, not a lone point, and this test does not look for it.
