@@ -31,7 +31,7 @@ PENDING     := signoff/pending
 # machine's own builds in /usr/local, and python3 is pyenv's 3.11.
 APT_PACKAGES ?= make patch
 
-.PHONY: all venv gds lef lef-update lib lib-update platform flow function hold-report sizing test signoff apt clean
+.PHONY: all venv gds lef lef-update lib lib-update grid-bench platform flow function hold-report sizing test signoff apt clean
 
 all: gds lef flow
 
@@ -74,6 +74,11 @@ lib-update: lib
 	$(PY) -m ichor.char.specify
 	$(PY) -m ichor.char.report
 	$(PY) -m benches.kit_compare
+
+# Liberty against ngspice at every box centre of the committed lib/, after each side state's slowest walk of the
+# last make lib (not run by CI)
+grid-bench: lib
+	$(PY) -m benches.grid_bench --doc $(if $(RUN),--run "$(RUN)")
 
 # --------------------------------------------------------------------------------------------------
 #  Flow

@@ -346,18 +346,18 @@ trial platform folder. Its findings are listed in the following table.
      - open
    * - P5-2. clken_x1 A to Y falling is 9.5% optimistic between grid points at typ, 150 ps and 10 fF
      - high
-     - The library's own index templates, denser where the FIFOs' nets lie, with a benchmark at every box centre
-     - part:char:grid
-     - open
+     - The library's own 8 x 7 index, with 5 and 12 fF and 50 and 460 ps added where the grid benchmark found boxes over 3%; every box centre up to 64.8 fF and 640.8 ps within 3% at both corners
+     - benches/grid_bench.py (Characterisation, section 8); tests/test_grid.py (the point at 1.76% on the new Liberty, failing at 9.44% on the Liberty of dfa6593)
+     - shown
    * - P5-3. xnr2_x1's A rise_power holds 1.76 fJ between neighbours of about 4.0 fJ
      - medium
-     - The cause found on the current grid, and a test of each point against its neighbours' surface
-     - part:char:power_tables
-     - open
+     - Found on the kit's grid: ngspice's supply integral at reltol 1e-3 strayed by 2 fC from the load's Cload x swing; the load's charge is now read through a 0 V source by the same integral, and 180 and 300 fF left the grid. c2r_x1's 5% step came from taking the slowest side state's energy, now the greatest of them
+     - tests/test_surface.py (0.5 fJ plus 0.1% of CV^2 along both indexes; the planted table of dfa6593 fails); Characterisation, section 9
+     - shown
    * - P5-4. Energy compared edge by edge misleads, the two libraries split a cycle's energy differently
      - medium
-     - Energy beside the kit per output cycle, compositions with their inner nets' CV^2
-     - part:delay:energy
+     - Energy beside the kit per output cycle, compositions with their inner nets' and fed-back pins' CV^2, and leakage beside the kit, in doc/delay.md sections 7 and 8
+     - tests/test_kit_compare.py (xnr2_x1 A when B simulated again within 15% or 0.5 fJ an edge); part:energy and part:leakage rows for each ratio above 1.0
      - open
    * - P5-5. Yosys silently drops our Liberty from a merged abc -liberty when ABC rejects it alone
      - medium
@@ -386,9 +386,9 @@ trial platform folder. Its findings are listed in the following table.
      - open
    * - R5-5. The dense region of the grid leaves out the Click CLK nets
      - medium
-     - The benchmark runs to 640.8 ps, with a pytest point near 0.35 ns at the slow corner
-     - part:char:grid
-     - open
+     - The benchmark runs to 640.8 ps, with a pytest point at 0.35 ns and 15 fF at the slow corner; the routed FIFOs' pin slews and loads are not checked yet (no FIFO is built)
+     - tests/test_grid.py (-0.15% on the new Liberty, -4.39% on that of dfa6593); Characterisation, section 8
+     - shown
 
 8. Runs behind the shown findings
 ---------------------------------

@@ -429,10 +429,12 @@ def characterise(names, only, out, log=print, extracted=None, work=None):
     transients = sum(j.transients for j in fresh)
     seconds = sum(j.seconds for j in fresh)
     searches = sum(1 for j in first if j.kind == "search")
+    searched = [j for j in fresh if j.kind == "search"]
     log(f"ichor.char: {len(ran)} sessions ({searches} walk searches, {len(tables)} tables, "
         f"{len(first) - searches} leakage), {len(fresh)} run and {len(ran) - len(fresh)} from the cache; "
-        f"{transients} transients; {seconds / 60:.2f} core-minutes on {workers()} workers; "
-        f"{wall + more:.1f} s wall")
+        f"{transients} transients ({sum(j.transients for j in searched)} in walk searches); "
+        f"{seconds / 60:.2f} core-minutes ({sum(j.seconds for j in searched) / 60:.2f} in walk searches) on "
+        f"{workers()} workers; {wall + more:.1f} s wall")
     write_walks(found, work)
 
     # Liberty of each corner

@@ -18,8 +18,8 @@ Drawn now are `c2r_x1` (Muller C-element with active-low reset), `c2a_x1` (asymm
 Every cell, view and figure not built or not met yet is a row of `signoff/pending`.
 
 Every landing characterises every drawn cell at both corners on its extracted netlist and writes its Liberty
-(doc/characterisation.md), and signoff holds the committed lib/*.lib to that rebuild. The delays beside the kit's
-cells are in doc/delay.md.
+(doc/characterisation.md), and signoff holds the committed lib/*.lib to that rebuild. The delays, energy per output
+cycle and leakage beside the kit's cells are in doc/delay.md.
 
 The library has its own platform for OpenROAD-flow-scripts (ORFS) in tech/ichor7t/, and every landing places and
 routes demo/cells, a block of every drawn row cell in both flips, through it to a GDS that signoff's routed check
@@ -52,6 +52,7 @@ The other targets are listed in the following table.
 | `make flow` | demo/cells through ORFS on the ichor7t platform into build/flow/cells, its floorplan DEF, and the picture build/cells.png |
 | `make signoff` | the sign-off alone, on what build/ holds |
 | `make function` | the function bench |
+| `make grid-bench` | the Liberty against ngspice at every box centre of its grid, writing the summary into doc/characterisation.md, section 8 (`RUN=` names the run; about a minute on 8 cores, not run by CI) |
 | `make hold-report` | the hold bench on the C-elements and the kit's latch, writing doc/hold.md (not run by CI) |
 | `make sizing` | the sizing alternatives of benches/sizing/ as schematics beside the kit, writing doc/sizing.md (about 30 minutes on 8 cores, not run by CI) |
 | `make venv` | the Python venv |
@@ -79,7 +80,7 @@ The folders of the repository are listed in the following table.
 | demo/ | demo/cells (structural Verilog, config.mk, SDC) and picture.py, the PNG of a routed block |
 | lef/ | the generated LEF abstracts, committed |
 | lib/ | the generated Liberty of both corners, committed |
-| benches/ | the cell benches, which write ngspice decks and run them through ichor/spice.py: function.py, hold.py and hold_report.py; kit_compare.py (our delay beside the kit's, from Liberty) and sizing.py with its tables in benches/sizing/ (sizing alternatives before layout, doc/sizing.md, not run by CI) |
+| benches/ | the cell benches, which write ngspice decks and run them through ichor/spice.py: function.py, hold.py and hold_report.py; kit_compare.py (our delay, energy and leakage beside the kit's, from Liberty), grid_bench.py (the Liberty between its grid points against ngspice) and sizing.py with its tables in benches/sizing/ (sizing alternatives before layout, doc/sizing.md, not run by CI) |
 | signoff/ | ichor.limits.toml (locked), ichor.toml and pending |
 | tests/ | pytest; tests/cases/ holds the project's own test inputs, tests/cases/faults/ the planted-fault patches of signoff's faults check |
 | doc/ | the documents: cells.md, characterisation.md, delay.md, sizing.md, template.md, hold.md, flow.md, checks.md, ci.md and design_review.rst |

@@ -128,9 +128,11 @@ synthetic ngspice logs and one planted cell. Their files are listed in the follo
 
 | file | what it holds |
 |---|---|
-| tests/test_char.py | the log readers on good, short, garbled and error logs; the output 1.001 x past its settled band before and after a step; the slowest side state and the greatest pin charge in both orders; each session's levels against the cell's Verilog model; the kit grid; the specify blocks and their markers; the hand calculation |
+| tests/test_char.py | the log readers on good, short, garbled and error logs; the output 1.001 x past its settled band before and after a step; the slowest side state and the greatest pin charge in both orders; each session's levels against the cell's Verilog model; the kit grid and the library's grid; the specify blocks and their markers; the hand calculation |
 | tests/test_liberty_views.py | each committed lib/*.lib against build/extracted (netlist sha256, so a stale Liberty fails), build/gds/CELL.json (area) and the cells of signoff/ichor.toml |
-| tests/test_kit_compare.py | benches/kit_compare.py: one composition path against the same sum written out in the test from numbers of the kit Liberty, the worst arc in both orders, a missing or cut Liberty, a point off a table's index, and doc/delay.md not stale |
+| tests/test_kit_compare.py | benches/kit_compare.py: one composition path against the same sum written out in the test from numbers of the kit Liberty, the worst arc in both orders, a missing or cut Liberty, a point off a table's index, and doc/delay.md not stale; energy per output cycle and leakage (the greatest arc in both orders, a missing internal_power group, power template or cell_leakage_power, a ratio just past 1.0), and xnr2_x1's A when B energy simulated again by a deck of its own |
+| tests/test_surface.py | ichor/char/surface.py: a point just past and just within its band at an interior point, an edge and a corner, a bend along either index passing, unreadable tables; the planted table tests/cases/char/power_outlier.lib failing at its P5-3 entry; every power table of lib/ |
+| tests/test_grid.py | the committed Liberty within 3% of ngspice after each side state's slowest walk at two points between the grid (benches/grid_bench.py), and a run without build/char/walks.json failing |
 
 The hand calculation runs the real table and leakage decks on tests/cases/char/rcinv.spice, an inverter built of
 an ideal inverting source and two one-way resistors (2.5 kohm charging, 10 kohm discharging) with 5 fF on its
