@@ -11,7 +11,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 
 from ichor import spice
-from ichor.char import deck, run, walks
+from ichor.char import deck, report, run, walks
 from ichor.char.cells import CELLS
 from ichor.spice import SpiceError
 from benches import kit_compare
@@ -263,11 +263,10 @@ def block(result, run_name):
 
 
 def update(text, lines):
-    if text.count(BEGIN) != 1 or text.count(END) != 1 or text.index(BEGIN) > text.index(END):
-        raise BenchError(f"{DOC}: needs exactly one grid benchmark block, begun and ended by its markers")
-    head, rest = text.split(BEGIN)
-    _, tail = rest.split(END)
-    return head + "\n".join(lines) + tail
+    try:
+        return report.replace_block(text, BEGIN, END, lines, "grid benchmark")
+    except report.ReportError as e:
+        raise BenchError(str(e)) from e
 
 
 def main(argv=None):

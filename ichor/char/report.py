@@ -59,12 +59,17 @@ def table(data):
     return lines + ["", END]
 
 
-def update(text, block):
-    if text.count(BEGIN) != 1 or text.count(END) != 1 or text.index(BEGIN) > text.index(END):
-        raise ReportError(f"{DOC}: needs exactly one walk-spread block, begun and ended by its markers")
-    head, rest = text.split(BEGIN)
-    _, tail = rest.split(END)
+def replace_block(text, begin, end, block, what):
+    """The document with its one block between the markers begin and end replaced by block's lines."""
+    if text.count(begin) != 1 or text.count(end) != 1 or text.index(begin) > text.index(end):
+        raise ReportError(f"{DOC}: needs exactly one {what} block, begun and ended by its markers")
+    head, rest = text.split(begin)
+    _, tail = rest.split(end)
     return head + "\n".join(block) + tail
+
+
+def update(text, block):
+    return replace_block(text, BEGIN, END, block, "walk-spread")
 
 
 def main(argv=None):

@@ -12,30 +12,22 @@ the characteriser and the seconds that signoff gives each check.
 
 ## 2. Current landing
 
-The walk repair adds a walk search before every table of make lib (Characterisation, section 3): 64 search decks
-with 1758 transients of up to four steps, on top of the 3154 table transients. Its runs, on 2026-12-20, are given
-in the following table.
+The repair "Liberty true between grid points" moves the tables to the library's own 8 x 7 grid (Characterisation,
+section 8) and adds tests/test_grid.py, tests/test_surface.py and the energy tests of tests/test_kit_compare.py.
+Its runs, on 2026-12-20, are given in the following table.
 
 | run | commit | time | make lib | make flow | pytest | signoff run signoff/ichor.toml |
 |---|---|---|---|---|---|---|
-| 8 cores | 2d938da | 446 s, 39.9 core-minutes | 168.2 s, 20.6 core-minutes, 4912 transients | 35 s | 744 passed in 86 s | SIGNOFF OPEN; drc 26 s, routed 28 s, logic 42 s, arcs 58 s, abutment 73 s, spec 75 s, faults 44 s |
-| `taskset -c 0,1` (2 cores) | 9e47ba4 | 904 s, 28.0 core-minutes | 429.2 s, 14.3 core-minutes, 4912 transients | 29 s | 744 passed in 121 s | SIGNOFF OPEN; drc 34 s, abutment 47 s, routed 70 s, logic 178 s, arcs 192 s, spec 197 s, faults 98 s |
+| 8 cores | 5776ffc | 408 s, 34.2 core-minutes | 143.8 s, 17.4 core-minutes, 5360 transients | 38 s | 796 passed in 94 s | SIGNOFF FAIL, faults only: the patch of liberty_rise_fall_swap no longer applied to the new Liberty writer; routed 18 s, drc 22 s, logic 32 s, arcs 38 s |
+| `taskset -c 0,1` (2 cores) | 03360ff | 1165 s, 36.2 core-minutes | 675.0 s, 22.4 core-minutes (10.8 in walk searches), 5360 transients | 40 s | 803 passed in 119 s | SIGNOFF OPEN; drc 20 s, routed 28 s, abutment 160 s, spec 192 s, logic 193 s, arcs 197 s, faults 95 s |
 
 The core-minutes of .ci/run are its user and system time, those of make lib the characteriser's sessions added
-up, and the flow's time is the wall time that `make flow` prints. Both runs end in SIGNOFF OPEN with 14 checks
-passed, goals open for the six cells not drawn yet, and lock passed. The two commits differ in documents and
-signoff/pending only. The 8-core run had the machine to itself, and the 2-core run shared it with a Metal1
-search on the other cores. Eight workers take more core-minutes than two for the same sessions, as in earlier
-landings. The 2-core run takes 15.1 of the 60 minutes, and the work 28 of the 100 core-minutes.
-
-make lib before and after the repair is given in the following table, each with an empty cache.
-
-| commit | run | transients | core-minutes | wall time |
-|---|---|---|---|---|
-| 0f0fb54 | `make lib`, 8 workers | 3154 | 8.93 | 76.9 s |
-| c63451f, e015dee | `.ci/run`, 8 and 2 workers (section 3) | 3154 | 9.1 and 8.7 | 75.3 and 261.8 s |
-| 2d938da | `.ci/run`, 8 workers | 4912 | 20.56 | 168.2 s |
-| 9e47ba4 | `.ci/run` under `taskset -c 0,1`, 2 workers | 4912 | 14.26 | 429.2 s |
+up, and the flow's time is the wall time that `make flow` prints. 03360ff brought the fault's patch to the new
+writer, and its faults check caught the swap through the rebuilt check. The 2-core run ends in SIGNOFF OPEN with
+14 checks passed, goals open for the six cells not drawn yet, and lock passed. It takes 19.4 of the 60 minutes,
+and the work 36 of the 100 core-minutes. make lib on 2 workers grew from 429.2 s to 675.0 s, because the 1758
+walk transients were run again (the load's 0 V source changed every deck) and the tables grew from 3154 to 3602
+transients.
 
 ## 3. Earlier landings
 
@@ -43,6 +35,7 @@ The earlier records are listed in the following table.
 
 | commit | date | 8 cores | `taskset -c 0,1` | pytest |
 |---|---|---|---|---|
+| 2d938da, 9e47ba4 | 2026-12-20 | 446 s, 39.9 core-minutes, make lib 168.2 s, 20.6 core-minutes, 4912 transients, make flow 35 s (drc 26 s, routed 28 s, logic 42 s, arcs 58 s, abutment 73 s, spec 75 s, faults 44 s) | 904 s, 28.0 core-minutes, make lib 429.2 s, 14.3 core-minutes, make flow 29 s (drc 34 s, abutment 47 s, routed 70 s, logic 178 s, arcs 192 s, spec 197 s, faults 98 s), with a Metal1 search on the other cores | 744 passed, 86 s and 121 s |
 | c63451f, e015dee | 2026-12-20 | 365 s, 29.1 core-minutes, make lib 75.3 s, 9.1 core-minutes, make flow 38 s (drc 13 s, routed 14 s, logic 20 s, abutment 24 s, arcs 31 s, spec 75 s, faults 46 s) | 805 s, 24.4 core-minutes, make lib 261.8 s, 8.7 core-minutes, make flow 42 s (drc 21 s, routed 148 s, abutment 193 s, logic 202 s, arcs 214 s, spec 220 s, faults 129 s) | 686 and 687 passed, 92 s and 114 s |
 | ab22797, 5998b8b | 2026-12-20 | 493 s, 36.5 core-minutes, make lib 131.9 s, 16.0 core-minutes (abutment 84 s, drc 85 s, logic 94 s, arcs 96 s, spec 101 s, faults 53 s) | 1186 s, make lib 394.5 s, 13.2 core-minutes (abutment 243 s, drc 270 s, spec 337 s, logic 337 s, arcs 348 s, faults 177 s), both with other work on the machine | 643 passed, 154 s and 204 s |
 | 8d9a7ed | 2026-12-20 | 417 s, 35.1 core-minutes, make lib 85.7 s, 10.2 core-minutes (drc 72 s, arcs 75 s, logic 77 s, spec 94 s, abutment 96 s, faults 60 s) | 1026 s, make lib 299.4 s, 10.0 core-minutes (drc 84 s, abutment 101 s, logic 305 s, spec 317 s, arcs 321 s, faults 186 s) | 616 passed, 130 s and 174 s |
