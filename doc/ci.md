@@ -19,12 +19,14 @@ Its runs, on 2026-12-20, are given in the following table.
 | run | commit | time | make lib | make flow | pytest | signoff run signoff/ichor.toml |
 |---|---|---|---|---|---|---|
 | 8 cores | 5776ffc | 408 s, 34.2 core-minutes | 143.8 s, 17.4 core-minutes, 5360 transients | 38 s | 796 passed in 94 s | SIGNOFF FAIL, faults only: the patch of liberty_rise_fall_swap no longer applied to the new Liberty writer; routed 18 s, drc 22 s, logic 32 s, arcs 38 s |
+| 8 cores | 36a48f9 | 430 s, 36.3 core-minutes | 155.5 s, 18.3 core-minutes (10.2 in walk searches), 5360 transients | 36 s | 803 passed in 99 s | SIGNOFF OPEN; drc 17 s, routed 21 s, logic 30 s, faults 39 s, arcs 40 s, abutment 50 s, spec 64 s |
 | `taskset -c 0,1` (2 cores) | 03360ff | 1165 s, 36.2 core-minutes | 675.0 s, 22.4 core-minutes (10.8 in walk searches), 5360 transients | 40 s | 803 passed in 119 s | SIGNOFF OPEN; drc 20 s, routed 28 s, abutment 160 s, spec 192 s, logic 193 s, arcs 197 s, faults 95 s |
 
 The core-minutes of .ci/run are its user and system time, those of make lib the characteriser's sessions added
 up, and the flow's time is the wall time that `make flow` prints. 03360ff brought the fault's patch to the new
-writer, and its faults check caught the swap through the rebuilt check. The 2-core run ends in SIGNOFF OPEN with
-14 checks passed, goals open for the six cells not drawn yet, and lock passed. It takes 19.4 of the 60 minutes,
+writer, and its faults check caught the swap through the rebuilt check. The runs of 03360ff and 36a48f9 end in
+SIGNOFF OPEN with 14 checks passed, goals open for the six cells not drawn yet, and lock passed. 36a48f9 differs
+from 03360ff in documents, signoff/pending and the marked-block writer of the reports. It takes 19.4 of the 60 minutes,
 and the work 36 of the 100 core-minutes. make lib on 2 workers grew from 429.2 s to 675.0 s, because the 1758
 walk transients were run again (the load's 0 V source changed every deck) and the tables grew from 3154 to 3602
 transients.
