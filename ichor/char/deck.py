@@ -25,7 +25,6 @@ SETTLED   = 0.02        # output within this share of its rail at the end of eve
 # pin capacitance and walk search point: third slew and fourth load of the grid, 96.6 ps and 23.4 fF
 CAP_POINT = (2, 3)
 
-
 # names printed by the decks: quantity, then point and step (walk index in a search deck), then a walk's change
 # or a state node
 NAME = re.compile(r"^\s*([dsevcuwxl])((?:_\d+)+)\s*=\s*(\S+)")

@@ -24,6 +24,8 @@ OUT       = os.path.join(ROOT, "build", "lib")
 KIT_LIB   = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{corner}.lib"
 TEMPLATE  = "TIMING_DELAY_7x7ds1"
 SEARCH    = deck.CAP_POINT          # slew and load index of the walk searches
+MODELS    = ("libs.tech/ngspice/models/cornerMOSlv.lib", "libs.tech/ngspice/models/sg13g2_moslv_mod.lib",
+             "libs.tech/ngspice/models/sg13g2_moslv_parm.lib")
 
 # the library's index grid (design review P5-2, R5-5), in ns and pF: the kit's slews up to 1.263 ns with 50 and
 # 460 ps added, and its loads up to 108 fF with 5 and 12 fF added, where the grid benchmark found boxes over 3%;
@@ -32,8 +34,6 @@ SLEWS_NS   = (0.0186, 0.05, 0.0966, 0.174, 0.3294, 0.46, 0.6408, 1.263)
 LOADS_PF   = (0.001, 0.005, 0.012, 0.0234, 0.039, 0.0648, 0.108)
 KIT_POINTS = ((0.0966,), (0.001, 0.0234, 0.0648))
 CAP_AT     = (0.0966, 0.0234)
-MODELS    = ("libs.tech/ngspice/models/cornerMOSlv.lib", "libs.tech/ngspice/models/sg13g2_moslv_mod.lib",
-             "libs.tech/ngspice/models/sg13g2_moslv_parm.lib")
 
 
 class CharError(RuntimeError):
