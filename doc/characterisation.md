@@ -234,9 +234,9 @@ the seven loads took 2.2 s of ngspice against 0.6 to 1.0 s as seven transients. 
 they took about as long as the seven, but the delay at 18.6 ps and 5 fF moved by 2.6%. That mean cuts the count
 of transients by seven but not the core-minutes, so it was not built. Each side state's walks are already
 searched once and their state reused across its table (section 3), and points are added only where the grid
-benchmark needs them (section 8). A walk's changes spaced at half the step's settling time made three of
-clken_x1's search decks 15% to 27% faster at both corners (a probe of 2026-12-20, not kept), but moved their
-delays by up to 0.95% and the spread of A to Y rising with B = C = 1 from 8.30% to 8.67% at typ_1p20V_25C,
+benchmark needs them (section 8). A walk's changes spaced at half the step's settling time made five of six
+clken_x1 search decks (three side states at both corners) 15% to 27% faster and one 3% slower (a probe of
+2026-12-20, not kept), but moved their delays by up to 0.95% and the spread of A to Y rising with B = C = 1 from 8.30% to 8.67% at typ_1p20V_25C,
 because the floating nodes are still moving then, so the spacing was kept.
 
 The projection for the twelve cells at both corners is given in the following table, at the rates of the last
