@@ -339,10 +339,15 @@ trial platform folder. Its findings are listed in the following table.
      - Every table starts from the state of its slowest walk of up to three changes, searched at 96.6 ps and 23.4 fF at both corners; the redraw of clken_x1 that removes the spread found no Metal1 plan within 21 sites
      - tests/test_walks.py (both walks simulated, the Liberty within 3% of the slower, failing on the Liberty of dfa6593); part:walks:clken_x1:a_rise_bc
      - open
-   * - Also found. clken_x1 A to Y rising with B = C = 0 spreads 22% over its walks (node k floats), xnr2_x1 B to Y falling with A = 1 by 3.7 to 4.6%, c2r_x1 reset release by 4.9%
+   * - Also found. clken_x1 A to Y rising with B = C = 0 spreads 22% over its walks (node k floats), xnr2_x1 B to Y falling with A = 1 by 3.7 to 4.6%, c2r_x1 reset release by 4.9%, each at 96.6 ps and 23.4 fF
      - high
      - Slowest walk in each table, the fastest beside it; xnr2_x1's fix needs an eleventh site and c2r_x1's tried one does not work
      - Characterisation, section 3; part:walks:clken_x1:a_rise_nbnc, part:walks:xnr2_x1:b_fall_a, part:walks:c2r_x1:reset_rise
+     - open
+   * - Also found. At light loads arcs not listed spread above 3%, so an early path read from the spread table or ichor_fastest_* is optimistic
+     - medium
+     - Characterisation, section 3, limits both to 96.6 ps and 23.4 fF
+     - none
      - open
    * - P5-2. clken_x1 A to Y falling is 9.5% optimistic between grid points at typ, 150 ps and 10 fF
      - high

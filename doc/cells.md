@@ -168,7 +168,8 @@ Two inner nodes float in states that start a rising edge, so A to Y rising depen
 floats with A = B = C = 1 (a spread of 8.30% over the walks into that state at typ_1p20V_25C, 96.6 ps and 23.4 fF)
 and node k with A = B = C = 0 (22.08%). The Liberty holds the slowest walk and writes the fastest beside it
 (Characterisation, section 3). A pull-down of (A + nd).(Ab + B + C), which removes m and ties k whenever A = 0,
-with an NMOS on A beside the Ab PMOS that holds u, brings every spread to 2.97% or less on the schematic. Its
+with an NMOS on A beside the Ab PMOS that holds u, brings every spread at that point to 2.97% or less on the
+schematic. Its
 devices need Metal1 runs of u and Y from the NMOS to the PMOS rows that block each other, and no plan of it was
 found in the six rows within 21 sites (signoff/pending, part:walks:clken_x1).
 

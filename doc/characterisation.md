@@ -73,7 +73,9 @@ xnr2_x1's B to Y fall (A = 1) from that state is within 0.5% of the same walk si
 fastest walk is more than 3% faster (tests/test_walks.py).
 
 The spread of a side state is the difference between its slowest and fastest walk over the fastest, at the
-search point. An arc whose spread exceeds 3% is redrawn so that no inner node floats in that state. Where a
+search point. At lighter loads the spreads are larger, above 3% on arcs that are not listed here, so this
+table and the `ichor_fastest_*` figures hold at 96.6 ps and 23.4 fF alone. An arc whose spread exceeds 3% is
+redrawn so that no inner node floats in that state. Where a
 spread above 3% is kept, the timing group also carries `ichor_fastest_cell_rise` or `ichor_fastest_cell_fall`
 (ns, the fastest walk over the arc's side states at 96.6 ps and 23.4 fF) and `ichor_fastest_walk_rise` or
 `ichor_fastest_walk_fall` (that walk), for the checker's early paths, and the arc stands as a row of
@@ -119,7 +121,8 @@ lib-update`) are given in the following table, where a spread above 3% is set in
 
 <!-- end of walk spreads -->
 
-Four side states spread by more than 3%, and each stands as a row of signoff/pending. In clken_x1, node m
+Four side states spread by more than 3% at the search point, and each stands as a row of signoff/pending. In
+clken_x1, node m
 between the Ab and nd pull-down transistors floats with A = B = C = 1, and node k, the drains of the six B and C
 fingers, floats with A = B = C = 0. In xnr2_x1, the PMOS stack node p floats with A = B = 1. In c2r_x1, the
 pull-down stack nodes are charged from n through NMOS while reset is held, to 0.76 to 1.33 V at typ by how long
@@ -198,7 +201,8 @@ following table.
 
 Each table starts from the state of its slowest walk, while signoff starts from its own choice of side state,
 so a spread kept in the Liberty shows as the table lying above signoff's figure. The largest such case is the
-delay above, where clken_x1's walks spread by about 8% (part:walks:clken_x1:a_rise_bc). On the kit's grid, at
+delay above, where clken_x1's walks spread by about 8% at the search point (part:walks:clken_x1:a_rise_bc). On
+the kit's grid, at
 commit e1b3db6, the same check found delays within 0.95% and slews within 2.4% at the points it chose then.
 The same run's faults check did not run liberty_rise_fall_swap, whose patch no longer applied to the new
 Liberty writer. The patch was brought to the writer at commit 03360ff, and the runs of section 2 of doc/ci.md
